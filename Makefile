@@ -1,0 +1,58 @@
+PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+SPEC ?= specs/osi_lna.yaml
+SIZES ?= specs/osi_lna_sizes.yaml
+BUILD ?= build
+
+export PDK_ROOT
+
+NETLIST := $(BUILD)/netlist/osi_lna.spice
+GDS := $(BUILD)/gds/osi_lna.gds
+PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/blocks/*/*.py flugmid/blocks/*/*.j2)
+KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
+INPUTS := $(BUILD)/inputs.txt
+
+.DELETE_ON_ERROR:
+.PHONY: all netlist layout test venv clean FORCE
+
+all: netlist layout
+
+netlist: $(NETLIST)
+
+layout: $(GDS)
+
+# Remember which spec and sizes were built, so that naming another file
+# rebuilds even when that file is older than the outputs.
+$(INPUTS): FORCE
+	@mkdir -p $(@D)
+	@echo '$(SPEC) $(SIZES)' | cmp -s - $@ || echo '$(SPEC) $(SIZES)' > $@
+
+$(NETLIST): $(SPEC) $(SIZES) specs/corners.yaml $(PACKAGE) $(INPUTS)
+	$(PYTHON) -m flugmid netlist --spec $(SPEC) --sizes $(SIZES) --out $@
+
+# The layout script may still be missing, so it is no prerequisite of its own:
+# the check then runs first and klayout reports the missing script.
+$(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(wildcard layout/osi_lna.py) $(INPUTS)
+	$(PYTHON) -m flugmid check --spec $(SPEC) --sizes $(SIZES)
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) \
+	klayout -zz -r layout/osi_lna.py -rd sizes=$(SIZES) -rd out=$@
+
+# Sign-off runs even after a failed unit test, so CI shows both; a failed
+# build skips it, because it would only judge stale or missing files.
+test:
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	if $(MAKE) --no-print-directory all; then \
+		signoff run signoff/osi_lna.toml || status=1; \
+	else \
+		status=1; \
+	fi; \
+	exit $$status
+
+venv:
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --quiet -e '.[test]'
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,5 @@
+import sys
+
+from flugmid.cli import main
+
+sys.exit(main())

@@ -1,0 +1,335 @@
+"""Rows of kit devices with their wiring: Metal1 stubs into bands of Metal2 tracks, Metal3 verticals beside them.
+
+A group is a stack of bands and rows, band 0 at the bottom. A row that is not flipped takes its sources and drains
+(or a resistor's lower end) from the band below it and its gates (or the upper end) from the band above; a
+flipped row is mirrored in y. Each band packs its nets onto as few tracks as their extents allow. A net that
+appears in two bands, or that leaves the group, gets a Metal3 vertical in a channel left or right of the group.
+"""
+
+from layout.draw import Box, LayoutError, snap, um, ring
+
+MOS = ("nmos", "pmos")
+RESISTORS = ("rppd", "rsil")
+TRACK = 0.3           # default track and vertical width
+TRACK_SPACE = 0.3     # between tracks, and between verticals
+STUB = 0.16           # Metal1 stub width
+EDGE = 0.35           # band edge to the first track
+MOS_GAP = 0.3         # Activ to Activ between units
+RES_GAP = 0.6         # bounding box to bounding box between resistors
+MIXED_GAP = 1.2
+BAR = (0.18, 0.48)    # gate contact bar above the Activ
+STRIP = (0.20, 0.46)  # Metal1 over it
+
+
+class Unit:
+    """One PCell instance. nets: S, D, G for a MOS (columns alternate from S), A (lower) and B (upper) for a resistor."""
+
+    def __init__(self, device, kind, params, nets, tie=False):
+        self.device, self.kind, self.params, self.nets, self.tie = device, kind, params, nets, tie
+        self.x = 0.0
+        self.shapes = None
+
+    @property
+    def is_mos(self):
+        return self.kind in MOS
+
+
+def mos_params(size, fingers=None):
+    """PCell parameters of a MOS unit with some of the device's fingers and its own finger width."""
+    fingers = size["ng"] if fingers is None else fingers
+    finger = size["w"] / size["ng"]
+    return {"w": um(round(finger * fingers, 6)), "l": um(size["l"]), "ng": fingers}
+
+
+def res_params(size, length=None):
+    params = {"w": um(size["w"]), "l": um(size["l"] if length is None else length)}
+    if size["model"] == "rppd":
+        params["b"] = 0
+    return params
+
+
+class Row:
+    def __init__(self, units, flip=False, align="center"):
+        self.units, self.flip, self.align = units, flip, align
+        self.width = 0.0
+        self.height = 0.0   # device edge to gate edge
+        self.y0 = 0.0
+
+    def to_group(self, y):
+        return self.y0 + (self.height - y if self.flip else y)
+
+
+class Band:
+    def __init__(self, index):
+        self.index = index
+        self.stubs = []      # (net, x1, x2, y from which the stub comes, pad width)
+        self.extents = {}    # net: [x1, x2]
+        self.slots = []      # [(y centre, width, [nets])]
+        self.y1 = self.y2 = 0.0
+        self.track = {}      # net: Box
+
+    def need(self, net, x1, x2):
+        low, high = self.extents.get(net, (x1, x2))
+        self.extents[net] = (min(low, x1), max(high, x2))
+
+
+class Group:
+    """Rows between bands. widths: track width by net; sides: 'left' or 'right' channel by net."""
+
+    def __init__(self, canvas, name, rows, tap=None, tap_net=None, widths=None, sides=None, external=(),
+                 ring_gap=0.6, ring_width=0.6, min_width=0.0):
+        self.canvas, self.name, self.rows, self.tap, self.tap_net = canvas, name, rows, tap, tap_net
+        self.widths, self.sides, self.external = widths or {}, sides or {}, set(external)
+        self.ring_gap, self.ring_width, self.min_width = ring_gap, ring_width, min_width
+        self.bands = [Band(index) for index in range(len(rows) + 1)]
+        self.vertical = {}
+        self.track_of = {}
+        self._measure()
+
+    def width_of(self, net):
+        return self.widths.get(net, TRACK)
+
+    # placement in x
+    def _measure(self):
+        for row in self.rows:
+            cursor, previous = 0.0, None
+            for unit in row.units:
+                unit.shapes = self.canvas.footprint(unit.kind, unit.params)
+                if unit.is_mos:
+                    left, right = unit.shapes["Activ"][0].x1, unit.shapes["Activ"][0].x2
+                    bottom = unit.shapes["Activ"][0].y1
+                    unit.edge = unit.shapes["Activ"][0].y2 + STRIP[1]
+                else:
+                    box = bounding(unit.shapes)
+                    left, right = box.x1, box.x2
+                    pads = sorted(unit.shapes["Metal1"], key=lambda b: b.y1)
+                    bottom = pads[0].y1
+                    unit.edge = pads[-1].y2 - bottom
+                if previous is not None:
+                    gap = MOS_GAP if previous.is_mos and unit.is_mos else RES_GAP if not (previous.is_mos or unit.is_mos) else MIXED_GAP
+                    cursor += gap
+                unit.x = snap(cursor - left)
+                unit.dy = -bottom
+                cursor = unit.x + right
+                previous = unit
+            row.width = cursor
+            row.height = max(unit.edge for unit in row.units)
+        self.inner = max([row.width for row in self.rows] + [self.min_width])
+        for row in self.rows:
+            shift = {"left": 0.0, "center": snap((self.inner - row.width) / 2), "right": self.inner - row.width}[row.align]
+            for unit in row.units:
+                unit.x = snap(unit.x + shift)
+
+    def _terminals(self):
+        """(band, net, x1, x2, y in row frame, pad width, row) for every stub."""
+        found = []
+        for index, row in enumerate(self.rows):
+            below, above = (index + 1, index) if row.flip else (index, index + 1)
+            for unit in row.units:
+                if unit.tie:
+                    continue
+                if unit.is_mos:
+                    columns = sorted(unit.shapes["Metal1"], key=lambda b: b.x1)
+                    for number, column in enumerate(columns):
+                        net = unit.nets["S"] if number % 2 == 0 else unit.nets["D"]
+                        found.append((below, net, unit.x + column.x1, unit.x + column.x2, 0.0, None, row))
+                    bar = self.bar(unit)
+                    share = self._shared(above, row)
+                    x = bar.x1 + bar.width * share
+                    found.append((above, unit.nets["G"], snap(x - STUB / 2), snap(x + STUB / 2), unit.edge, None, row))
+                else:
+                    pads = sorted(unit.shapes["Metal1"], key=lambda b: b.y1)
+                    low, high = pads[0], pads[-1]
+                    found.append((below, unit.nets["A"], unit.x + low.x1, unit.x + low.x2, 0.0, low.width, row))
+                    found.append((above, unit.nets["B"], unit.x + high.x1, unit.x + high.x2, unit.edge, high.width, row))
+        return found
+
+    def _shared(self, band, row):
+        """Where along its bar a gate stub goes: apart when rows on both sides of the band have gates in it."""
+        users = [r for index, r in enumerate(self.rows) if (index + 1 if not r.flip else index) == band
+                 and any(u.is_mos for u in r.units)]
+        if len(users) < 2:
+            return 0.5
+        return 0.25 if row is users[0] else 0.75
+
+    def bar(self, unit):
+        """The gate contact bar of a MOS unit in its row frame (x absolute in the group)."""
+        gates = unit.shapes["GatPoly"]
+        activ = unit.shapes["Activ"][0]
+        x1, x2 = unit.x + gates[0].x1, unit.x + gates[-1].x2
+        centre = (x1 + x2) / 2
+        if x2 - x1 < 0.36:
+            x1, x2 = centre - 0.18, centre + 0.18
+        return Box(x1, activ.y2 + BAR[0], x2, activ.y2 + BAR[1])
+
+    # bands and tracks
+    def plan(self):
+        terminals = self._terminals()
+        for band, net, x1, x2, y, pad, row in terminals:
+            self.bands[band].stubs.append((net, x1, x2, y, pad, row))
+            self.bands[band].need(net, x1, x2)
+        places = {}
+        for band in self.bands:
+            for net in band.extents:
+                places.setdefault(net, []).append(band.index)
+        self.nets = places
+        self.ring_box = Box(-self.ring_gap, 0, self.inner + self.ring_gap, 0) if self.tap else Box(0, 0, self.inner, 0)
+        outer_x1 = self.ring_box.x1 - (self.ring_width if self.tap else 0)
+        outer_x2 = self.ring_box.x2 + (self.ring_width if self.tap else 0)
+        # channel columns, innermost first in order of first use
+        cursor = {"left": outer_x1 - 0.6, "right": outer_x2 + 0.6}
+        self.columns = {}
+        for net in places:
+            if len(places[net]) > 1 or net in self.external:
+                side = self.sides.get(net, "left")
+                width = self.width_of(net)
+                if side == "left":
+                    x2 = cursor["left"]
+                    self.columns[net] = (snap(x2 - width), x2)
+                    cursor["left"] = snap(x2 - width - TRACK_SPACE)
+                else:
+                    x1 = cursor["right"]
+                    self.columns[net] = (x1, snap(x1 + width))
+                    cursor["right"] = snap(x1 + width + TRACK_SPACE)
+        self.left_edge = min([outer_x1] + [c[0] for c in self.columns.values()])
+        self.right_edge = max([outer_x2] + [c[1] for c in self.columns.values()])
+        for band in self.bands:
+            for net in list(band.extents):
+                if net in self.columns:
+                    band.need(net, *self.columns[net])
+                if self.tap and net == self.tap_net:
+                    band.need(net, self.ring_box.x1 - self.ring_width, self.ring_box.x2 + self.ring_width)
+            self._pack(band)
+
+    def _pack(self, band):
+        order = sorted(band.extents, key=lambda net: (band.extents[net][0], net))
+        lines = []   # [[nets], right end]
+        for net in order:
+            x1, x2 = band.extents[net]
+            for line in lines:
+                if line[1] + 0.5 <= x1 and self._fits(band, line[0], net):
+                    line[0].append(net)
+                    line[1] = x2
+                    break
+            else:
+                lines.append([[net], x2])
+        band.slots = [[0.0, max(self.width_of(net) for net in nets), nets] for nets, _ in lines]
+
+    def _fits(self, band, nets, net):
+        return True
+
+    # placement in y
+    def arrange(self):
+        y = 0.0
+        outside = self.ring_gap if self.tap else 0.3
+        for index, band in enumerate(self.bands):
+            band.y1 = y
+            y += EDGE if index > 0 else outside
+            for number, slot in enumerate(band.slots):
+                y += TRACK_SPACE if number else 0.0
+                slot[0] = snap(y + slot[1] / 2)
+                y += slot[1]
+            y += EDGE if index < len(self.rows) else outside
+            y = snap(y)
+            band.y2 = y
+            for centre, width, nets in band.slots:
+                for net in nets:
+                    x1, x2 = band.extents[net]
+                    band.track[net] = Box(x1, centre - width / 2, x2, centre + width / 2)
+            if index < len(self.rows):
+                row = self.rows[index]
+                row.y0 = snap(y)
+                y = snap(y + row.height)
+        self.top = y
+        self.ring_box = Box(self.ring_box.x1, 0.0, self.ring_box.x2, self.top)
+
+    # drawing
+    def draw(self, x, y):
+        """Draw with the group's origin at (x, y); returns self with every box in the top frame."""
+        self.plan()
+        self.arrange()
+        self.ox, self.oy = snap(x), snap(y)
+        canvas = self.canvas
+        move = lambda box: box.moved(self.ox, self.oy)
+        for row in self.rows:
+            for unit in row.units:
+                self._draw_unit(row, unit, move)
+        for band in self.bands:
+            for net, box in band.track.items():
+                canvas.box("Metal2", move(box))
+                self.track_of[(band.index, net)] = move(box)
+            for net, x1, x2, y_from, pad, row in band.stubs:
+                track = band.track[net]
+                start = row.to_group(y_from)
+                if pad is None:
+                    low, high = sorted((start, track.cy))
+                    if track.cy < start:
+                        low = track.y1
+                    else:
+                        high = track.y2
+                    canvas.box("Metal1", move(Box(x1, low, x2, high)))
+                    grow = max(0.0, (0.21 - (x2 - x1)) / 2)
+                    canvas.via(move(Box(x1 - grow, track.y1, x2 + grow, track.y2)), "Metal1", "Metal2")
+                else:
+                    low, high = sorted((start, track.cy))
+                    low, high = min(low, track.y1), max(high, track.y2)
+                    canvas.box("Metal1", move(Box(x1, low, x2, high)))
+                    canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal1", "Metal2")
+        for net, (x1, x2) in self.columns.items():
+            tracks = [band.track[net] for band in self.bands if net in band.track]
+            low, high = min(t.y1 for t in tracks), max(t.y2 for t in tracks)
+            box = move(Box(x1, low, x2, high))
+            canvas.box("Metal3", box)
+            for track in tracks:
+                canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal2", "Metal3")
+            self.vertical[net] = box
+        if self.tap:
+            self.ring_outer = move(ring(canvas, self.ring_box, self.ring_width, self.tap))
+            for band in self.bands:
+                track = band.track.get(self.tap_net)
+                if track is not None:
+                    for x1, x2 in ((self.ring_box.x1 - self.ring_width, self.ring_box.x1),
+                                   (self.ring_box.x2, self.ring_box.x2 + self.ring_width)):
+                        canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal1", "Metal2")
+            if self.tap == "ntap":
+                canvas.box("NWell", self.ring_outer.grown(0.24 + 0.06))
+        self.box = move(Box(self.left_edge, 0.0 - (self.ring_width if self.tap else 0), self.right_edge,
+                            self.top + (self.ring_width if self.tap else 0)))
+        return self
+
+    def _draw_unit(self, row, unit, move):
+        canvas = self.canvas
+        origin_y = row.to_group(unit.dy)
+        px, py = self.ox + unit.x, self.oy + origin_y
+        canvas.pcell(unit.kind, unit.params, px, py, mirror=row.flip)
+        if not unit.is_mos:
+            return
+        bar = self.bar(unit)
+        activ = unit.shapes["Activ"][0]
+        flat = lambda box: move(Box(box.x1, row.to_group(box.y1), box.x2, row.to_group(box.y2)))
+        canvas.box("GatPoly", flat(bar))
+        canvas.cut_array("Cont", flat(bar), 0.16, 0.18, 0.2, 0.07, 0.07)
+        strip_box = Box(bar.x1, activ.y2 + STRIP[0], bar.x2, activ.y2 + STRIP[1])
+        canvas.box("Metal1", flat(strip_box))
+        if unit.tie:
+            self._tie(row, unit, flat, strip_box)
+
+    def _tie(self, row, unit, flat, strip_box):
+        """A dummy: gate and every column joined in Metal1 and taken to the ring on its own side."""
+        canvas = self.canvas
+        columns = sorted(unit.shapes["Metal1"], key=lambda b: b.x1)
+        left = unit.x + columns[0].x1 < self.inner / 2
+        ring_x = self.ring_box.x1 if left else self.ring_box.x2
+        below = Box(unit.x + columns[0].x1, -0.45, unit.x + columns[-1].x2, -0.2)
+        for column in columns:
+            canvas.box("Metal1", flat(Box(unit.x + column.x1, below.y1, unit.x + column.x2, 0.0)))
+        canvas.box("Metal1", flat(Box(min(ring_x, below.x1), below.y1, max(ring_x, below.x2), below.y2)))
+        canvas.box("Metal1", flat(Box(min(ring_x, strip_box.x1), strip_box.y1, max(ring_x, strip_box.x2), strip_box.y2)))
+
+
+def bounding(shapes):
+    box = None
+    for boxes in shapes.values():
+        for item in boxes:
+            box = item if box is None else box.union(item)
+    return box
