@@ -15,7 +15,7 @@ INPUTS := $(BUILD)/inputs.txt
 .DELETE_ON_ERROR:
 .PHONY: all netlist layout test venv clean FORCE
 
-all: netlist layout
+all: netlist
 
 netlist: $(NETLIST)
 
@@ -43,7 +43,7 @@ $(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(wildcard layout/osi_lna.py) $(INPUTS)
 test:
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	if $(MAKE) --no-print-directory all; then \
+	if $(MAKE) --no-print-directory netlist; then \
 		signoff run signoff/osi_lna.toml || status=1; \
 	else \
 		status=1; \

@@ -1,0 +1,5 @@
+# no fingers at all
+cell: osi_lna
+kit: ihp-sg13g2
+devices:
+  M1: {model: sg13_lv_nmos, w: 48.0, l: 0.13, ng: 0}

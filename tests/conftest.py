@@ -1,0 +1,39 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _run(command):
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+@pytest.fixture
+def flugmid():
+    """Run the real entry point from the project's root."""
+    return lambda *arguments: _run([sys.executable, "-m", "flugmid", *map(str, arguments)])
+
+
+@pytest.fixture
+def make():
+    """Run make from the project's root with the Python that runs the tests."""
+    return lambda *arguments: _run(["make", "--no-print-directory", f"PYTHON={sys.executable}",
+                                    *map(str, arguments)])
+
+
+@pytest.fixture
+def netlist_out(tmp_path):
+    return tmp_path / "netlist" / "osi_lna.spice"
+
+
+def assert_rejected(result, *expected):
+    """A clean refusal: exit 2, one 'flugmid:' line per problem, no traceback, each text present."""
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.splitlines()
+    assert lines and all(line.startswith("flugmid: ") for line in lines), result.stderr
+    for text in expected:
+        assert text in result.stderr, f"{text!r} not in {result.stderr!r}"

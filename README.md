@@ -1,0 +1,21 @@
+# flugmid
+
+flugmid sizes inductorless wideband receiver blocks on IHP SG13G2 and carries them to a signed-off layout. The first
+block is the OSI DCCC CG LNA (`osi_lna`): a hand-sized schematic with its constant-gm reference, 4-bit trim
+and replica, rendered from `specs/osi_lna_sizes.yaml` through a Jinja2 template, with ngspice benches in
+`benches/`. The layout script is not in the build yet, so sign-off judges the schematic and lists every open item
+in `signoff/pending`.
+
+## Required tools
+
+ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, and `signoff`, the project's
+sign-off command. Only a last line of `SIGNOFF PASS` signs a block off. `SIGNOFF OPEN` means that every failure is
+on the pending list.
+
+## Commands
+
+    make venv    # the project's venv in .venv
+    make         # the main job on the default spec in specs/
+    make test    # the unit tests and `signoff run signoff/osi_lna.toml`
+
+Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`) and the review table (`doc/design_review.rst`).
