@@ -5,6 +5,11 @@ import sys
 
 import klayout.db as db
 
+# KLayout's Python does not read PYTHONPATH, so the project root is put on the path here
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
 from layout.draw import Box, Canvas, LayoutError, snap
 from layout.rows import Group, Row, Unit, mos_params, res_params
 
@@ -13,37 +18,36 @@ TOP = "osi_lna"
 
 
 def load_sizes(path):
+    """{device: {model, w, l, ng}} from the sizes file, checked by flugmid.sizes where it is present."""
     try:
-        from flugmid import sizes as sizes_module
-    except ImportError:
-        sizes_module = None
-    if sizes_module is not None and hasattr(sizes_module, "load"):
-        return sizes_module.load(path)
-    import yaml
-    with open(path) as handle:
-        data = yaml.safe_load(handle)
-    if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
-        raise LayoutError(f"{path}: no 'devices' table")
-    return data
-
-
-def devices(data):
-    found = data["devices"] if isinstance(data, dict) else data.devices
-    table = {}
-    for name, entry in found.items():
-        entry = dict(entry)
+        from flugmid import sizes as checked
+    except ModuleNotFoundError as missing:
+        if missing.name not in ("flugmid", "flugmid.sizes"):
+            raise
+        checked = None
+    if checked is not None:
+        found = checked.load(path).devices
+        table = {name: {"model": item.model, "w": item.w, "l": item.l, "ng": item.ng} for name, item in found.items()}
+    else:
+        import yaml
+        with open(path) as handle:
+            data = yaml.safe_load(handle)
+        if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
+            raise LayoutError(f"{path}: no 'devices' table")
+        table = {name: dict(entry) for name, entry in data["devices"].items()}
+    for name, entry in table.items():
         for key in ("model", "w", "l"):
-            if key not in entry:
-                raise LayoutError(f"device {name} has no {key}")
+            if entry.get(key) is None:
+                raise LayoutError(f"{path}: devices.{name}.{key}: missing")
         if entry["model"].startswith("sg13_"):
-            entry.setdefault("ng", 1)
+            if entry.get("ng") is None:
+                entry["ng"] = 1
             finger = entry["w"] / entry["ng"]
             steps = round(finger / GRID)
             if abs(finger - steps * GRID) > 1e-9:
-                raise LayoutError(f"{name}: finger width {finger:g} um is off the {GRID:g} um grid")
+                raise LayoutError(f"{path}: devices.{name}: finger width {finger:g} um is off the {GRID:g} um grid")
             if finger < 0.3 and steps % 2:
-                raise LayoutError(f"{name}: finger width {finger:g} um under 0.3 um must be a multiple of 10 nm")
-        table[name] = entry
+                raise LayoutError(f"{path}: devices.{name}: finger width {finger:g} um under 0.3 um must be a multiple of 10 nm")
     return table
 
 
@@ -138,7 +142,7 @@ def write(layout, path):
 def main(sizes_path, out_path):
     if os.path.exists(out_path):
         os.remove(out_path)
-    table = devices(load_sizes(sizes_path))
+    table = load_sizes(sizes_path)
     write(build(table), out_path)
 
 
@@ -149,6 +153,9 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         main(globals()["sizes"], globals()["out"])
-    except (LayoutError, OSError, ValueError, KeyError) as problem:
-        print(f"osi_lna.py: {problem}", file=sys.stderr)
-        sys.exit(1)
+    except Exception as problem:
+        # flugmid's errors are already one line per problem
+        if type(problem).__name__ == "FlugmidError" or isinstance(problem, (LayoutError, OSError)):
+            print(f"osi_lna.py: {problem}", file=sys.stderr)
+            sys.exit(1)
+        raise

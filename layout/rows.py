@@ -278,13 +278,15 @@ class Group:
         for net, (x1, x2) in self.columns.items():
             tracks = [band.track[net] for band in self.bands if net in band.track]
             low, high = min(t.y1 for t in tracks), max(t.y2 for t in tracks)
-            box = move(Box(x1, low, x2, high))
+            # at least the metal's minimum area
+            short = max(0.0, 0.6 - (high - low)) / 2
+            box = move(Box(x1, low - short, x2, high + short))
             canvas.box("Metal3", box)
             for track in tracks:
                 canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal2", "Metal3")
             self.vertical[net] = box
         if self.tap:
-            self.ring_outer = move(ring(canvas, self.ring_box, self.ring_width, self.tap))
+            self.ring_outer = ring(canvas, move(self.ring_box), self.ring_width, self.tap)
             for band in self.bands:
                 track = band.track.get(self.tap_net)
                 if track is not None:
