@@ -10,8 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from layout.draw import Box, Canvas, LayoutError, snap
-from layout.rows import Group, Row, Unit, mos_params, res_params
+from layout.draw import Box, Canvas, LayoutError, snap, um
+from layout.rows import Channel, Group, Row, Unit, bounding, mos_params, res_params
 
 GRID = 0.005
 TOP = "osi_lna"
@@ -51,6 +51,41 @@ def load_sizes(path):
     return table
 
 
+# terminals of each device as the template connects them: D G S for a MOS, A B for a resistor,
+# top and bottom plate for a MIM
+NETS = {
+    "M1": ("OUTP", "G1", "INP"), "M2": ("OUTN", "G2", "INN"),
+    "M3": ("OUTP", "G3", "VDD"), "M4": ("OUTN", "G4", "VDD"),
+    "RL1": ("OUTP", "VDD"), "RL2": ("OUTN", "VDD"),
+    "C1": ("INN", "G1"), "C2": ("INP", "G2"), "C3": ("INN", "G3"), "C4": ("INP", "G4"),
+    "RB1": ("G1", "VBN"), "RB2": ("G2", "VBN"), "RB3": ("G3", "VBP"), "RB4": ("G4", "VBP"),
+    "MN1": ("NA", "NA", "VSS"), "MN2": ("NB", "NA", "NR"), "MP1": ("NA", "NB", "VDD"), "MP2": ("NB", "NB", "VDD"),
+    "RR": ("NR", "NR1"), "RS1": ("NR1", "NR2"), "RS2": ("NR2", "NR3"), "RS3": ("NR3", "NR4"), "RS4": ("NR4", "VSS"),
+    "MS1": ("NB", "NS", "NA"), "MS2": ("NS", "VSS", "VDD"), "MS3": ("NS", "NA", "VSS"),
+    "MTB": ("VBP", "NA", "TB"), "MWB": ("TB", "VDD", "VSS"),
+    "MT0": ("VBP", "NA", "T0"), "MW0": ("T0", "TRIM0", "VSS"),
+    "MT1": ("VBP", "NA", "T1"), "MW1": ("T1", "TRIM1", "VSS"),
+    "MT2": ("VBP", "NA", "T2"), "MW2": ("T2", "TRIM2", "VSS"),
+    "MT3": ("VBP", "NA", "T3"), "MW3": ("T3", "TRIM3", "VSS"),
+    "MPD": ("VBP", "VBP", "VDD"), "MPX": ("VBN", "VBP", "VDD"), "MND": ("VBN", "VBN", "VSS"),
+    "MR1": ("OUTR", "VBN", "VSS"), "MR3": ("OUTR", "VBP", "VDD"), "RLR": ("IREP", "OUTR"),
+}
+PINS = ["INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IREP", "VDD", "VSS"]
+
+# groups of the floorplan, bottom to top, with the devices of each in placement order
+N_BIAS = ["MN1", "MN2", "MS1", "MS3", "MND", "MR1", "MTB", "MWB", "MT0", "MW0", "MT1", "MW1", "MT2", "MW2",
+          "MT3", "MW3"]
+P_BIAS = ["MP1", "MP2", "MS2", "MPD", "MPX", "MR3"]
+RESISTORS = [["RS1", "RS2", "RS3", "RS4", "RLR"], ["RL1", "RL2", "RB1", "RB2", "RB3", "RB4", "RR"]]
+CAPACITORS = ["C1", "C2", "C3", "C4"]
+
+WIDE = {"INP": 0.8, "INN": 0.8, "OUTP": 0.8, "OUTN": 0.8, "VDD": 1.0, "VSS": 1.0}
+ROW_WIDTH = 45.0      # a bias row is filled up to about this width
+MAX_FINGERS = 12      # a longer device is split into parallel units
+GROUP_GAP = 3.0
+MIM_GAP = 2.0
+
+
 def kind_of(size):
     model = size["model"]
     if model.endswith("nmos"):
@@ -68,6 +103,11 @@ def mos(name, size, nets, fingers=None, tie=False):
     return Unit(name, kind_of(size), mos_params(size, fingers), nets, tie)
 
 
+def mos_nets(name):
+    drain, gate, source = NETS[name]
+    return {"D": drain, "G": gate, "S": source}
+
+
 def split(ng, parts):
     """Finger counts of the parts of a device, as even as they go."""
     if ng < parts:
@@ -76,30 +116,95 @@ def split(ng, parts):
 
 
 # common-centroid pairs
-def pair(canvas, table, first, second, nets_first, nets_second, bulk, tap, widths, sides, external):
+def pair(canvas, channel, table, first, second, bulk, tap):
     """Two devices as ABBA over BAAB, a dummy finger at each end of each row, in a tap ring on the bulk net."""
     a, b = table[first], table[second]
     if (a["w"], a["l"], a["ng"]) != (b["w"], b["l"], b["ng"]):
         raise LayoutError(f"{first} and {second} must be the same size to be paired")
     parts_a, parts_b = split(a["ng"], 4), split(b["ng"], 4)
+    nets_a, nets_b = mos_nets(first), mos_nets(second)
     dummy = {"S": bulk, "D": bulk, "G": bulk}
-
-    def unit(name, fingers, nets):
-        return mos(name, table[name], nets, fingers)
 
     def row(order, flip):
         units = [mos(first, a, dummy, 1, tie=True)]
         for name, fingers, nets in order:
-            units.append(unit(name, fingers, nets))
+            units.append(mos(name, table[name], nets, fingers))
         units.append(mos(first, a, dummy, 1, tie=True))
         return Row(units, flip=flip)
 
-    lower = row([(first, parts_a[0], nets_first), (second, parts_b[0], nets_second),
-                 (second, parts_b[1], nets_second), (first, parts_a[1], nets_first)], False)
-    upper = row([(second, parts_b[2], nets_second), (first, parts_a[2], nets_first),
-                 (first, parts_a[3], nets_first), (second, parts_b[3], nets_second)], True)
-    return Group(canvas, f"{first}{second}", [lower, upper], tap=tap, tap_net=bulk, widths=widths, sides=sides,
-                 external=external)
+    lower = row([(first, parts_a[0], nets_a), (second, parts_b[0], nets_b),
+                 (second, parts_b[1], nets_b), (first, parts_a[1], nets_a)], False)
+    upper = row([(second, parts_b[2], nets_b), (first, parts_a[2], nets_a),
+                 (first, parts_a[3], nets_a), (second, parts_b[3], nets_b)], True)
+    return Group(canvas, f"{first}{second}", [lower, upper], channel, tap=tap, tap_net=bulk, widths=WIDE)
+
+
+# bias devices, filled into rows
+def unit_width(canvas, unit):
+    shapes = canvas.footprint(unit.kind, unit.params)
+    box = shapes["Activ"][0] if unit.is_mos else bounding(shapes)
+    return box.width
+
+
+def units_of(table, name):
+    size = table[name]
+    if kind_of(size) in ("rppd", "rsil"):
+        first, second = NETS[name]
+        return [Unit(name, kind_of(size), res_params(size), {"A": second, "B": first})]
+    parts = -(-size["ng"] // MAX_FINGERS)
+    return [mos(name, size, mos_nets(name), fingers) for fingers in split(size["ng"], parts)]
+
+
+def filled_rows(canvas, table, names):
+    rows, current, width = [], [], 0.0
+    for name in names:
+        for unit in units_of(table, name):
+            added = unit_width(canvas, unit)
+            if current and width + added > ROW_WIDTH:
+                rows.append(current)
+                current, width = [], 0.0
+            current.append(unit)
+            width += added + 0.5
+    if current:
+        rows.append(current)
+    return [Row(units, align="left") for units in rows]
+
+
+def capacitor_column(canvas, channel, table, right, bottom):
+    """C1 to C4 stacked left of the channel, each plate taken to its net's column on Metal4."""
+    y = bottom
+    for name in CAPACITORS:
+        size = table[name]
+        shapes = canvas.footprint("cmim", {"w": um(size["w"]), "l": um(size["l"])})
+        plate = shapes["Metal5"][0]
+        top_plate = shapes["TopMetal1"][0]
+        reach = 3.0
+        x = snap(right - reach - plate.x2)
+        y0 = snap(y - plate.y1)
+        canvas.pcell("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y0)
+        plate = plate.moved(x, y0)
+        top_plate = top_plate.moved(x, y0)
+        top_net, bottom_net = NETS[name]
+
+        # bottom plate: a Metal5 tab, down to Metal4
+        tab = Box(plate.x2 - 0.1, plate.y1 + 1.0, plate.x2 + 1.2, plate.y1 + 2.6)
+        canvas.box("Metal5", tab)
+        landing = Box(plate.x2 + 0.1, tab.y1, tab.x2, tab.y2)
+        canvas.via(landing, "Metal4", "Metal5")
+        wire = Box(landing.x1, landing.cy - 0.4, channel.column(bottom_net)[1], landing.cy + 0.4)
+        canvas.box("Metal4", wire)
+        channel.attach(bottom_net, wire, "Metal4")
+
+        # top plate: TopMetal1 out past the bottom plate to a Metal5 island
+        island = Box(plate.x2 + 0.6, top_plate.y2 - 2.2, plate.x2 + 2.8, top_plate.y2)
+        canvas.box("TopMetal1", Box(top_plate.x2 - 1.0, island.y1, island.x2, island.y2))
+        canvas.via(island, "Metal5", "TopMetal1")
+        canvas.via(island, "Metal4", "Metal5")
+        wire = Box(island.x1, island.cy - 0.4, channel.column(top_net)[1], island.cy + 0.4)
+        canvas.box("Metal4", wire)
+        channel.attach(top_net, wire, "Metal4")
+        y = plate.y2 + MIM_GAP
+    return y
 
 
 def build(table):
@@ -108,21 +213,45 @@ def build(table):
     layout.technology_name = "sg13g2"
     top = layout.create_cell(TOP)
     canvas = Canvas(layout, top)
-    core(canvas, table)
+    missing = sorted(set(NETS) - set(table))
+    extra = sorted(set(table) - set(NETS))
+    if missing or extra:
+        raise LayoutError(f"the sizes and the layout's device list differ: missing {missing}, unknown {extra}")
+
+    # every net that joins two places gets a column; the channel is ordered RF nets first
+    channel = Channel(canvas, [], 0.0)
+    groups = [
+        pair(canvas, channel, table, "M1", "M2", "VSS", "ptap"),
+        pair(canvas, channel, table, "M3", "M4", "VDD", "ntap"),
+        Group(canvas, "resistors", [Row(sum((units_of(table, name) for name in row), []), align="left")
+                                    for row in RESISTORS], channel, tap="ptap", tap_net="VSS", widths=WIDE, shared=False),
+        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), channel, tap="ptap", tap_net="VSS", widths=WIDE,
+              shared=False),
+        Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), channel, tap="ntap", tap_net="VDD", widths=WIDE,
+              shared=False),
+    ]
+    count = {}
+    for group in groups:
+        for net, bands in group.places.items():
+            count[net] = count.get(net, 0) + len(bands)
+    for name in CAPACITORS:
+        for net in NETS[name]:
+            count[net] = count.get(net, 0) + 1
+    order = ["INP", "INN", "G1", "G2", "G3", "G4", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"]
+    joined = [net for net in order if net in count] + sorted(net for net in count if net not in order)
+    nets = [net for net in joined if count[net] > 1 or net in PINS]
+    channel.__init__(canvas, nets, -1.8, WIDE)
+
+    y = 0.0
+    for group in groups:
+        group.draw(0.0, y + (group.ring_width if group.tap else 0.0))
+        y = group.box.y2 + GROUP_GAP
+    capacitor_column(canvas, channel, table, channel.left - 1.0, 0.0)
+    channel.draw()
+    for net in PINS:
+        column = channel.boxes[net]
+        canvas.label("Metal3", net, Box(column.x1, max(column.y1, column.y2 - 1.0), column.x2, column.y2))
     return layout
-
-
-def core(canvas, table):
-    wide = {"INP": 0.8, "INN": 0.8, "OUTP": 0.8, "OUTN": 0.8, "VDD": 0.8}
-    inputs = pair(canvas, table, "M1", "M2", {"S": "INP", "D": "OUTP", "G": "G1"}, {"S": "INN", "D": "OUTN", "G": "G2"},
-                  "VSS", "ptap", wide, {"INN": "left", "OUTP": "left", "G1": "left", "INP": "right", "OUTN": "right", "G2": "right"},
-                  {"G1", "G2", "INP", "INN", "OUTP", "OUTN"})
-    inputs.draw(0, 0)
-    loads = pair(canvas, table, "M3", "M4", {"S": "VDD", "D": "OUTP", "G": "G3"}, {"S": "VDD", "D": "OUTN", "G": "G4"},
-                 "VDD", "ntap", wide, {"OUTP": "left", "G3": "left", "OUTN": "right", "G4": "right"},
-                 {"G3", "G4", "OUTP", "OUTN", "VDD"})
-    loads.draw(0, -25)
-    return inputs, loads
 
 
 def write(layout, path):

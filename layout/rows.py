@@ -3,7 +3,7 @@
 A group is a stack of bands and rows, band 0 at the bottom. A row that is not flipped takes its sources and drains
 (or a resistor's lower end) from the band below it and its gates (or the upper end) from the band above; a
 flipped row is mirrored in y. Each band packs its nets onto as few tracks as their extents allow. A net that
-appears in two bands, or that leaves the group, gets a Metal3 vertical in a channel left or right of the group.
+appears in two bands, in two groups or at a pin gets one Metal3 column in the channel left of every group.
 """
 
 from layout.draw import Box, LayoutError, snap, um, ring
@@ -74,17 +74,31 @@ class Band:
 
 
 class Group:
-    """Rows between bands. widths: track width by net; sides: 'left' or 'right' channel by net."""
+    """Rows between bands. widths: track width by net; channel: the shared Metal3 columns."""
 
-    def __init__(self, canvas, name, rows, tap=None, tap_net=None, widths=None, sides=None, external=(),
+    def __init__(self, canvas, name, rows, channel, tap=None, tap_net=None, widths=None, shared=True,
                  ring_gap=0.6, ring_width=0.6, min_width=0.0):
-        self.canvas, self.name, self.rows, self.tap, self.tap_net = canvas, name, rows, tap, tap_net
-        self.widths, self.sides, self.external = widths or {}, sides or {}, set(external)
+        self.canvas, self.name, self.rows, self.channel, self.shared = canvas, name, rows, channel, shared
+        self.tap, self.tap_net = tap, tap_net
+        self.widths = widths or {}
         self.ring_gap, self.ring_width, self.min_width = ring_gap, ring_width, min_width
-        self.bands = [Band(index) for index in range(len(rows) + 1)]
-        self.vertical = {}
+        # Shared bands serve the rows on both sides, which suits mirrored rows of one pair. Elsewhere
+        # stubs from two rows could meet in one band, so each row gets a band of its own on each side.
+        count = len(rows) + 1 if shared else 2 * len(rows)
+        self.bands = [Band(index) for index in range(count)]
         self.track_of = {}
         self._measure()
+        self.terminals = self._terminals()
+        self.places = {}
+        for band, net, *_ in self.terminals:
+            self.places.setdefault(net, set()).add(band)
+        if self.tap:
+            # the ring reaches the rest of its net through a track in the lowest band
+            self.places.setdefault(self.tap_net, set()).add(0)
+
+    @property
+    def outer_x2(self):
+        return self.inner + (self.ring_gap + self.ring_width if self.tap else 0.0)
 
     def width_of(self, net):
         return self.widths.get(net, TRACK)
@@ -124,7 +138,7 @@ class Group:
         """(band, net, x1, x2, y in row frame, pad width, row) for every stub."""
         found = []
         for index, row in enumerate(self.rows):
-            below, above = (index + 1, index) if row.flip else (index, index + 1)
+            below, above = self.sides(index, row)
             for unit in row.units:
                 if unit.tie:
                     continue
@@ -144,9 +158,14 @@ class Group:
                     found.append((above, unit.nets["B"], unit.x + high.x1, unit.x + high.x2, unit.edge, high.width, row))
         return found
 
+    def sides(self, index, row):
+        """The bands below and above a row in its own frame: sources and drains, then gates."""
+        low, high = (index, index + 1) if self.shared else (2 * index, 2 * index + 1)
+        return (high, low) if row.flip else (low, high)
+
     def _shared(self, band, row):
         """Where along its bar a gate stub goes: apart when rows on both sides of the band have gates in it."""
-        users = [r for index, r in enumerate(self.rows) if (index + 1 if not r.flip else index) == band
+        users = [r for index, r in enumerate(self.rows) if self.sides(index, r)[1] == band
                  and any(u.is_mos for u in r.units)]
         if len(users) < 2:
             return 0.5
@@ -164,41 +183,21 @@ class Group:
 
     # bands and tracks
     def plan(self):
-        terminals = self._terminals()
-        for band, net, x1, x2, y, pad, row in terminals:
+        for band, net, x1, x2, y, pad, row in self.terminals:
             self.bands[band].stubs.append((net, x1, x2, y, pad, row))
             self.bands[band].need(net, x1, x2)
-        places = {}
-        for band in self.bands:
-            for net in band.extents:
-                places.setdefault(net, []).append(band.index)
-        self.nets = places
         self.ring_box = Box(-self.ring_gap, 0, self.inner + self.ring_gap, 0) if self.tap else Box(0, 0, self.inner, 0)
         outer_x1 = self.ring_box.x1 - (self.ring_width if self.tap else 0)
         outer_x2 = self.ring_box.x2 + (self.ring_width if self.tap else 0)
-        # channel columns, innermost first in order of first use
-        cursor = {"left": outer_x1 - 0.6, "right": outer_x2 + 0.6}
-        self.columns = {}
-        for net in places:
-            if len(places[net]) > 1 or net in self.external:
-                side = self.sides.get(net, "left")
-                width = self.width_of(net)
-                if side == "left":
-                    x2 = cursor["left"]
-                    self.columns[net] = (snap(x2 - width), x2)
-                    cursor["left"] = snap(x2 - width - TRACK_SPACE)
-                else:
-                    x1 = cursor["right"]
-                    self.columns[net] = (x1, snap(x1 + width))
-                    cursor["right"] = snap(x1 + width + TRACK_SPACE)
+        if self.tap:
+            self.bands[0].need(self.tap_net, outer_x1, outer_x2)
+        self.columns = {net: self.channel.column(net) for net in self.places if net in self.channel.nets}
         self.left_edge = min([outer_x1] + [c[0] for c in self.columns.values()])
         self.right_edge = max([outer_x2] + [c[1] for c in self.columns.values()])
         for band in self.bands:
             for net in list(band.extents):
                 if net in self.columns:
                     band.need(net, *self.columns[net])
-                if self.tap and net == self.tap_net:
-                    band.need(net, self.ring_box.x1 - self.ring_width, self.ring_box.x2 + self.ring_width)
             self._pack(band)
 
     def _pack(self, band):
@@ -229,19 +228,24 @@ class Group:
                 y += TRACK_SPACE if number else 0.0
                 slot[0] = snap(y + slot[1] / 2)
                 y += slot[1]
-            y += EDGE if index < len(self.rows) else outside
+            y += EDGE if index < len(self.bands) - 1 else outside
             y = snap(y)
             band.y2 = y
             for centre, width, nets in band.slots:
                 for net in nets:
                     x1, x2 = band.extents[net]
                     band.track[net] = Box(x1, centre - width / 2, x2, centre + width / 2)
-            if index < len(self.rows):
-                row = self.rows[index]
+            row = self.row_above(index)
+            if row is not None:
                 row.y0 = snap(y)
                 y = snap(y + row.height)
         self.top = y
         self.ring_box = Box(self.ring_box.x1, 0.0, self.ring_box.x2, self.top)
+
+    def row_above(self, band):
+        if self.shared:
+            return self.rows[band] if band < len(self.rows) else None
+        return self.rows[band // 2] if band % 2 == 0 else None
 
     # drawing
     def draw(self, x, y):
@@ -275,16 +279,10 @@ class Group:
                     low, high = min(low, track.y1), max(high, track.y2)
                     canvas.box("Metal1", move(Box(x1, low, x2, high)))
                     canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal1", "Metal2")
-        for net, (x1, x2) in self.columns.items():
-            tracks = [band.track[net] for band in self.bands if net in band.track]
-            low, high = min(t.y1 for t in tracks), max(t.y2 for t in tracks)
-            # at least the metal's minimum area
-            short = max(0.0, 0.6 - (high - low)) / 2
-            box = move(Box(x1, low - short, x2, high + short))
-            canvas.box("Metal3", box)
-            for track in tracks:
-                canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal2", "Metal3")
-            self.vertical[net] = box
+        for net in self.columns:
+            for band in self.bands:
+                if net in band.track:
+                    self.channel.attach(net, move(band.track[net]), "Metal2")
         if self.tap:
             self.ring_outer = ring(canvas, move(self.ring_box), self.ring_width, self.tap)
             for band in self.bands:
@@ -335,3 +333,40 @@ def bounding(shapes):
         for item in boxes:
             box = item if box is None else box.union(item)
     return box
+
+
+class Channel:
+    """Metal3 columns left of the groups, one per net that joins bands, groups, capacitors or a pin."""
+
+    def __init__(self, canvas, nets, right, widths=None):
+        self.canvas, self.nets = canvas, list(nets)
+        self.widths = widths or {}
+        self.columns = {}
+        cursor = right
+        for net in self.nets:
+            width = self.widths.get(net, TRACK)
+            self.columns[net] = (snap(cursor - width), snap(cursor))
+            cursor = snap(cursor - width - TRACK_SPACE)
+        self.left = cursor + TRACK_SPACE
+        self.attached = {net: [] for net in self.nets}
+        self.boxes = {}
+
+    def column(self, net):
+        return self.columns[net]
+
+    def attach(self, net, box, layer):
+        self.attached[net].append((box, layer))
+
+    def draw(self):
+        for net in self.nets:
+            found = self.attached[net]
+            if not found:
+                raise LayoutError(f"net {net} has a column but nothing reaches it")
+            x1, x2 = self.columns[net]
+            low = min(box.y1 for box, _ in found)
+            high = max(box.y2 for box, _ in found)
+            # at least the metal's minimum area
+            short = max(0.0, 0.6 - (high - low)) / 2
+            self.boxes[net] = self.canvas.box("Metal3", Box(x1, low - short, x2, high + short))
+            for box, layer in found:
+                self.canvas.via(Box(x1, box.y1, x2, box.y2), layer, "Metal3")
