@@ -34,6 +34,7 @@ $(NETLIST): $(SPEC) $(SIZES) specs/corners.yaml $(PACKAGE) $(INPUTS)
 # the check then runs first and klayout reports the missing script.
 $(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(wildcard layout/osi_lna.py) $(INPUTS)
 	$(PYTHON) -m flugmid check --spec $(SPEC) --sizes $(SIZES)
+	@rm -f $@
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) \
 	klayout -zz -r layout/osi_lna.py -rd sizes=$(SIZES) -rd out=$@

@@ -76,10 +76,12 @@ PINS = ["INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IREP"
 N_BIAS = ["MN1", "MN2", "MS1", "MS3", "MND", "MR1", "MTB", "MWB", "MT0", "MW0", "MT1", "MW1", "MT2", "MW2",
           "MT3", "MW3"]
 P_BIAS = ["MP1", "MP2", "MS2", "MPD", "MPX", "MR3"]
-RESISTORS = [["RS1", "RS2", "RS3", "RS4", "RLR"], ["RL1", "RL2", "RB1", "RB2", "RB3", "RB4", "RR"]]
+RESISTORS = [["RL1", "RL2", "RB1", "RB2", "RB3", "RB4", "RR"], ["RS1", "RS2", "RS3", "RS4", "RLR"]]
 CAPACITORS = ["C1", "C2", "C3", "C4"]
 
-WIDE = {"INP": 0.8, "INN": 0.8, "OUTP": 0.8, "OUTN": 0.8, "VDD": 1.0, "VSS": 1.0}
+WIDE = {"INP": 0.8, "INN": 0.8, "OUTP": 0.5, "OUTN": 0.5, "VDD": 1.0, "VSS": 1.0}
+# RF nets keep their neighbours further off, because the output pole is set by a few tens of fF
+APART = {net: 2.0 for net in ("INP", "INN", "OUTP", "OUTN", "G1", "G2", "G3", "G4")}
 ROW_WIDTH = 45.0      # a bias row is filled up to about this width
 MAX_FINGERS = 12      # a longer device is split into parallel units
 GROUP_GAP = 3.0
@@ -136,7 +138,7 @@ def pair(canvas, channel, table, first, second, bulk, tap):
                  (second, parts_b[1], nets_b), (first, parts_a[1], nets_a)], False)
     upper = row([(second, parts_b[2], nets_b), (first, parts_a[2], nets_a),
                  (first, parts_a[3], nets_a), (second, parts_b[3], nets_b)], True)
-    return Group(canvas, f"{first}{second}", [lower, upper], channel, tap=tap, tap_net=bulk, widths=WIDE)
+    return Group(canvas, f"{first}{second}", [lower, upper], channel, tap=tap, tap_net=bulk, widths=WIDE, spaces=APART)
 
 
 # bias devices, filled into rows
@@ -220,15 +222,16 @@ def build(table):
 
     # every net that joins two places gets a column; the channel is ordered RF nets first
     channel = Channel(canvas, [], 0.0)
+    rails = {"widths": WIDE, "spaces": APART}
     groups = [
         pair(canvas, channel, table, "M1", "M2", "VSS", "ptap"),
         pair(canvas, channel, table, "M3", "M4", "VDD", "ntap"),
         Group(canvas, "resistors", [Row(sum((units_of(table, name) for name in row), []), align="left")
-                                    for row in RESISTORS], channel, tap="ptap", tap_net="VSS", widths=WIDE, shared=False),
-        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), channel, tap="ptap", tap_net="VSS", widths=WIDE,
-              shared=False),
-        Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), channel, tap="ntap", tap_net="VDD", widths=WIDE,
-              shared=False),
+                                    for row in RESISTORS], channel, tap="ptap", tap_net="VSS", shared=False, **rails),
+        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), channel, tap="ptap", tap_net="VSS", shared=False,
+              **rails),
+        Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), channel, tap="ntap", tap_net="VDD", shared=False,
+              **rails),
     ]
     count = {}
     for group in groups:
@@ -240,7 +243,7 @@ def build(table):
     order = ["INP", "INN", "G1", "G2", "G3", "G4", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"]
     joined = [net for net in order if net in count] + sorted(net for net in count if net not in order)
     nets = [net for net in joined if count[net] > 1 or net in PINS]
-    channel.__init__(canvas, nets, -1.8, WIDE)
+    channel.__init__(canvas, nets, -1.8, WIDE, APART)
 
     y = 0.0
     for group in groups:

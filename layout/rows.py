@@ -76,11 +76,11 @@ class Band:
 class Group:
     """Rows between bands. widths: track width by net; channel: the shared Metal3 columns."""
 
-    def __init__(self, canvas, name, rows, channel, tap=None, tap_net=None, widths=None, shared=True,
+    def __init__(self, canvas, name, rows, channel, tap=None, tap_net=None, widths=None, spaces=None, shared=True,
                  ring_gap=0.6, ring_width=0.6, min_width=0.0):
         self.canvas, self.name, self.rows, self.channel, self.shared = canvas, name, rows, channel, shared
         self.tap, self.tap_net = tap, tap_net
-        self.widths = widths or {}
+        self.widths, self.spaces = widths or {}, spaces or {}
         self.ring_gap, self.ring_width, self.min_width = ring_gap, ring_width, min_width
         # Shared bands serve the rows on both sides, which suits mirrored rows of one pair. Elsewhere
         # stubs from two rows could meet in one band, so each row gets a band of its own on each side.
@@ -225,7 +225,8 @@ class Group:
             band.y1 = y
             y += EDGE if index > 0 else outside
             for number, slot in enumerate(band.slots):
-                y += TRACK_SPACE if number else 0.0
+                if number:
+                    y += max([TRACK_SPACE] + [self.spaces.get(net, 0.0) for net in slot[2] + band.slots[number - 1][2]])
                 slot[0] = snap(y + slot[1] / 2)
                 y += slot[1]
             y += EDGE if index < len(self.bands) - 1 else outside
@@ -338,16 +339,18 @@ def bounding(shapes):
 class Channel:
     """Metal3 columns left of the groups, one per net that joins bands, groups, capacitors or a pin."""
 
-    def __init__(self, canvas, nets, right, widths=None):
+    def __init__(self, canvas, nets, right, widths=None, spaces=None):
         self.canvas, self.nets = canvas, list(nets)
-        self.widths = widths or {}
+        self.widths, spaces = widths or {}, spaces or {}
         self.columns = {}
         cursor = right
-        for net in self.nets:
+        for index, net in enumerate(self.nets):
+            if index:
+                cursor = snap(cursor - max(TRACK_SPACE, spaces.get(net, 0.0), spaces.get(self.nets[index - 1], 0.0)))
             width = self.widths.get(net, TRACK)
             self.columns[net] = (snap(cursor - width), snap(cursor))
-            cursor = snap(cursor - width - TRACK_SPACE)
-        self.left = cursor + TRACK_SPACE
+            cursor = snap(cursor - width)
+        self.left = cursor
         self.attached = {net: [] for net in self.nets}
         self.boxes = {}
 
