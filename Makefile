@@ -1,4 +1,5 @@
-PYTHON ?= .venv/bin/python
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 SPEC ?= specs/osi_lna.yaml
 SIZES ?= specs/osi_lna_sizes.yaml
@@ -11,6 +12,12 @@ GDS := $(BUILD)/gds/osi_lna.gds
 PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/blocks/*/*.py flugmid/blocks/*/*.j2)
 KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
 INPUTS := $(BUILD)/inputs.txt
+
+# The venv is made on first use. A PYTHON given on the command line (as the
+# tests do) is taken as it is, so no venv is made for it.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYTHON_READY := $(VENV)/.stamp
+endif
 
 .DELETE_ON_ERROR:
 .PHONY: all netlist layout test venv clean FORCE
@@ -27,12 +34,12 @@ $(INPUTS): FORCE
 	@mkdir -p $(@D)
 	@echo '$(SPEC) $(SIZES)' | cmp -s - $@ || echo '$(SPEC) $(SIZES)' > $@
 
-$(NETLIST): $(SPEC) $(SIZES) specs/corners.yaml $(PACKAGE) $(INPUTS)
+$(NETLIST): $(SPEC) $(SIZES) specs/corners.yaml $(PACKAGE) $(INPUTS) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid netlist --spec $(SPEC) --sizes $(SIZES) --out $@
 
 # The layout script may still be missing, so it is no prerequisite of its own:
 # the check then runs first and klayout reports the missing script.
-$(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(wildcard layout/osi_lna.py) $(INPUTS)
+$(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(wildcard layout/osi_lna.py) $(INPUTS) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid check --spec $(SPEC) --sizes $(SIZES)
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) \
@@ -40,7 +47,7 @@ $(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(wildcard layout/osi_lna.py) $(INPUTS)
 
 # Sign-off runs even after a failed unit test, so CI shows both; a failed
 # build skips it, because it would only judge stale or missing files.
-test:
+test: $(PYTHON_READY)
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	if $(MAKE) --no-print-directory netlist; then \
@@ -50,9 +57,12 @@ test:
 	fi; \
 	exit $$status
 
-venv:
-	python3 -m venv .venv
-	.venv/bin/python -m pip install --quiet -e '.[test]'
+venv: $(VENV)/.stamp
+
+$(VENV)/.stamp: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	@touch $@
 
 clean:
 	rm -rf $(BUILD)

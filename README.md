@@ -14,8 +14,11 @@ on the pending list.
 
 ## Commands
 
-    make venv    # the project's venv in .venv
     make         # the main job on the default spec in specs/
     make test    # the unit tests and `signoff run signoff/osi_lna.toml`
+    make layout  # the GDS in build/gds/
+    make venv    # only the project's venv in .venv
+
+Every target makes the venv on first use and refreshes it when `pyproject.toml` changes.
 
 Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`) and the review table (`doc/design_review.rst`).
