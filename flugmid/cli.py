@@ -20,6 +20,7 @@ def _parser():
         command.add_argument("--spec", default=DEFAULT_SPEC, help=f"default {DEFAULT_SPEC}")
         command.add_argument("--sizes", default=DEFAULT_SIZES, help=f"default {DEFAULT_SIZES}")
     netlisting.add_argument("--out", default=DEFAULT_NETLIST, help=f"default {DEFAULT_NETLIST}")
+    netlisting.add_argument("--template", help="a Jinja2 template in place of the block's own")
     return parser
 
 
@@ -32,7 +33,7 @@ def run(arguments):
         print(f"{arguments.sizes}: {len(block_sizes.devices)} devices of {block_sizes.cell}"
               f" within the {block_sizes.kit.NAME} rules")
     elif arguments.command == "netlist":
-        netlist.build(block_sizes, arguments.out, sizes_path=arguments.sizes)
+        netlist.build(block_sizes, arguments.out, sizes_path=arguments.sizes, template=arguments.template)
         print(f"{arguments.out}: written")
 
 

@@ -115,6 +115,7 @@ def write(text, out):
         raise
 
 
-def build(sizes, out, sizes_path=None):
-    block = load_block(sizes.cell, where=f"{sizes.path}: cell")
-    write(render(sizes, block.TEMPLATE, sizes_path), out)
+def build(sizes, out, sizes_path=None, template=None):
+    if template is None:
+        template = load_block(sizes.cell, where=f"{sizes.path}: cell").TEMPLATE
+    write(render(sizes, template, sizes_path), out)

@@ -121,8 +121,8 @@ def _read_toml(path):
         raise FlugmidError(f"{path}: not valid TOML ({error})") from None
 
 
-def load_corners(path, kit, referrer=None):
-    data = _read_referenced(read_yaml, referrer, "corners", path) if referrer else read_yaml(path)
+def load_corners(path, kit):
+    data = read_yaml(path)
     problems = [f"{path}: {key}: unknown key" for key in data if key != "corners"]
     table = data.get("corners")
     if not isinstance(table, dict) or not table:
@@ -229,7 +229,8 @@ def load(path):
         raise FlugmidError(*(f"{path}: {line}" for line in problems))
 
     # corners and locked limits
-    corners = load_corners(data["corners"], kit, referrer=path)
+    corners = _read_referenced(lambda corners_path: load_corners(corners_path, kit),
+                               path, "corners", data["corners"])
     limits_path = data["limits"]
     limits = _read_referenced(_read_toml, path, "limits", limits_path)
     if limits.get("kit") != kit.NAME:
@@ -237,7 +238,7 @@ def load(path):
     problems = _compare_corners(data["corners"], corners, limits_path,
                                 locked_corners(limits_path, limits))
     if problems:
-        raise FlugmidError(*problems)
+        raise FlugmidError(*(f"{path}: corners: {line}" for line in problems))
 
     return Spec(
         path=path,
