@@ -1,7 +1,9 @@
-"""IHP SG13G2 devices, grid, device limits and corner libraries."""
+"""IHP SG13G2 devices, grid, device limits, corner libraries and unit values of the passives."""
 
 import json
+import math
 import os
+import re
 from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
@@ -31,6 +33,12 @@ CORNER_SECTIONS = {
     "cap": ("cap_typ", "cap_bcs", "cap_wcs"),
 }
 
+# Unit values of the passives are read where the models state them: cap_carea
+# and rsh_rppd in each section of the corner libraries, and CJSW of cmim_core in
+# ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib, which no corner scales.
+CAPACITOR_LIBRARY = "capacitors_mod.lib"
+MIM_MODEL = "cmim_core"
+
 # The limits come from the parameter table of the kit's KLayout PCells, the
 # same table that the layout script draws from.
 TECH_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
@@ -59,6 +67,13 @@ class Limits:
 class Rules:
     grid_nm: int
     limits: dict
+
+
+@dataclass(frozen=True)
+class UnitValues:
+    mim_area: float        # F/um2
+    mim_perimeter: float   # F/um
+    rppd_sheet: float      # ohm per square
 
 
 def pdk_root():
@@ -180,3 +195,96 @@ def device_problems(model, w, l, ng=None):
                                  f" {_show(limits.max_area)} um2 (MIM.g)"))
 
     return problems
+
+
+# unit values of the passives
+def _spice_value(text, where):
+    # the bcs and wcs sections scale the typical value, as in 0.9*1.5E-15
+    value = 1.0
+    for factor in text.split("*"):
+        try:
+            value *= float(factor)
+        except ValueError:
+            value = math.nan
+    if not math.isfinite(value):
+        raise FlugmidError(f"{where}: cannot read the value {text!r}")
+    return value
+
+
+def _statements(path):
+    """The SPICE statements of a file, + lines joined and comments dropped."""
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="utf-8", errors="replace").splitlines()
+    except FileNotFoundError:
+        raise FlugmidError(f"{path}: no such file") from None
+    except OSError as error:
+        raise FlugmidError(f"{path}: cannot be read ({error})") from None
+
+    statements = []
+    for line in lines:
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+    return statements
+
+
+def _assignment(text, name, where):
+    assignments = re.findall(r"(\w+)\s*=\s*([^\s=()]+)", text)
+    values = [value for key, value in assignments if key.lower() == name.lower()]
+    if not values:
+        raise FlugmidError(f"{where}: missing")
+    if len(values) > 1:
+        raise FlugmidError(f"{where}: set {len(values)} times")
+    return _spice_value(values[0], where)
+
+
+def library_parameter(path, section, name):
+    """The .param NAME of the .LIB SECTION block of a corner library."""
+    where = f"{path}: {section}: {name}"
+    inside, found, text = False, False, []
+    for statement in _statements(path):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+            inside = found = True
+        elif keyword == ".endl":
+            inside = False
+        elif inside and keyword == ".param":
+            text.append(statement[len(words[0]):])
+    if not found:
+        raise FlugmidError(f"{path}: {section}: no such section")
+    return _assignment(" ".join(text), name, where)
+
+
+def model_parameter(path, model, name):
+    """Parameter NAME of the .model statement of MODEL."""
+    found = [statement for statement in _statements(path)
+             if re.match(rf"\.model\s+{re.escape(model)}\s", statement, re.I)]
+    if not found:
+        raise FlugmidError(f"{path}: .model {model}: missing")
+    if len(found) > 1:
+        raise FlugmidError(f"{path}: .model {model}: stated {len(found)} times")
+    return _assignment(found[0], name, f"{path}: .model {model}: {name}")
+
+
+@cache
+def unit_values(res="res_typ", cap="cap_typ"):
+    """MIM and rppd unit values of one resistor and one capacitor corner, as the models state them.
+
+    The cap_cmim subcircuit hands its core model w and l in um, so the model's CJ and CJSW are
+    per um2 and per um.
+    """
+    folder = pdk_root() / MODEL_FOLDER
+    values = UnitValues(
+        mim_area=library_parameter(folder / CORNER_LIBRARIES["cap"], cap, "cap_carea"),
+        mim_perimeter=model_parameter(folder / CAPACITOR_LIBRARY, MIM_MODEL, "CJSW"),
+        rppd_sheet=library_parameter(folder / CORNER_LIBRARIES["res"], res, "rsh_rppd"))
+    for field, value in vars(values).items():
+        if value <= 0:
+            raise FlugmidError(f"{folder}: {field} of {res} and {cap} is {value!r}, not a positive value")
+    return values
