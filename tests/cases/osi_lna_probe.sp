@@ -18,8 +18,8 @@ fbalp port 0 vsensp 0.70710678
 fbaln port 0 vsensn -0.70710678
 
 xdut inp inn outp outn trim0 trim1 trim2 trim3 irep vdd 0 osi_lna
-cload1 outp 0 20f
-cload2 outn 0 20f
+cload1 outp 0 {cload}
+cload2 outn 0 {cload}
 
 .control
 op
