@@ -26,7 +26,8 @@ cload2 outn 0 20f
 
 .control
 op
-let idd_ma = -(i(vdd) + i(virep)) * 1e3
+* virep hangs from vdd, so i(vdd) already carries the replica current
+let idd_ma = -i(vdd) * 1e3
 let replica_ua = i(virep) * 1e6
 let vout_v = (v(outp) + v(outn)) / 2
 print idd_ma replica_ua vout_v

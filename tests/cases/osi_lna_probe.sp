@@ -23,7 +23,7 @@ cload2 outn 0 {cload}
 
 .control
 op
-let idd_ma = -(i(vdd) + i(virep)) * 1e3
+let idd_ma = -i(vdd) * 1e3
 let irep_ua = i(virep) * 1e6
 let vdd_v = v(vdd)
 let vout_v = v(outp)

@@ -1,0 +1,113 @@
+"""The op bench's supply current against the sum of the block's own supply branches."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from flugmid import ngspice, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+OP_BENCH = ROOT / "benches/op.sp"
+BRANCHES = ROOT / "tests/cases/osi_lna_branches.sp"
+SUPPLY_PINS = ("VDD", "IREP")
+
+# The old sum of op.sp took the replica away again and read 0.8 % low at this
+# point, so the two decks must agree far more closely than that.
+TOLERANCE = 1e-4
+
+
+@pytest.fixture(scope="module")
+def block_spec():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        return spec.load("specs/osi_lna.yaml")
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("netlist") / "osi_lna.spice"
+    subprocess.run([sys.executable, "-m", "flugmid", "netlist", "--spec", "specs/osi_lna.yaml",
+                    "--sizes", "specs/osi_lna_sizes.yaml", "--out", str(out)], cwd=ROOT, check=True)
+    return out
+
+
+def with_ammeters(text, pins=SUPPLY_PINS):
+    """The netlist with a 0 V source between each pin and every instance terminal on it.
+
+    Returns the new text and the pin of each source.
+    """
+    lines, ammeters, inside = [], {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = True
+        elif words[:1] and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "Xx":
+            # terminals run up to the model, the word before the first parameter
+            first_parameter = next((index for index, word in enumerate(words) if "=" in word), None)
+            if first_parameter is None or first_parameter < 3:
+                raise ValueError(f"cannot tell the terminals from the model in {line!r}")
+            for index in range(1, first_parameter - 1):
+                if words[index].upper() in pins:
+                    source = f"vsupply_{words[0].lower()}_{index}"
+                    node = f"{words[index]}_{words[0]}_{index}"
+                    lines.append(f"{source} {words[index]} {node} 0")
+                    ammeters[source] = words[index].upper()
+                    words[index] = node
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines) + "\n", ammeters
+
+
+def deck(path, corner, temp, vdd, netlist):
+    title, body = path.read_text().split("\n", 1)
+    header = ngspice.models(corner.mos, corner.res, corner.cap) + [
+        f".temp {temp}", f".param vdd={vdd}", f".include {netlist}"]
+    return title + "\n" + "\n".join(header) + "\n" + body
+
+
+def test_with_ammeters_breaks_every_supply_terminal():
+    text, ammeters = with_ammeters(".subckt a VDD IREP VSS\n"
+                                   "XM1 OUT G VDD VDD sg13_lv_pmos w=1u l=1u ng=1\n"
+                                   "XR1 IREP OUT VSS rppd w=1u l=1u b=0\n"
+                                   "XC1 G OUT cap_cmim w=7u l=7u\n"
+                                   ".ends a\n")
+    assert ammeters == {"vsupply_xm1_3": "VDD", "vsupply_xm1_4": "VDD", "vsupply_xr1_1": "IREP"}
+    assert text.splitlines()[1:6] == [
+        "vsupply_xm1_3 VDD VDD_XM1_3 0",
+        "vsupply_xm1_4 VDD VDD_XM1_4 0",
+        "XM1 OUT G VDD_XM1_3 VDD_XM1_4 sg13_lv_pmos w=1u l=1u ng=1",
+        "vsupply_xr1_1 IREP IREP_XR1_1 0",
+        "XR1 IREP_XR1_1 OUT VSS rppd w=1u l=1u b=0",
+    ]
+
+
+@pytest.mark.parametrize("line", ["XM1 OUT G VDD VDD sg13_lv_pmos", "XM1 sg13_lv_pmos w=1u"])
+def test_with_ammeters_refuses_an_unreadable_instance(line):
+    with pytest.raises(ValueError, match="cannot tell the terminals"):
+        with_ammeters(f".subckt a VDD\n{line}\n.ends a\n")
+
+
+def test_op_current_counts_the_replica_once(block_spec, netlist, tmp_path):
+    corner = next(corner for corner in block_spec.corners if corner.name == "ss_bcs")
+    temp, vdd = min(block_spec.temperatures_c), block_spec.supply_v[1]
+
+    op = ngspice.run(deck(OP_BENCH, corner, temp, vdd, netlist), tmp_path / "op",
+                     want=("idd_ma", "replica_ua"))
+
+    text, ammeters = with_ammeters(netlist.read_text())
+    assert sorted(set(ammeters.values())) == sorted(SUPPLY_PINS), ammeters
+    metered = tmp_path / "osi_lna_ammeters.spice"
+    metered.write_text(text)
+    total = " + ".join(f"i(v.xdut.{name})" for name in ammeters)
+    control = f"let branches_ma = ({total}) * 1e3\nprint branches_ma\n.endc"
+    branch_deck = re.sub(r"^\.endc$", lambda _: control, deck(BRANCHES, corner, temp, vdd, metered),
+                         count=1, flags=re.M | re.I)
+    branches = ngspice.run(branch_deck, tmp_path / "branches", want=("branches_ma",))["branches_ma"]
+
+    assert op["idd_ma"] == pytest.approx(branches, rel=TOLERANCE)
+    # the old sum, supply less replica, must fall outside the tolerance
+    assert op["idd_ma"] - op["replica_ua"] * 1e-3 != pytest.approx(branches, rel=TOLERANCE)
