@@ -11,6 +11,9 @@ NETLIST := $(BUILD)/netlist/osi_lna.spice
 GDS := $(BUILD)/gds/osi_lna.gds
 PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/blocks/*/*.py flugmid/blocks/*/*.j2)
 KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
+LAYOUT_SOURCES := layout/osi_lna.py layout/rows.py layout/draw.py
+RING := $(BUILD)/reports/ring.txt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) klayout -zz
 INPUTS := $(BUILD)/inputs.txt
 
 # The venv is made on first use. A PYTHON given on the command line (as the
@@ -20,13 +23,15 @@ PYTHON_READY := $(VENV)/.stamp
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout test venv clean FORCE
+.PHONY: all netlist layout ring test venv clean FORCE
 
-all: netlist
+all: netlist layout ring
 
 netlist: $(NETLIST)
 
 layout: $(GDS)
+
+ring: $(RING)
 
 # Remember which spec and sizes were built, so that naming another file
 # rebuilds even when that file is older than the outputs.
@@ -37,21 +42,25 @@ $(INPUTS): FORCE
 $(NETLIST): $(SPEC) $(SIZES) specs/corners.yaml $(PACKAGE) $(INPUTS) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid netlist --spec $(SPEC) --sizes $(SIZES) --out $@
 
-# The layout script may still be missing, so it is no prerequisite of its own:
-# the check then runs first and klayout reports the missing script.
-$(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(wildcard layout/osi_lna.py) $(INPUTS) | $(PYTHON_READY)
+# A failed run must not leave the last GDS behind for sign-off to judge.
+$(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(LAYOUT_SOURCES) $(INPUTS) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid check --spec $(SPEC) --sizes $(SIZES)
 	@rm -f $@
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) \
-	klayout -zz -r layout/osi_lna.py -rd sizes=$(SIZES) -rd out=$@
+	$(KLAYOUT) -r layout/osi_lna.py -rd sizes=$(SIZES) -rd out=$@
+
+$(RING): $(GDS) layout/ring_check.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r layout/ring_check.py -rd gds=$< > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@cat $@
 
 # Sign-off runs even after a failed unit test, so CI shows both; a failed
 # build skips it, because it would only judge stale or missing files.
 test: $(PYTHON_READY)
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	if $(MAKE) --no-print-directory netlist; then \
+	if $(MAKE) --no-print-directory netlist layout ring; then \
 		signoff run signoff/osi_lna.toml || status=1; \
 	else \
 		status=1; \
