@@ -224,12 +224,12 @@ def trim(arguments):
 # calibrated core current over mismatch at the test condition
 
 def crossing(replica, target):
-    """The fractional code at which the replica current meets the target, by linear interpolation."""
+    """The fractional code at which the replica current meets the target, or None out of range."""
     for code in range(15):
         low, high = replica[code], replica[code + 1]
         if low <= target <= high:
             return code + (target - low) / (high - low)
-    raise StudyError(f"replica from {replica[0]:.3f} to {replica[15]:.3f} uA misses the target {target:.3f}")
+    return None
 
 
 def calibrated(arguments):
@@ -240,23 +240,35 @@ def calibrated(arguments):
     seeds = range(1, arguments.samples + 1)
     jobs = [(Path(arguments.out, "calibrated", f"seed_{seed}"), deck(netlist, "tt", 27, 1.2, seed, codes),
              wanted(codes)) for seed in seeds]
-    exact, stepped, supply = [], [], []
-    for figures in simulate(jobs):
+    exact, stepped, missed = [], [], []
+    for seed, figures in zip(seeds, simulate(jobs)):
         replica = [figures[f"replica_ua_c{code}"] for code in codes]
         m1 = [figures[f"m1_ua_c{code}"] for code in codes]
         position = crossing(replica, target)
+        if position is None:
+            end = 0 if replica[0] > target else 15
+            missed.append(f"seed {seed} ({replica[0]:.2f} to {replica[15]:.2f} uA, M1 {m1[end]:.0f} uA"
+                          f" at code {end})")
+            continue
         low = math.floor(position)
         exact.append(m1[low] + (position - low) * (m1[min(low + 1, 15)] - m1[low]))
-        code = next(code for code in codes if replica[code] >= target)
-        stepped.append(m1[code])
-        supply.append(figures[f"idd_ma_c{code}"])
+        stepped.append(m1[next(code for code in codes if replica[code] >= target)])
+    print(f"target replica current {target:.3f} uA; M1 without mismatch at code 8:"
+          f" {figures_nominal(arguments, netlist):.1f} uA")
+    print(f"{len(missed)} of {len(seeds)} samples cannot reach the target: {', '.join(missed) or 'none'}")
+    if len(exact) < 2:
+        raise StudyError("fewer than two samples reach the target")
     for name, values in (("M1 with the replica exactly on target", exact),
                          ("M1 at the first code at or above target", stepped)):
         mean = statistics.fmean(values)
-        print(f"{name}: mean {mean:.1f} uA, sigma/mean {100 * spread(values):.2f} %,"
+        print(f"{name} ({len(values)} samples): mean {mean:.1f} uA, sigma/mean {100 * spread(values):.2f} %,"
               f" from {min(values):.1f} to {max(values):.1f} uA ({100 * (min(values) / mean - 1):+.1f} %"
               f" to {100 * (max(values) / mean - 1):+.1f} %)")
-    print(f"supply at the calibrated code: from {min(supply):.4f} to {max(supply):.4f} mA")
+
+
+def figures_nominal(arguments, netlist):
+    folder = Path(arguments.out, "calibrated", "nominal")
+    return ngspice.parse((folder / "run.log").read_text())["m1_ua_c8"]
 
 
 # code 8 without mismatch over the corners, temperatures and supplies
