@@ -12,19 +12,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flugmid import ngspice  # noqa: E402
+from flugmid import ngspice, spec  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ"),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs"),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs"),
-    "sf": ("mos_sf", "res_typ", "cap_typ"),
-    "fs": ("mos_fs", "res_typ", "cap_typ"),
-    "ss_bcs": ("mos_ss", "res_bcs", "cap_bcs"),
-    "ff_wcs": ("mos_ff", "res_wcs", "cap_wcs"),
-}
+def _corners():
+    # the corner list of the default spec, read from the project's root
+    here = Path.cwd()
+    os.chdir(ROOT)
+    try:
+        return {corner.name: (corner.mos, corner.res, corner.cap) for corner in spec.load("specs/osi_lna.yaml").corners}
+    finally:
+        os.chdir(here)
+
+
+CORNERS = _corners()
 
 # Resistors go with the group whose current they set; the capacitors carry no DC current.
 GROUPS = {

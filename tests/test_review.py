@@ -79,6 +79,8 @@ def test_r8_coupling_and_gain_against_ngspice(design, corners, netlist, tmp_path
     bias = units.rppd_sheet * devices["RB1"].l / devices["RB1"].w
     result = equations.half_circuit(figures, coupling, bias, load, block_spec.load_ff * 1e-15, 2e9)
     gain_db = 20 * equations.math.log10(abs(result["gain"]))
+    print(f"\nr8 at tt: k1 {result['k1']:.3f} against {figures['k1_sim']:.3f}, k3 {result['k3']:.3f} against"
+          f" {figures['k3_sim']:.3f}, gain {gain_db:.2f} dB against {figures['gain_sim_db']:.2f} dB")
     assert result["k1"] == pytest.approx(figures["k1_sim"], rel=0.05)
     assert result["k3"] == pytest.approx(figures["k3_sim"], rel=0.05)
     assert gain_db == pytest.approx(figures["gain_sim_db"], abs=0.5)
