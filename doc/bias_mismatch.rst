@@ -10,16 +10,16 @@ below brings the worst sample to 2.93 mA and moves it to ff at 85 C. Four device
 ======  ==================  ====================  =============================================
 Device  before (W/L, ng)    after (W/L, ng)       reason
 ======  ==================  ====================  =============================================
-MN1     10 / 2.0 um, 10     20 / 4.0 um, 5        same W/L and four times the area in the
-MN2     40 / 2.0 um, 40     80 / 4.0 um, 20       constant-gm reference
-MP1     10 / 2.0 um, 10     20 / 4.0 um, 5
-MP2     10 / 2.0 um, 10     20 / 4.0 um, 5
+MN1     10 / 2.0 um, 10     20 / 4.0 um, 20       same W/L and four times the area in the
+MN2     40 / 2.0 um, 40     80 / 4.0 um, 80       constant-gm reference
+MP1     10 / 2.0 um, 10     20 / 4.0 um, 20
+MP2     10 / 2.0 um, 10     20 / 4.0 um, 20
 MPX     2.6 / 0.5 um, 2     1.38 / 0.18 um, 3     corner and temperature spread, trim coverage
 ======  ==================  ====================  =============================================
 
-The study ran the reference with 1 um fingers (ng equal to W). The committed sizes draw the same W and L in
-4 um fingers, which keeps the reference rows of the layout a quarter as long. The sign-off figures in
-``doc/hand_sizing.rst`` come from the committed sizes.
+The reference keeps 1 um fingers. The same W and L drawn in 4 um fingers (ng of 5, 20, 5 and 5) was tried
+for a shorter layout, but it lowered the supply current at tt, 27 C, 1.2 V from 1.88 mA to 1.65 mA, so the
+narrow fingers are part of the sizing.
 
 Every other device, the core included, is as it was.
 
