@@ -16,9 +16,11 @@ R3   Replica with its drain at VDD tracks the     serious   Replica is a 1/48 co
      core poorly                                            (MR1, MR3, scaled rppd)                          follows_outp``: drain within 25 mV of OUTP and the
                                                                                                              core-to-replica ratio within half an LSB over the
                                                                                                              seven corners (passes, schematic)
-R4   3 mA budget does not close with a            serious   Constant-gm reference with rppd and rsil in      ``test_r4_current_at_ss_bcs_hot_high_supply``
-     resistor-from-VDD reference                            series, budget line in ``doc/hand_sizing.rst``   (2.63 mA at ss_bcs, 85 C, 1.32 V, code 8), and the
-                                                                                                             current row over 28 points
+R4   3 mA budget does not close with a            serious   Constant-gm reference with rppd and rsil in      ``test_r4_current_at_ss_bcs_hot_high_supply``,
+     resistor-from-VDD reference                            series, budget line in                           the current rows over 28 points and 560
+                                                            ``doc/bias_mismatch.rst``                        samples (2.514 and 2.870 mA after extraction),
+                                                                                                             and the drift bench (stretch rows drift_hot
+                                                                                                             1.186, drift_cold 1.066)
 R5   Start-up check of a self-biased reference    serious   Start bench from the zero state, startup row,    Step 5 and 8 (pending ``flugmid:review:R5``). The
      cannot fail                                            planted fault removing the start-up device       start-up device MS1 is in the schematic.
 R6   ngspice .sp refers NF to the circuit         serious   F = 1 + (F_sim - 1) T/290, pad test at 85 C      Step 4 (pending ``flugmid:review:R6``)
@@ -36,13 +38,29 @@ Second reading of the plan
 --------------------------
 
 1. The replica's own mismatch sets the core current after calibration, and no binding row samples mismatch.
-   With the replica now at 1/48 (one finger of 1.0 um at 0.13 um for MR1) the case applies as written. No
-   Monte Carlo run has been made yet. It stays open as ``flugmid:review:second_replica_mismatch`` until the
-   calibration step simulates the calibrated current, gain and S11 over mismatch.
+   The case holds. The mismatch study (``doc/bias_mismatch.rst``) calibrated each of 40 samples at tt:
+   with the replica exactly on target, M1 lands between -20.4 % and +23.8 % of its mean (9.6 % sigma), and
+   8 samples cannot reach the target with any code. MR1 and MND cannot grow at 0.13 um under the 1/40 rule,
+   and a longer replica stops tracking the core. It stays open as ``flugmid:review:second_replica_mismatch``
+   until the calibration step runs gain and S11 over the calibrated samples.
 
-2. A constant-gm reference cannot meet the 1.12 current factor at 85 C. With an rppd resistor alone the
-   reference current rose by 1.20 at tt from 27 C, 1.2 V to 85 C, 1.32 V, so the case held. The reference
-   resistor now has an rsil share in series (the suggested fix), and the reference current rises by 1.14 at
-   ss_bcs. The whole block rises by only 1.067 there, because the MPX to MND mirror gain falls with
-   temperature. The same mirror makes the cold, high-supply point the binding one (1.18 at ss_bcs, -40 C,
-   1.32 V), which stays open as ``flugmid:review:second_cold_current``.
+2. A constant-gm reference cannot meet the 1.12 current factor at 85 C. The case held for the first sizes
+   (1.20 with an rppd resistor alone at tt). The rsil share brought the block to 1.067 at ss_bcs, but the
+   resize for ``current_mismatch`` (shorter MPX) made the hot factor 1.17 to 1.19 over the corners. The
+   supply step alone gives 1.11 to 1.12, mostly through M1, whose drain follows VDD, so no reference can
+   close it by itself. The ``drift`` bench prints both factors as stretch rows, and the current rows hold
+   with margin because the calibrated current is lower than the plan assumed. It stays open as
+   ``flugmid:review:second_drift_factor``.
+
+Measured at the first landing
+-----------------------------
+
+M1. Bias network over mismatch. The bias mirrors were studied group by group and the reference and MPX
+resized (``doc/bias_mismatch.rst``). The ``current_mismatch`` row now holds after extraction, worst
+2.870 mA at ff, 85 C, 1.32 V (``make test`` at commit 416fbbc), where 29 of 560 schematic samples were above
+3 mA before. The spread itself did not shrink (M1 sigma 7.1 % before, 7.9 % after), because the dominant
+devices are the 0.13 um diodes that must track the core.
+
+M2. Current row sign. ``benches/op.sp`` counts the supply once, and ``tests/test_current.py`` holds it
+against the sum of 20 supply-side ammeters from a second deck at ss_bcs, -40 C, 1.32 V (agreement within
+1e-4, and the old sum outside it).

@@ -1,15 +1,16 @@
 Hand sizing of the OSI LNA
 ==========================
 
-The block is sized by hand for the first layout, with the trim word held at mid-scale (code 8). The sizes
-live in ``specs/osi_lna_sizes.yaml`` and both the netlist template and the layout script read them.
+The block is sized from a hand calculation for the first layout, with the trim word held at mid-scale
+(code 8). The sizes live in ``specs/osi_lna_sizes.yaml`` and both the netlist template and the layout script
+read them. The bias network was resized afterwards from a mismatch study (``doc/bias_mismatch.rst``).
 
 Core
 ----
 
-M1 and M2 are 48 fingers of 1.0 um at 0.13 um, about 1 mA each at tt. M3 and M4 are 48 fingers of 0.3 um, so
+M1 and M2 are 48 fingers of 1.0 um at 0.13 um, 0.90 mA each at tt. M3 and M4 are 48 fingers of 0.3 um, so
 the replica can be one finger of each (1/48). Each load is a 700 ohm rppd. The output common mode then sits near
-0.67 V at 1.2 V, which keeps M3 in saturation (the first attempt at 0.17 V across M3 put it in triode and
+0.71 V at 1.2 V, which keeps M3 in saturation (the first attempt at 0.17 V across M3 put it in triode and
 lost 6 dB of gain).
 
 The coupling ratio comes from the whole gate node. With the input driven differentially (+1 on INP, -1 on
@@ -33,60 +34,75 @@ and ``flugmid.blocks.osi_lna.equations.half_circuit`` solves the three nodes tog
 ================================  ===========  ==========  =====================
 Quantity at tt, 27 C, 1.2 V        hand         ngspice     thesis form
 ================================  ===========  ==========  =====================
-coupling ratio of M1 (k1)          0.823        0.824
-coupling ratio of M3 (k3)          0.957        0.956
-differential gain at 2 GHz         20.04 dB     20.02 dB    23.8 dB
+coupling ratio of M1 (k1)          0.832        0.833
+coupling ratio of M3 (k3)          0.959        0.958
+differential gain at 2 GHz         19.54 dB     19.52 dB    23.0 dB
 ================================  ===========  ==========  =====================
 
-The hand and ngspice columns come from ``tests/test_review.py::test_r8_coupling_and_gain_against_ngspice``
-on the schematic netlist. The thesis form Av = (2 gm1 + gm3) RL/2 overestimates the gain by 3.8 dB, as the
-design review found.
+The hand and ngspice columns are printed by ``pytest -s tests/test_review.py -k r8`` on the schematic netlist
+at commit 416fbbc. The thesis form Av = (2 gm1 + gm3) RL/2, with gm1 = 9.28 mS, gm3 = 1.81 mS and 694 ohm
+from the same operating point, overestimates the gain by 3.5 dB, as the design review found.
 
 Bias and trim
 -------------
 
-A constant-gm cell (MN1, MN2 at K = 4, MP1, MP2, all L = 2 um) sets about 8.5 uA at tt. Its resistor is an
-rppd in series with four rsil segments, so the resistance rises with temperature and the current rises
-less than a plain rppd would give. With the rppd alone the reference current rose by 1.20 from 27 C and
-1.2 V to 85 C and 1.32 V at tt. With the rsil share it rises by 1.14 at ss_bcs. The start-up device MS1
-injects current from NB into NA while NS is high. MS2 (0.3 um by 10 um) pulls NS up weakly and MS3 pulls it
-down once NA is up, so MS1 is off in normal operation (NS is at 5 mV at tt).
+A constant-gm cell (MN1, MN2 at K = 4, MP1, MP2, all L = 4 um) sets the reference current. Its resistor is
+an rppd in series with four rsil segments (tc1 of 170 and 3100 ppm/K in the kit's models), so the
+resistance rises with temperature and the current rises less than a plain rppd would give. The start-up
+device MS1 injects current from NB into NA while NS is high. MS2 (0.3 um by 10 um) pulls NS up weakly and
+MS3 pulls it down once NA is up, so MS1 is off in normal operation.
 
-The trim mirror sinks (17 + code) unit currents of about 0.85 uA from the VBP diode MPD. Each unit is an
-NMOS at L = 3 um with an NMOS switch below it, and the base has a switch tied on, so every branch sees the
-same series device. MPD (3 fingers of 0.3 um) sets VBP for M3 and M4 at a ratio of 16. MPX mirrors MPD into
-the VBN diode MND at L = 0.5 um, which holds its current against the supply better than a 0.13 um device,
-and MND (one finger of 1.0 um) sets M1 and M2 at a ratio of 48. Every bias branch carries less than 1/40
-of the M1 current at all 28 points (largest 1/43 for the MND branch).
+The trim mirror sinks (17 + code) unit currents from the VBP diode MPD. Each unit is an NMOS at L = 3 um with
+an NMOS switch below it, and the base has a switch tied on, so every branch sees the same series device.
+MPD (3 fingers of 0.3 um) sets VBP for M3 and M4 at a ratio of 16. MPX (3 fingers of 0.46 um at 0.18 um)
+mirrors MPD into the VBN diode MND, and MND (one finger of 1.0 um) sets M1 and M2 at a ratio of 48. Every
+bias branch carries less than 1/40 of the M1 current at all 28 points (largest 1/47.5 for the MND branch).
 
-The replica (MR1, MR3 and a 64.3 um rppd, all 1/48 of one output branch) has its drain within 8 mV of OUTP
-at the seven corners at the test condition (``test_r3_replica_drain_follows_outp``).
+The replica (MR1, MR3 and a 64.3 um rppd, all 1/48 of one output branch) has its drain within 25 mV of OUTP
+and the core-to-replica ratio within half an LSB over the seven corners at the test condition
+(``test_r3_replica_drain_follows_outp``).
 
 Current budget
 --------------
 
-The budget line at ss_bcs, with the code held, is
+The budget line, its factors and the calibrated current over mismatch are in ``doc/bias_mismatch.rst``.
+With the code held at 8 the block draws 1.875 mA at tt, 27 C, 1.2 V. The ``drift`` bench moves one run
+from the test condition to 85 C and to -40 C at 1.32 V, and its factors are printed as the stretch rows
+``drift_hot`` and ``drift_cold`` (limit 1.12, the figure that the budget line of the plan allowed):
 
-   2.46 mA (27 C, 1.2 V) x 1.067 (85 C, 1.32 V) x 1.04 (one LSB) = 2.73 mA
+==============  =======================  =========================================
+Factor          worst over the corners   note
+==============  =======================  =========================================
+85 C, 1.32 V    1.186 (sf)               1.168 to 1.186, above the plan's 1.12
+-40 C, 1.32 V   1.066 (ss)               1.046 to 1.066
+==============  =======================  =========================================
 
-against the 3 mA limit, before any tracking error. Note that the cold point is now the binding one: at
-ss_bcs, -40 C and 1.32 V the block draws 2.91 mA at code 8, a factor of 1.18 over the test condition,
-because the MPX and MND mirror gains rise at low temperature. One more LSB there would reach 3.02 mA.
-The 85 C figure is checked by ``test_r4_current_at_ss_bcs_hot_high_supply``.
+These come from ``make test`` (``signoff run signoff/osi_lna.toml``) at commit 416fbbc on the extracted
+netlist. A scratch copy of the drift deck (not committed) that makes the two moves one at a time, run on
+the schematic of commit 416fbbc, gave 1.110 to 1.123 for the supply step alone (27 C) and 1.056 to 1.068
+for the temperature step alone (1.2 V), so the supply step by itself uses the whole 1.12. The supply step mostly comes from M1, whose drain follows VDD. The current rows still
+hold, because the calibrated current is lower than the plan assumed. The drift bench was checked against
+separate op runs at ss_bcs (before the resize): 2.4826 mA at the test condition, 1.0667 to 85 C and 1.1803
+to -40 C from the op bench against 1.0668 and 1.1803 from the drift bench.
 
-Schematic results over the 28 points
-------------------------------------
+Results after extraction over the 28 points
+-------------------------------------------
 
-These figures come from ``signoff run signoff/osi_lna.toml`` on the schematic netlist (no layout yet), code 8.
+These figures come from ``make test`` at commit 416fbbc, which runs ``signoff run signoff/osi_lna.toml`` on
+the netlist extracted from the layout (code 8). The schematic figures of the same sizes are in
+``doc/bias_mismatch.rst``.
 
 ================  =============================  =========================
 Row               worst                          point
 ================  =============================  =========================
-gain              18.61 dB (limit 15)            ff, 85 C, 1.08 V
-flatness          0.394 dB (limit 3)             ss, 85 C, 1.08 V
-current           2.906 mA (limit 3)             ss_bcs, -40 C, 1.32 V
-flatness_wide     1.67 dB (stretch, limit 3)     ss, 85 C, 1.08 V
+gain              16.69 dB (limit 15)            sf, 85 C, 1.08 V
+flatness          1.362 dB (limit 3)             ss, -40 C, 1.08 V
+current           2.514 mA (limit 3)             ff, 85 C, 1.32 V
+current_mismatch  2.870 mA (limit 3)             ff, 85 C, 1.32 V, sample 36
+flatness_wide     4.50 dB (stretch, limit 3)     ss, -40 C, 1.08 V
+area              38436 um2 (stretch, 20000)     bounding box
 ================  =============================  =========================
 
-With an ideal source the worst schematic S11 was -11.05 dB at ff_wcs, 85 C, 1.08 V, from a sweep of our
-own that is not committed. The sp bench of step 4 will measure it properly.
+Extraction costs about 2 dB of gain and 1 dB of flatness against the schematic. The wiring capacitance
+that matters is listed in ``doc/layout.rst``. S11, NF and IIP3 have no bench yet. With less M1 current
+after the resize, S11 is the row at risk, because its schematic margin was about 1 dB before.

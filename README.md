@@ -3,8 +3,8 @@
 flugmid sizes inductorless wideband receiver blocks on IHP SG13G2 and carries them to a signed-off layout. The first
 block is the OSI DCCC CG LNA (`osi_lna`): a hand-sized schematic with its constant-gm reference, 4-bit trim
 and replica, rendered from `specs/osi_lna_sizes.yaml` through a Jinja2 template, with ngspice benches in
-`benches/`. The layout script is not in the build yet, so sign-off judges the schematic and lists every open item
-in `signoff/pending`.
+`benches/`. The layout script `layout/osi_lna.py` draws the same sizes with the kit's PCells in KLayout, and
+sign-off judges the netlist extracted from that layout. Every open item is listed in `signoff/pending`.
 
 ## Required tools
 
@@ -14,11 +14,14 @@ on the pending list.
 
 ## Commands
 
-    make         # the main job on the default spec in specs/
+    make         # netlist, layout and guard ring rule on the default spec in specs/
     make test    # the unit tests and `signoff run signoff/osi_lna.toml`
-    make layout  # the GDS in build/gds/
+    make layout  # only the GDS in build/gds/
+    make ring    # only the guard ring rule on that GDS, report in build/reports/
     make venv    # only the project's venv in .venv
 
 Every target makes the venv on first use and refreshes it when `pyproject.toml` changes.
 
-Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`) and the review table (`doc/design_review.rst`).
+Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the bias network over mismatch
+(`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`) and the review table (`doc/design_review.rst`). The
+mismatch study that sized the bias network is `study/mismatch.py`, which runs outside CI.
