@@ -47,6 +47,28 @@ template has it.
 
 Every pin is a label on its Metal3 column in the top cell, at the column's upper end.
 
+Extracted wiring
+----------------
+
+``make test`` at commit 416fbbc gives a block of 125.4 um by 306.5 um (38436 um2 against the 20000 um2 of
+the area stretch row), clean in DRC, LVS and extraction. The wiring capacitance of the RF nets in the
+extracted netlist (``build/signoff/osi_lna/netlists/osi_lna.spice``), summed over every capacitor on the
+net, is:
+
+=====  ========  ==============================================
+Net    total     largest parts
+=====  ========  ==============================================
+OUTP   62.8 fF   INP 17.1, VSS 15.0, VDD 13.3, OUTN 7.8
+OUTN   68.6 fF   VDD 20.4, INN 17.6, VSS 14.9, OUTP 7.8
+INP    65.0 fF   VSS 25.1, OUTP 17.1, INN 9.4
+INN    62.1 fF   VSS 20.8, OUTN 17.6, INP 9.4
+G1     39.3 fF   VSS 23.6, G2 4.8, INN 4.6
+G3     35.4 fF   VSS 14.2, VDD 8.4, G4 4.3
+=====  ========  ==============================================
+
+Most of the coupling from each output to its own input sits inside the input pair, where drain and source
+columns alternate. OUTN carries about 6 fF more than OUTP, mostly towards VDD.
+
 Guard ring rule
 ---------------
 
