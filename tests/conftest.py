@@ -24,6 +24,15 @@ def make():
                                     *map(str, arguments)])
 
 
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """The schematic netlist of the default spec and sizes."""
+    out = tmp_path_factory.mktemp("netlist") / "osi_lna.spice"
+    subprocess.run([sys.executable, "-m", "flugmid", "netlist", "--spec", "specs/osi_lna.yaml",
+                    "--sizes", "specs/osi_lna_sizes.yaml", "--out", str(out)], cwd=ROOT, check=True)
+    return out
+
+
 @pytest.fixture
 def netlist_out(tmp_path):
     return tmp_path / "netlist" / "osi_lna.spice"

@@ -1,7 +1,5 @@
 """The op bench's supply current against the sum of the block's own supply branches."""
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -23,14 +21,6 @@ def block_spec():
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(ROOT)
         return spec.load("specs/osi_lna.yaml")
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist") / "osi_lna.spice"
-    subprocess.run([sys.executable, "-m", "flugmid", "netlist", "--spec", "specs/osi_lna.yaml",
-                    "--sizes", "specs/osi_lna_sizes.yaml", "--out", str(out)], cwd=ROOT, check=True)
-    return out
 
 
 def with_ammeters(text, pins=SUPPLY_PINS):

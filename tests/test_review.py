@@ -1,6 +1,4 @@
 """Design review findings R3, R4 and R8 on the schematic netlist, with the trim code held at 8."""
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -24,14 +22,6 @@ def design():
 @pytest.fixture(scope="module")
 def corners(design):
     return {corner.name: corner for corner in design[0].corners}
-
-
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist") / "osi_lna.spice"
-    subprocess.run([sys.executable, "-m", "flugmid", "netlist", "--spec", "specs/osi_lna.yaml",
-                    "--sizes", "specs/osi_lna_sizes.yaml", "--out", str(out)], cwd=ROOT, check=True)
-    return out
 
 
 def probe(netlist, folder, corner, temp, vdd, load_ff):
