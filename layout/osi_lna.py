@@ -118,7 +118,7 @@ def split(ng, parts):
 
 
 # common-centroid pairs
-def pair(canvas, channel, table, first, second, bulk, tap):
+def pair(canvas, table, first, second, bulk, tap):
     """Two devices as ABBA over BAAB, a dummy finger at each end of each row, in a tap ring on the bulk net."""
     a, b = table[first], table[second]
     if (a["w"], a["l"], a["ng"]) != (b["w"], b["l"], b["ng"]):
@@ -138,7 +138,7 @@ def pair(canvas, channel, table, first, second, bulk, tap):
                  (second, parts_b[1], nets_b), (first, parts_a[1], nets_a)], False)
     upper = row([(second, parts_b[2], nets_b), (first, parts_a[2], nets_a),
                  (first, parts_a[3], nets_a), (second, parts_b[3], nets_b)], True)
-    return Group(canvas, f"{first}{second}", [lower, upper], channel, tap=tap, tap_net=bulk, widths=WIDE, spaces=APART)
+    return Group(canvas, f"{first}{second}", [lower, upper], tap=tap, tap_net=bulk, widths=WIDE, spaces=APART)
 
 
 # bias devices, filled into rows
@@ -220,19 +220,17 @@ def build(table):
     if missing or extra:
         raise LayoutError(f"the sizes and the layout's device list differ: missing {missing}, unknown {extra}")
 
-    # every net that joins two places gets a column; the channel is ordered RF nets first
-    channel = Channel(canvas, [], 0.0)
     rails = {"widths": WIDE, "spaces": APART}
     groups = [
-        pair(canvas, channel, table, "M1", "M2", "VSS", "ptap"),
-        pair(canvas, channel, table, "M3", "M4", "VDD", "ntap"),
+        pair(canvas, table, "M1", "M2", "VSS", "ptap"),
+        pair(canvas, table, "M3", "M4", "VDD", "ntap"),
         Group(canvas, "resistors", [Row(sum((units_of(table, name) for name in row), []), align="left")
-                                    for row in RESISTORS], channel, tap="ptap", tap_net="VSS", shared=False, **rails),
-        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), channel, tap="ptap", tap_net="VSS", shared=False,
-              **rails),
-        Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), channel, tap="ntap", tap_net="VDD", shared=False,
-              **rails),
+                                    for row in RESISTORS], tap="ptap", tap_net="VSS", shared=False, **rails),
+        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), tap="ptap", tap_net="VSS", shared=False, **rails),
+        Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), tap="ntap", tap_net="VDD", shared=False, **rails),
     ]
+
+    # every net that joins two places gets a column, RF nets nearest the groups
     count = {}
     for group in groups:
         for net, bands in group.places.items():
@@ -242,12 +240,11 @@ def build(table):
             count[net] = count.get(net, 0) + 1
     order = ["INP", "INN", "G1", "G2", "G3", "G4", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"]
     joined = [net for net in order if net in count] + sorted(net for net in count if net not in order)
-    nets = [net for net in joined if count[net] > 1 or net in PINS]
-    channel.__init__(canvas, nets, -1.8, WIDE, APART)
+    channel = Channel(canvas, [net for net in joined if count[net] > 1 or net in PINS], -1.8, WIDE, APART)
 
     y = 0.0
     for group in groups:
-        group.draw(0.0, y + (group.ring_width if group.tap else 0.0))
+        group.draw(0.0, y + (group.ring_width if group.tap else 0.0), channel)
         y = group.box.y2 + GROUP_GAP
     capacitor_column(canvas, channel, table, channel.left - 1.0, 0.0)
     channel.draw()

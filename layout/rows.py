@@ -74,11 +74,12 @@ class Band:
 
 
 class Group:
-    """Rows between bands. widths: track width by net; channel: the shared Metal3 columns."""
+    """Rows between bands. widths: track width by net; spaces: the least space around a net's tracks."""
 
-    def __init__(self, canvas, name, rows, channel, tap=None, tap_net=None, widths=None, spaces=None, shared=True,
+    def __init__(self, canvas, name, rows, tap=None, tap_net=None, widths=None, spaces=None, shared=True,
                  ring_gap=0.6, ring_width=0.6, min_width=0.0):
-        self.canvas, self.name, self.rows, self.channel, self.shared = canvas, name, rows, channel, shared
+        self.canvas, self.name, self.rows, self.shared = canvas, name, rows, shared
+        self.channel = None
         self.tap, self.tap_net = tap, tap_net
         self.widths, self.spaces = widths or {}, spaces or {}
         self.ring_gap, self.ring_width, self.min_width = ring_gap, ring_width, min_width
@@ -249,8 +250,9 @@ class Group:
         return self.rows[band // 2] if band % 2 == 0 else None
 
     # drawing
-    def draw(self, x, y):
-        """Draw with the group's origin at (x, y); returns self with every box in the top frame."""
+    def draw(self, x, y, channel):
+        """Draw with the group's origin at (x, y), wired to the channel's columns; returns self in the top frame."""
+        self.channel = channel
         self.plan()
         self.arrange()
         self.ox, self.oy = snap(x), snap(y)
