@@ -104,5 +104,8 @@ area              38436 um2 (stretch, 20000)     bounding box
 ================  =============================  =========================
 
 Extraction costs about 2 dB of gain and 1 dB of flatness against the schematic. The wiring capacitance
-that matters is listed in ``doc/layout.rst``. S11, NF and IIP3 have no bench yet. With less M1 current
-after the resize, S11 is the row at risk, because its schematic margin was about 1 dB before.
+that matters is listed in ``doc/layout.rst``. S11, NF and IIP3 have no bench yet. S11 was the row at risk
+after the resize, which lowered the M1 current. A scratch copy of the ac bench (not committed) that reads the
+input impedance at the 50 ohm balun port gives a worst S11 over the 28 points of -11.27 dB after extraction
+and -10.95 dB on the schematic, both at ff_wcs, 85 C, 1.08 V, with the sizes of commit 416fbbc. The sp bench
+of step 4 will measure it properly.
