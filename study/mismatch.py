@@ -43,7 +43,8 @@ GROUPS = {group: names.split() for group, names in GROUPS.items()}
 BRANCHES = {"mn1": "sg13_lv_nmos", "mn2": "sg13_lv_nmos", "mpd": "sg13_lv_pmos", "mnd": "sg13_lv_nmos",
             "mr1": "sg13_lv_nmos"}
 
-INSTANCE = re.compile(r"^X(\w+)\s", re.M)
+# Every line that opens with a letter is a device, and SPICE reads X and x alike.
+DEVICE = re.compile(r"^([A-Za-z])(\S*)", re.M)
 WORKERS = 4
 
 
@@ -53,22 +54,30 @@ class StudyError(RuntimeError):
 
 def study_netlist(netlist, enabled):
     """The netlist with mm_ok=0 on every instance outside the enabled devices."""
-    found = INSTANCE.findall(netlist)
+    devices = DEVICE.findall(netlist)
+    found = {name.upper() for letter, name in devices if letter in "Xx"}
+    primitives = {letter + name for letter, name in devices if letter not in "Xx"}
     known = {name for names in GROUPS.values() for name in names}
-    strangers = sorted(set(found) - known)
-    missing = sorted(known - set(found))
+    strangers = sorted(found - known) + sorted(primitives)
+    missing = sorted(known - found)
     if strangers or missing:
         raise StudyError(f"netlist and groups differ: not grouped {strangers}, not in the netlist {missing}")
+    enabled = {name.upper() for name in enabled}
+    unknown = sorted(enabled - found)
+    if unknown:
+        raise StudyError(f"no such device in the netlist: {', '.join(unknown)}")
 
     def rewrite(line):
-        match = INSTANCE.match(line)
-        if match and match[1] not in enabled:
+        match = DEVICE.match(line)
+        if match and match[1] in "Xx" and match[2].upper() not in enabled:
             return line + " mm_ok=0"
         return line
     return "\n".join(rewrite(line) for line in netlist.splitlines()) + "\n"
 
 
 def bits(code, vdd):
+    if not 0 <= code <= 15:
+        raise StudyError(f"trim code {code} is outside 0 to 15")
     return [vdd if code >> bit & 1 else 0.0 for bit in range(4)]
 
 
@@ -142,13 +151,20 @@ def wanted(codes):
 
 def subckt(path):
     text = Path(path).read_text()
-    if ".subckt osi_lna" not in text or ".ends" not in text:
+    opened = re.search(r"^\.subckt\s+osi_lna\s", text, re.M | re.I)
+    if not opened or not re.search(r"^\.ends\b", text[opened.end():], re.M | re.I):
         raise StudyError(f"{path}: no osi_lna subcircuit")
     return text
 
 
 def spread(values):
+    """Sample sigma over mean of two or more currents."""
+    values = list(values)
+    if len(values) < 2 or not all(math.isfinite(value) for value in values):
+        raise StudyError(f"sigma over mean needs two or more finite values, not {values}")
     mean = statistics.fmean(values)
+    if mean <= 0:
+        raise StudyError(f"sigma over mean of currents with a mean of {mean}")
     return statistics.stdev(values) / mean
 
 
@@ -226,10 +242,19 @@ def trim(arguments):
 # calibrated core current over mismatch at the test condition
 
 def crossing(replica, target):
-    """The fractional code at which the replica current meets the target, or None out of range."""
+    """The fractional code at which the replica current, rising with the code, first meets the target.
+
+    None when no step from one code to the next rises through the target.
+    """
+    if len(replica) != 16 or not all(math.isfinite(value) for value in [*replica, target]):
+        raise StudyError(f"a crossing needs 16 finite replica currents and a finite target,"
+                         f" not {replica} and {target}")
     for code in range(15):
         low, high = replica[code], replica[code + 1]
         if low <= target <= high:
+            # a flat step on the target would divide by zero
+            if high == low:
+                return float(code)
             return code + (target - low) / (high - low)
     return None
 
