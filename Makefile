@@ -15,6 +15,11 @@ LAYOUT_SOURCES := layout/osi_lna.py layout/rows.py layout/draw.py
 RING := $(BUILD)/reports/ring.txt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) klayout -zz
 INPUTS := $(BUILD)/inputs.txt
+GMID := $(BUILD)/gmid
+TABLES := $(foreach corner,tt ss ff sf fs,$(GMID)/ihp-sg13g2_$(corner).npz)
+MOS_MODEL_FILES := $(wildcard $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/,\
+	models/cornerMOSlv.lib models/sg13g2_moslv_mod.lib models/sg13g2_moslv_parm.lib osdi/psp103.osdi))
+GMID_SOURCES := flugmid/gmid.py flugmid/ngspice.py $(KIT_SOURCES)
 
 # The venv is made on first use. A PYTHON given on the command line (as the
 # tests do) is taken as it is, so no venv is made for it.
@@ -23,15 +28,17 @@ PYTHON_READY := $(VENV)/.stamp
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout ring test venv clean FORCE
+.PHONY: all netlist layout ring tables test venv clean FORCE
 
-all: netlist layout ring
+all: netlist layout ring tables
 
 netlist: $(NETLIST)
 
 layout: $(GDS)
 
 ring: $(RING)
+
+tables: $(TABLES)
 
 # Remember which spec and sizes were built, so that naming another file
 # rebuilds even when that file is older than the outputs.
@@ -55,11 +62,20 @@ $(RING): $(GDS) layout/ring_check.py
 	@mv $@.tmp $@
 	@cat $@
 
+# The tables take their lengths from the sizes file, so naming another one rebuilds them.
+$(GMID)/sizes.txt: FORCE
+	@mkdir -p $(@D)
+	@echo '$(SIZES)' | cmp -s - $@ || echo '$(SIZES)' > $@
+
+# One ngspice process per MOS corner, as many side by side as there are usable cores
+$(TABLES) &: $(GMID_SOURCES) $(SIZES) $(GMID)/sizes.txt $(MOS_MODEL_FILES) | $(PYTHON_READY)
+	$(PYTHON) -m flugmid.gmid --sizes $(SIZES) --out $(GMID) $(if $(GMID_JOBS),--jobs $(GMID_JOBS))
+
 # Sign-off runs even after a failed unit test, so CI shows both; a failed
 # build skips it, because it would only judge stale or missing files.
-test: $(PYTHON_READY)
+test: $(PYTHON_READY) $(TABLES)
 	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	FLUGMID_TABLES=$(GMID) $(PYTHON) -m pytest -q tests || status=1; \
 	if $(MAKE) --no-print-directory netlist layout ring; then \
 		signoff run signoff/osi_lna.toml || status=1; \
 	else \

@@ -1,9 +1,10 @@
 """Command line of flugmid."""
 
 import argparse
+import math
 import sys
 
-from flugmid import FlugmidError, netlist, sizes, spec
+from flugmid import FlugmidError, gmid, netlist, sizes, spec
 
 DEFAULT_SPEC = "specs/osi_lna.yaml"
 DEFAULT_SIZES = "specs/osi_lna_sizes.yaml"
@@ -21,10 +22,62 @@ def _parser():
         command.add_argument("--sizes", default=DEFAULT_SIZES, help=f"default {DEFAULT_SIZES}")
     netlisting.add_argument("--out", default=DEFAULT_NETLIST, help=f"default {DEFAULT_NETLIST}")
     netlisting.add_argument("--template", help="a Jinja2 template in place of the block's own")
+
+    lookup = commands.add_parser(
+        "lookup", help="quantities of one device from the gm/ID tables",
+        description="Quantities per unit width in SI units, at gm/ID or at VGS. For the PMOS, VGS, VDS and VSB"
+                    f" are VSG, VSD and VBS. Known quantities: {', '.join(gmid.QUANTITIES)}.")
+    lookup.add_argument("--device", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
+    lookup.add_argument("--corner", required=True, help="MOS corner, such as tt")
+    lookup.add_argument("--temp", required=True, help="temperature in C, a grid value")
+    lookup.add_argument("--l", required=True, help="length in um, a grid value")
+    lookup.add_argument("--vds", required=True, help="V")
+    lookup.add_argument("--vsb", required=True, help="V")
+    bias = lookup.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--gm-id", help="S/A, on the falling branch above the peak")
+    bias.add_argument("--vgs", help="V")
+    lookup.add_argument("--kit", default=gmid.DEFAULT_KIT, help=f"default {gmid.DEFAULT_KIT}")
+    lookup.add_argument("--tables", default=gmid.DEFAULT_FOLDER, help=f"default {gmid.DEFAULT_FOLDER}")
+    lookup.add_argument("quantities", nargs="+", metavar="QUANTITY")
     return parser
 
 
+def _number(option, text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise FlugmidError(f"{option}: {text!r} is not a number")
+    return value
+
+
+def look_up(arguments):
+    numbers = {}
+    problems = []
+    for option in ("temp", "l", "vds", "vsb", "gm_id", "vgs"):
+        text = getattr(arguments, option)
+        if text is None:
+            continue
+        try:
+            numbers[option] = _number("--" + option.replace("_", "-"), text)
+        except FlugmidError as error:
+            problems += error.lines
+    if problems:
+        raise FlugmidError(*problems)
+
+    values = gmid.lookup(arguments.quantities, arguments.device, arguments.corner, numbers["temp"], numbers["l"],
+                         numbers["vds"], numbers["vsb"], gm_id=numbers.get("gm_id"), vgs=numbers.get("vgs"),
+                         kit=arguments.kit, folder=arguments.tables)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def run(arguments):
+    if arguments.command == "lookup":
+        look_up(arguments)
+        return
+
     block_spec = spec.load(arguments.spec)
     block_sizes = sizes.load(arguments.sizes)
     sizes.match_spec(block_sizes, block_spec)

@@ -33,6 +33,16 @@ CORNER_SECTIONS = {
     "cap": ("cap_typ", "cap_bcs", "cap_wcs"),
 }
 
+# gm/ID tables: the lv MOS model files that a table is built from, whose
+# checksums it carries, and the OSDI instance inside each device subcircuit
+MOS_MODEL_FILES = (
+    f"{MODEL_FOLDER}/cornerMOSlv.lib",
+    f"{MODEL_FOLDER}/sg13g2_moslv_mod.lib",
+    f"{MODEL_FOLDER}/sg13g2_moslv_parm.lib",
+    "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi",
+)
+MOS_OSDI_INSTANCE = {NMOS: "nsg13_lv_nmos", PMOS: "nsg13_lv_pmos"}
+
 # Unit values of the passives are read where the models state them: cap_carea
 # and rsh_rppd in each section of the corner libraries, and CJSW of cmim_core in
 # ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib, which no corner scales.
