@@ -18,6 +18,7 @@ from flugmid.kit import load_kit
 ROOT = Path(__file__).resolve().parents[1]
 CHECK_DECK = ROOT / "tests/cases/gmid_op.sp"
 PROBE = ROOT / "tests/cases/osi_lna_probe.sp"
+FINGERS_DECK = ROOT / "tests/cases/gmid_fingers.sp"
 KIT = load_kit("ihp-sg13g2")
 NMOS, PMOS = KIT.NMOS, KIT.PMOS
 QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "cgs_w", "cgd_w", "cgb_w")
@@ -88,10 +89,17 @@ def test_direct_op_agrees_with_lookup(tables, tmp_path, corner, temp, region):
                              folder=tables)
         by_gm_id = gmid.lookup(("id_w", "gm_gds", "vgs"), device, corner, temp, length, vds, vsb,
                                gm_id=sim["gm_id"], folder=tables)
-        for name, value in [*by_vgs.items(), *by_gm_id.items()]:
-            expected = vgs if name == "vgs" else sim[name]
-            assert value == pytest.approx(expected, rel=0.01, abs=0), \
-                f"{device} {corner} {temp} C {region}: {name} {value:.5g} against the direct operating point {expected:.5g}"
+        errors = {}
+        for key, found in (("VGS", by_vgs), ("gm/ID", by_gm_id)):
+            for name, value in found.items():
+                expected = vgs if name == "vgs" else sim[name]
+                errors[f"{name} by {key}"] = value / expected - 1
+                assert value == pytest.approx(expected, rel=0.01, abs=0), \
+                    f"{device} {corner} {temp} C {region}: {name} by {key} {value:.5g} against the direct" \
+                    f" operating point {expected:.5g}"
+        worst = max(errors, key=lambda name: abs(errors[name]))
+        print(f"\n{device} {corner} {temp} C {region} ({share:.2f} of the peak): largest error"
+              f" {100 * errors[worst]:+.3f}% ({worst})")
 
 
 def test_direct_op_agrees_with_every_quantity(tables, tmp_path):
@@ -103,9 +111,13 @@ def test_direct_op_agrees_with_every_quantity(tables, tmp_path):
         names = (*QUANTITIES, "cgg_w", "gm_id", "gm_gds", "ft")
         for key, value in (("vgs", vgs), ("gm_id", sim["gm_id"])):
             found = gmid.lookup(names, device, corner, temp, length, vds, vsb, folder=tables, **{key: value})
+            errors = {name: found[name] / sim[name] - 1 for name in names}
             for name in names:
                 assert found[name] == pytest.approx(sim[name], rel=0.01, abs=0), \
                     f"{device} by {key}: {name} {found[name]:.5g} against the direct operating point {sim[name]:.5g}"
+            worst = max(errors, key=lambda name: abs(errors[name]))
+            print(f"\n{device} {corner} {temp} C, VDS {vds} V, VSB {vsb} V, by {key}: largest error"
+                  f" {100 * errors[worst]:+.3f}% ({worst})")
 
 
 def test_nmos_peak_within_subthreshold_slope(tables):
@@ -451,6 +463,17 @@ def test_m1_from_the_tables(tables, tmp_path):
         print(f"{name}1: table {table[name]:.4e}, ngspice {probed:.4e}, {100 * (table[name] / probed - 1):+.2f}%")
     assert table["gm"] == pytest.approx(figures["gm1"], rel=0.01, abs=0)
     assert table["gds"] == pytest.approx(figures["gds1"], rel=0.01, abs=0)
-    # The overlap part of Cgs per unit width falls with the finger count in the kit's model, so the
-    # single-finger table gives more than M1's 48 fingers have.
-    assert 1.0 < table["cgs"] / figures["cgs1"] < 1.3
+
+    # The kit's model gives 48 fingers less overlap per unit width than one, and the table holds one finger.
+    header = [f".lib {KIT.corner_library('mos')} mos_tt", ".temp 27",
+              f".param vgs_v={found['vgs']:.6f} vds_v={figures['vout_v']:.6f}"]
+    title, body = FINGERS_DECK.read_text().split("\n", 1)
+    fingers = ngspice.run(title + "\n" + "\n".join(header) + "\n" + body, tmp_path / "fingers")
+    print(f"cgsol per width: {fingers['cgsol_1'] * 1e6:.4e} F/m for one finger, {fingers['cgsol_48'] / 48 * 1e6:.4e}"
+          f" F/m for 48; cgs per width: {fingers['cgs_1'] * 1e6:.4e} and {fingers['cgs_48'] / 48 * 1e6:.4e} F/m")
+    one = (fingers["cgs_1"] + fingers["cgsol_1"]) * 48
+    many = fingers["cgs_48"] + fingers["cgsol_48"]
+    assert table["cgs"] == pytest.approx(one, rel=0.01, abs=0)
+    assert many == pytest.approx(figures["cgs1"], rel=0.01, abs=0)
+    assert fingers["cgs_48"] == pytest.approx(fingers["cgs_1"] * 48, rel=0.01, abs=0)
+    assert fingers["cgsol_48"] / 48 < 0.9 * fingers["cgsol_1"]
