@@ -43,6 +43,27 @@ The hand and ngspice columns are printed by ``pytest -s tests/test_review.py -k 
 at commit 416fbbc. The thesis form Av = (2 gm1 + gm3) RL/2, with gm1 = 9.28 mS, gm3 = 1.81 mS and 694 ohm
 from the same operating point, overestimates the gain by 3.5 dB, as the design review found.
 
+M1 from the gm/ID tables
+------------------------
+
+At its tt bias point (27 C, 1.2 V, code 8) the probe deck gives M1 a gm/ID of 10.264 S/A at VDS = 0.7143 V
+and VSB = 0. The look-up (``doc/gmid.rst``) at that gm/ID and L = 0.13 um puts VGS at 0.5962 V, and its
+values per unit width times the 48 um of M1 compare with the probe's operating point as follows:
+
+========  ===========  ===========  ==========
+Quantity  look-up      ngspice      difference
+========  ===========  ===========  ==========
+gm1       9.2748 mS    9.2752 mS    -0.00%
+gds1      0.47781 mS   0.47761 mS   +0.04%
+Cgs1      45.380 fF    36.072 fF    +25.80%
+========  ===========  ===========  ==========
+
+These are printed by ``pytest -s tests/test_gmid.py -k m1`` at commit 2ab70a4. The same look-up on the
+command line is ``flugmid lookup --device sg13_lv_nmos --corner tt --temp 27 --l 0.13 --vds 0.7143 --vsb 0
+--gm-id 10.264 gm_w gds_w cgs_w``, whose values are per metre of width. The table holds one finger, and the
+kit's model gives a device of 48 fingers less overlap per unit width (4.396e-10 against 6.334e-10 F/m for
+cgsol, printed by the same test), so Cgs1 from the table is high. The intrinsic part agrees.
+
 Bias and trim
 -------------
 

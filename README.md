@@ -18,7 +18,7 @@ on the pending list.
     make test    # the unit tests and `signoff run signoff/osi_lna.toml`
     make layout  # only the GDS in build/gds/
     make ring    # only the guard ring rule on that GDS, report in build/reports/
-    make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup`
+    make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup` (doc/gmid.rst)
     make venv    # only the project's venv in .venv
 
 Every target makes the venv on first use and refreshes it when `pyproject.toml` changes.
