@@ -23,7 +23,6 @@ CUTS = {
     "Metal4": ("Via4", 0.19, 0.22, 0.29, 0.01, 0.05),
     "Metal5": ("TopVia1", 0.42, 0.42, 0.42, 0.42, 0.42),
 }
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
 CONT, CONT_SPACE, CONT_SPACE_ARRAY, CONT_ENCLOSURE = 0.16, 0.18, 0.2, 0.07
 
 
@@ -37,10 +36,6 @@ def snap(value):
 
 def down(value):
     return round(math.floor(value / GRID + 1e-6) * GRID, 4)
-
-
-def up(value):
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
 
 
 def um(value):
@@ -117,9 +112,6 @@ class Canvas:
         self.cell.shapes(self.index(name, purpose)).insert(box.dbox())
         return box
 
-    def rect(self, name, x1, y1, x2, y2):
-        return self.box(name, Box(x1, y1, x2, y2))
-
     def cut_array(self, name, box, size, space, space_array, margin_x, margin_y, large_after=3):
         xs = cut_positions(box.x1, box.x2, size, space, margin_x)
         ys = cut_positions(box.y1, box.y2, size, space, margin_y)
@@ -132,13 +124,6 @@ class Canvas:
             for y in ys:
                 self.box(name, Box(x, y, x + size, y + size))
         return len(xs) * len(ys)
-
-    def contacts(self, box, base="Activ", metal=True):
-        """Contacts on Activ or GatPoly inside box, with the base and Metal1 drawn over box."""
-        self.box(base, box)
-        self.cut_array("Cont", box, CONT, CONT_SPACE, CONT_SPACE_ARRAY, CONT_ENCLOSURE, CONT_ENCLOSURE, large_after=4)
-        if metal:
-            self.box("Metal1", box)
 
     def via(self, box, bottom, top):
         """Metal on every level from bottom to top over box, with the cuts between them."""
@@ -210,7 +195,7 @@ def ring(canvas, inner, width, kind):
         canvas.box("Activ", side)
         canvas.box("Metal1", side)
     # cuts of the left and right sides stop short of those along the top and bottom
-    gap = CONT_ENCLOSURE + CONT_SPACE - CONT_ENCLOSURE
+    gap = CONT_SPACE
     for side in sides[:2]:
         canvas.cut_array("Cont", side, CONT, CONT_SPACE, CONT_SPACE_ARRAY, CONT_ENCLOSURE, CONT_ENCLOSURE, large_after=4)
     for side in sides[2:]:
@@ -225,9 +210,3 @@ def ring(canvas, inner, width, kind):
             canvas.box("pSD", side)
     return outer
 
-
-def strip(canvas, box, kind):
-    """A straight tap: 'ptap' or 'ntap'."""
-    canvas.contacts(box)
-    if kind == "ptap":
-        canvas.box("pSD", box.grown(0.03))

@@ -77,17 +77,16 @@ class Group:
     """Rows between bands. widths: track width by net; spaces: the least space around a net's tracks."""
 
     def __init__(self, canvas, name, rows, tap=None, tap_net=None, widths=None, spaces=None, shared=True,
-                 ring_gap=0.6, ring_width=0.6, min_width=0.0):
+                 ring_gap=0.6, ring_width=0.6):
         self.canvas, self.name, self.rows, self.shared = canvas, name, rows, shared
         self.channel = None
         self.tap, self.tap_net = tap, tap_net
         self.widths, self.spaces = widths or {}, spaces or {}
-        self.ring_gap, self.ring_width, self.min_width = ring_gap, ring_width, min_width
+        self.ring_gap, self.ring_width = ring_gap, ring_width
         # Shared bands serve the rows on both sides, which suits mirrored rows of one pair. Elsewhere
         # stubs from two rows could meet in one band, so each row gets a band of its own on each side.
         count = len(rows) + 1 if shared else 2 * len(rows)
         self.bands = [Band(index) for index in range(count)]
-        self.track_of = {}
         self._measure()
         self.terminals = self._terminals()
         self.places = {}
@@ -96,10 +95,6 @@ class Group:
         if self.tap:
             # the ring reaches the rest of its net through a track in the lowest band
             self.places.setdefault(self.tap_net, set()).add(0)
-
-    @property
-    def outer_x2(self):
-        return self.inner + (self.ring_gap + self.ring_width if self.tap else 0.0)
 
     def width_of(self, net):
         return self.widths.get(net, TRACK)
@@ -129,7 +124,7 @@ class Group:
                 previous = unit
             row.width = cursor
             row.height = max(unit.edge for unit in row.units)
-        self.inner = max([row.width for row in self.rows] + [self.min_width])
+        self.inner = max(row.width for row in self.rows)
         for row in self.rows:
             shift = {"left": 0.0, "center": snap((self.inner - row.width) / 2), "right": self.inner - row.width}[row.align]
             for unit in row.units:
@@ -207,16 +202,13 @@ class Group:
         for net in order:
             x1, x2 = band.extents[net]
             for line in lines:
-                if line[1] + 0.5 <= x1 and self._fits(band, line[0], net):
+                if line[1] + 0.5 <= x1:
                     line[0].append(net)
                     line[1] = x2
                     break
             else:
                 lines.append([[net], x2])
         band.slots = [[0.0, max(self.width_of(net) for net in nets), nets] for nets, _ in lines]
-
-    def _fits(self, band, nets, net):
-        return True
 
     # placement in y
     def arrange(self):
@@ -264,7 +256,6 @@ class Group:
         for band in self.bands:
             for net, box in band.track.items():
                 canvas.box("Metal2", move(box))
-                self.track_of[(band.index, net)] = move(box)
             for net, x1, x2, y_from, pad, row in band.stubs:
                 track = band.track[net]
                 start = row.to_group(y_from)

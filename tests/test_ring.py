@@ -25,7 +25,7 @@ def drawn(folder, patch=None):
     for part in ("layout", "flugmid", "specs"):
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
     if patch:
-        applied = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(FAULTS / patch)],
+        applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(folder), "-i", str(FAULTS / patch)],
                                  capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
     gds = folder / "osi_lna.gds"
