@@ -41,8 +41,9 @@ The 5 mV VGS step keeps the look-up by gm/ID in weak inversion well inside the 1
 Quantities
 ----------
 
-Each point holds seven values of one finger of W = 1 um (ng = 1), divided by the drawn width, so they are per
-metre of width. They come straight from the OSDI operating-point values of the PSP model.
+Each point holds nine values of one device of 20 fingers of 1 um (W = 20 um, ng = 20), divided by the
+drawn width, so they are per metre of width. They come straight from the OSDI operating-point values of the
+PSP model.
 
 =========  ======  ==================================================================
 Name       Unit    From the model
@@ -54,6 +55,8 @@ gmb_w      S/m     gmb
 cgs_w      F/m     cgs + cgsol (intrinsic and overlap)
 cgd_w      F/m     cgd + cgdol
 cgb_w      F/m     cgb (the model gives no gate-bulk overlap value)
+cjd_w      F/m     cjd, the drain junction at VDB = VDS + VSB
+cjs_w      F/m     cjs, the source junction at VSB
 =========  ======  ==================================================================
 
 The look-up adds these, computed from the interpolated values:
@@ -68,11 +71,16 @@ gm_gds     V/V     gm_w / gds_w
 ft         Hz      gm_w / (2 pi cgg_w)
 =========  ======  ==================================================================
 
-Note that the overlap capacitances per unit width depend on the finger count in the kit's model. At M1's
-bias point (see ``doc/hand_sizing.rst``) cgsol is 6.334e-10 F/m for one finger of 1 um and 4.396e-10 F/m for
-48 such fingers in one device, while the intrinsic cgs is the same for both (``pytest -s
-tests/test_gmid.py -k m1`` at commit 2ab70a4). Cgs and Cgd of a wide multi-finger device therefore come out
-high from the table, by 25.8% for Cgs of M1.
+The tabulated device has many fingers because the kit's model does not scale with width alone. Each finger
+carries a fixed share of overlap capacitance, so at M1's bias point (see ``doc/hand_sizing.rst``) cgsol is
+6.334e-10 F/m for one finger of 1 um and 4.396e-10 F/m for 48 such fingers, while the intrinsic cgs is the
+same for both. The kit's device subcircuit also gives an odd finger count a drain on the outside of the
+device and an even one shared drains, so one finger has nearly twice the drain junction per unit width of
+many. A table of one finger put Cgs of M1 25.8% high. With 20 fingers the look-up at M1's tt bias point
+gives gm1, gds1, Cgs1, Cgd1 and Cjd1 of the 48-finger M1 within +1.41% (Cgd1) of ngspice (``pytest -s
+tests/test_gmid.py -k m1`` at the commit that made the tables 20 fingers wide). A device with fingers
+narrower than 1 um, such as M3 (0.3 um), still has more overlap and junction per unit width than the
+table gives.
 
 File
 ----
@@ -84,14 +92,14 @@ a JSON text with:
 ==========  ========================================================================
 Key         Content
 ==========  ========================================================================
-format      ``flugmid gm/ID table 1``
+format      ``flugmid gm/ID table 2``
 kit         ``ihp-sg13g2``
 corner      the MOS corner, and ``library`` the .lib line it was loaded with
 models      SHA-256 of cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and
             psp103.osdi, by kit-relative path
 simulator   the ngspice version line from the raw files
 devices     the device names, in the order of the first axis
-width_um    1.0, and ``fingers`` 1
+width_um    20.0, and ``fingers`` 20
 axes        the grid values, and ``order`` the axis names
 units       the unit of each stored quantity, and ``sources`` its model values
 checksums   SHA-256 of each array

@@ -15,7 +15,7 @@ import numpy as np
 from flugmid import FlugmidError, ngspice, sizes
 from flugmid.kit import load_kit
 
-FORMAT = "flugmid gm/ID table 1"
+FORMAT = "flugmid gm/ID table 2"
 DEFAULT_KIT = "ihp-sg13g2"
 DEFAULT_FOLDER = "build/gmid"
 DEFAULT_SIZES = "specs/osi_lna_sizes.yaml"
@@ -28,8 +28,10 @@ VGS_MAX_V = 1.32
 VDS_STEP_V = 0.1
 VDS_RANGE_V = (0.1, 1.3)
 VSB_V = (0.0, 0.2, 0.4, 0.6)
-WIDTH_UM = 1.0
-FINGERS = 1
+# The kit's model gives each finger a fixed overlap and its own drain junction
+# geometry, so the tabulated device has many fingers of 1 um, like the block's.
+WIDTH_UM = 20.0
+FINGERS = 20
 AXES = ("device", "temperature_c", "length_um", "vsb_v", "vds_v", "vgs_v")
 
 # Stored per unit drawn width, each from the OSDI operating-point values named.
@@ -42,6 +44,8 @@ STORED = {
     "cgs_w": ("cgs", "cgsol"),
     "cgd_w": ("cgd", "cgdol"),
     "cgb_w": ("cgb",),
+    "cjd_w": ("cjd",),
+    "cjs_w": ("cjs",),
 }
 LOG_SCALE = ("id_w", "gm_w", "gds_w", "gmb_w")
 
@@ -55,6 +59,8 @@ QUANTITIES = {
     "cgd_w": "F/m",
     "cgb_w": "F/m",
     "cgg_w": "F/m",
+    "cjd_w": "F/m",
+    "cjs_w": "F/m",
     "gm_id": "S/A",
     "gm_gds": "V/V",
     "ft": "Hz",

@@ -21,7 +21,7 @@ PROBE = ROOT / "tests/cases/osi_lna_probe.sp"
 FINGERS_DECK = ROOT / "tests/cases/gmid_fingers.sp"
 KIT = load_kit("ihp-sg13g2")
 NMOS, PMOS = KIT.NMOS, KIT.PMOS
-QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "cgs_w", "cgd_w", "cgb_w")
+QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
 
@@ -46,7 +46,7 @@ def direct(folder, corner, temp, vgs, vds, vsb, length):
               f".param vgs_v={vgs} vds_v={vds} vsb_v={vsb} l_um={length}"]
     title, body = CHECK_DECK.read_text().split("\n", 1)
     figures = ngspice.run(title + "\n" + "\n".join(header) + "\n" + body, folder)
-    width = 1e-6
+    width = gmid.WIDTH_UM * 1e-6
     result = {}
     for device, suffix in ((NMOS, "n"), (PMOS, "p")):
         values = {name: figures[f"{name.removesuffix('_w')}_{suffix}"] / width for name in QUANTITIES}
@@ -336,7 +336,7 @@ def test_header_names_kit_corner_checksums_and_deck(tables):
         header = json.loads(str(archive["header"][()]))
     assert header["kit"] == "ihp-sg13g2" and header["corner"] == "ss"
     assert set(header["models"]) == set(KIT.MOS_MODEL_FILES)
-    assert header["width_um"] == 1.0 and header["fingers"] == 1
+    assert header["width_um"] == 20.0 and header["fingers"] == 20
     assert "cornerMOSlv.lib mos_ss" in header["deck"]
     assert header["axes"]["temperature_c"] == [-40.0, 27.0, 85.0]
     assert {0.13, 0.18, 0.26, 0.5, 1.0, 2.0, 3.0, 4.0, 10.0} <= set(header["axes"]["length_um"])
@@ -360,8 +360,8 @@ def test_deck_steps_temperature_and_bulk_in_one_process():
     assert [line for line in text.splitlines() if line.startswith("option temp=")] == \
         ["option temp=-40", "option temp=27", "option temp=85"]
     assert text.count("\ndc vgs 0 1.32 0.005 vds 0.1 1.3 0.1\n") == 12
-    assert "xn1 d g 0 b sg13_lv_nmos w=1u ng=1 l=4u" in text
-    assert "xp0 dp gp 0 bp sg13_lv_pmos w=1u ng=1 l=0.13u" in text
+    assert "xn1 d g 0 b sg13_lv_nmos w=20u ng=20 l=4u" in text
+    assert "xp0 dp gp 0 bp sg13_lv_pmos w=20u ng=20 l=0.13u" in text
 
 
 def raw_file(path, flags="real", points=3, drop=0, names=("v(v-sweep)", "v(d)")):
@@ -453,27 +453,24 @@ def test_m1_from_the_tables(tables, tmp_path):
 
     width = 48e-6
     gm_id = figures["gm1"] / (figures["i1_ma"] * 1e-3)
-    found = gmid.lookup(("gm_w", "gds_w", "cgs_w", "vgs"), NMOS, "tt", 27, 0.13, figures["vout_v"], 0,
-                        gm_id=gm_id, folder=tables)
+    found = gmid.lookup(("gm_w", "gds_w", "cgs_w", "cgd_w", "cjd_w", "vgs"), NMOS, "tt", 27, 0.13, figures["vout_v"],
+                        0, gm_id=gm_id, folder=tables)
     print(f"\nM1 at tt, 27 C, 1.2 V, code 8: gm/ID {gm_id:.3f} S/A, VDS {figures['vout_v']:.4f} V,"
           f" VGS {found['vgs']:.4f} V from the table")
     table = {}
-    for name, probed in (("gm", figures["gm1"]), ("gds", figures["gds1"]), ("cgs", figures["cgs1"])):
+    for name in ("gm", "gds", "cgs", "cgd", "cjd"):
         table[name] = found[f"{name}_w"] * width
+        probed = figures[f"{name}1"]
         print(f"{name}1: table {table[name]:.4e}, ngspice {probed:.4e}, {100 * (table[name] / probed - 1):+.2f}%")
-    assert table["gm"] == pytest.approx(figures["gm1"], rel=0.01, abs=0)
-    assert table["gds"] == pytest.approx(figures["gds1"], rel=0.01, abs=0)
+        assert table[name] == pytest.approx(probed, rel=0.02, abs=0), name
 
-    # The kit's model gives 48 fingers less overlap per unit width than one, and the table holds one finger.
+    # The kit's model gives every finger a fixed overlap, so one finger has more per unit width than 48.
     header = [f".lib {KIT.corner_library('mos')} mos_tt", ".temp 27",
               f".param vgs_v={found['vgs']:.6f} vds_v={figures['vout_v']:.6f}"]
     title, body = FINGERS_DECK.read_text().split("\n", 1)
     fingers = ngspice.run(title + "\n" + "\n".join(header) + "\n" + body, tmp_path / "fingers")
     print(f"cgsol per width: {fingers['cgsol_1'] * 1e6:.4e} F/m for one finger, {fingers['cgsol_48'] / 48 * 1e6:.4e}"
           f" F/m for 48; cgs per width: {fingers['cgs_1'] * 1e6:.4e} and {fingers['cgs_48'] / 48 * 1e6:.4e} F/m")
-    one = (fingers["cgs_1"] + fingers["cgsol_1"]) * 48
-    many = fingers["cgs_48"] + fingers["cgsol_48"]
-    assert table["cgs"] == pytest.approx(one, rel=0.01, abs=0)
-    assert many == pytest.approx(figures["cgs1"], rel=0.01, abs=0)
     assert fingers["cgs_48"] == pytest.approx(fingers["cgs_1"] * 48, rel=0.01, abs=0)
     assert fingers["cgsol_48"] / 48 < 0.9 * fingers["cgsol_1"]
+    assert fingers["cgs_48"] + fingers["cgsol_48"] == pytest.approx(figures["cgs1"], rel=0.01, abs=0)
