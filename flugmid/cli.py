@@ -1,14 +1,17 @@
 """Command line of flugmid."""
 
 import argparse
+import importlib
 import math
 import sys
 
-from flugmid import FlugmidError, gmid, netlist, sizes, spec
+from flugmid import FlugmidError, gmid, netlist, sizes, spec, verify
+from flugmid.blocks import load_block
 
 DEFAULT_SPEC = "specs/osi_lna.yaml"
 DEFAULT_SIZES = "specs/osi_lna_sizes.yaml"
 DEFAULT_NETLIST = "build/netlist/osi_lna.spice"
+DEFAULT_WORK = "build/predict"
 
 
 def _parser():
@@ -22,6 +25,18 @@ def _parser():
         command.add_argument("--sizes", default=DEFAULT_SIZES, help=f"default {DEFAULT_SIZES}")
     netlisting.add_argument("--out", default=DEFAULT_NETLIST, help=f"default {DEFAULT_NETLIST}")
     netlisting.add_argument("--template", help="a Jinja2 template in place of the block's own")
+
+    predicting = commands.add_parser(
+        "predict", help="the block's equations beside ngspice at every corner",
+        description="Rin, gain and NF at 2 GHz from the gm/ID tables at the bias point of the schematic, in the thesis"
+                    " forms and the extended forms, beside ngspice on the schematic netlist at every corner at the"
+                    " test temperature and supply. A miss is printed and the command still exits 0.")
+    predicting.add_argument("--spec", default=DEFAULT_SPEC, help=f"default {DEFAULT_SPEC}")
+    predicting.add_argument("--sizes", default=DEFAULT_SIZES, help=f"default {DEFAULT_SIZES}")
+    predicting.add_argument("--netlist", default=DEFAULT_NETLIST, help=f"default {DEFAULT_NETLIST}")
+    predicting.add_argument("--tables", default=gmid.DEFAULT_FOLDER, help=f"default {gmid.DEFAULT_FOLDER}")
+    predicting.add_argument("--work", default=DEFAULT_WORK, help=f"run folders, default {DEFAULT_WORK}")
+    predicting.add_argument("--jobs", type=int, help="corners run side by side, default the usable cores")
 
     lookup = commands.add_parser(
         "lookup", help="quantities of one device from the gm/ID tables",
@@ -88,6 +103,24 @@ def run(arguments):
     elif arguments.command == "netlist":
         netlist.build(block_sizes, arguments.out, sizes_path=arguments.sizes, template=arguments.template)
         print(f"{arguments.out}: written")
+    elif arguments.command == "predict":
+        predict(arguments, block_spec, block_sizes)
+
+
+def predict(arguments, block_spec, block_sizes):
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise FlugmidError(f"--jobs: {arguments.jobs} is not a whole number of 1 or more")
+    block = load_block(block_spec.cell)
+    try:
+        module = importlib.import_module(f"{block.__name__}.predict")
+    except ModuleNotFoundError:
+        raise FlugmidError(f"block {block_spec.cell!r} has no predictions") from None
+    comparisons = module.predict(block_spec, block_sizes, arguments.netlist, tables=arguments.tables,
+                                 work=arguments.work, jobs=arguments.jobs)
+    print(f"{block_spec.cell} at {block_spec.test_temp_c:g} C and {block_spec.test_vdd_v:g} V, {module.FREQUENCY / 1e9:g} GHz,"
+          f" schematic {arguments.netlist}")
+    for line in verify.report(comparisons):
+        print(line)
 
 
 def main(argv=None):

@@ -36,6 +36,7 @@ AXES = ("device", "temperature_c", "length_um", "vsb_v", "vds_v", "vgs_v")
 
 # Stored per unit drawn width, each from the OSDI operating-point values named.
 # The model has no gate-bulk overlap value, so cgb_w is the intrinsic part only.
+# sid is the white channel noise of the drain current, flicker left out.
 STORED = {
     "id_w": ("ids",),
     "gm_w": ("gm",),
@@ -46,8 +47,9 @@ STORED = {
     "cgb_w": ("cgb",),
     "cjd_w": ("cjd",),
     "cjs_w": ("cjs",),
+    "sid_w": ("sid",),
 }
-LOG_SCALE = ("id_w", "gm_w", "gds_w", "gmb_w")
+LOG_SCALE = ("id_w", "gm_w", "gds_w", "gmb_w", "sid_w")
 
 QUANTITIES = {
     "vgs": "V",
@@ -61,6 +63,7 @@ QUANTITIES = {
     "cgg_w": "F/m",
     "cjd_w": "F/m",
     "cjs_w": "F/m",
+    "sid_w": "A2/Hz/m",
     "gm_id": "S/A",
     "gm_gds": "V/V",
     "ft": "Hz",
@@ -222,6 +225,9 @@ def _fill(arrays, vectors, path, kit, lengths, temperature_index, vsb_index):
                 total = np.zeros(shape)
                 for part in parts:
                     vector = _raw_vector(kit, device, length_index, part)
+                    # the raw file writes a value without a unit, such as sid, as a voltage
+                    if vector not in vectors and f"v({vector})" in vectors:
+                        vector = f"v({vector})"
                     if vector not in vectors:
                         raise FlugmidError(f"{path}: no vector {vector}")
                     total += vectors[vector].reshape(shape)

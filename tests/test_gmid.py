@@ -21,7 +21,7 @@ PROBE = ROOT / "tests/cases/osi_lna_probe.sp"
 FINGERS_DECK = ROOT / "tests/cases/gmid_fingers.sp"
 KIT = load_kit("ihp-sg13g2")
 NMOS, PMOS = KIT.NMOS, KIT.PMOS
-QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w")
+QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w", "sid_w")
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
 

@@ -53,20 +53,16 @@ def test_r4_current_at_ss_bcs_hot_high_supply(design, corners, netlist, tmp_path
     assert figures["idd_ma"] <= current.max
 
 
-def mim_capacitance(device, units):
-    return units.mim_area * device.w * device.l + units.mim_perimeter * 2 * (device.w + device.l)
-
-
 def test_r8_coupling_and_gain_against_ngspice(design, corners, netlist, tmp_path):
     block_spec, block_sizes = design
     typical = corners["tt"]
-    units = block_spec.kit.unit_values(typical.res, typical.cap)
+    kit = block_spec.kit
     figures = probe(netlist, tmp_path / "tt", typical, block_spec.test_temp_c, block_spec.test_vdd_v,
                     block_spec.load_ff)
     load = (figures["vdd_v"] - figures["vout_v"]) / ((figures["i1_ma"] - figures["i3_ma"]) * 1e-3)
     devices = block_sizes.devices
-    coupling = (mim_capacitance(devices["C1"], units), mim_capacitance(devices["C3"], units))
-    bias = units.rppd_sheet * devices["RB1"].l / devices["RB1"].w
+    coupling = tuple(kit.mim_capacitance(devices[name].w, devices[name].l, typical.cap) for name in ("C1", "C3"))
+    bias = tuple(kit.rppd_resistance(devices[name].w, devices[name].l, typical.res) for name in ("RB1", "RB3"))
     result = equations.half_circuit(figures, coupling, bias, load, block_spec.load_ff * 1e-15, 2e9)
     gain_db = 20 * equations.math.log10(abs(result["gain"]))
     print(f"\nr8 at tt: k1 {result['k1']:.3f} against {figures['k1_sim']:.3f}, k3 {result['k3']:.3f} against"

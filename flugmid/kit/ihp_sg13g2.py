@@ -49,6 +49,12 @@ MOS_OSDI_INSTANCE = {NMOS: "nsg13_lv_nmos", PMOS: "nsg13_lv_pmos"}
 CAPACITOR_LIBRARY = "capacitors_mod.lib"
 MIM_MODEL = "cmim_core"
 
+# The rppd subcircuit of resistors_mod.lib widens the body by a fixed offset,
+# its r3_cmc model widens it again by xw (in um), and each end adds rzspec/w.
+RESISTOR_LIBRARY = "resistors_mod.lib"
+RPPD_SUBCIRCUIT = "rppd"
+RPPD_MODEL = "res_rppd"
+
 # The limits come from the parameter table of the kit's KLayout PCells, the
 # same table that the layout script draws from.
 TECH_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
@@ -298,3 +304,49 @@ def unit_values(res="res_typ", cap="cap_typ"):
         if value <= 0:
             raise FlugmidError(f"{folder}: {field} of {res} and {cap} is {value!r}, not a positive value")
     return values
+
+
+def subcircuit_parameters(path, name):
+    """The .param text of the subcircuit NAME, every statement joined."""
+    inside, found, text = False, False, []
+    for statement in _statements(path):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword == ".param":
+            text.append(statement[len(words[0]):])
+    if not found:
+        raise FlugmidError(f"{path}: .subckt {name}: missing")
+    return " ".join(text)
+
+
+@cache
+def rppd_geometry():
+    """(width offset in um, end resistance in ohm um) of the rppd subcircuit and its model."""
+    path = pdk_root() / MODEL_FOLDER / RESISTOR_LIBRARY
+    where = f"{path}: .subckt {RPPD_SUBCIRCUIT}"
+    text = subcircuit_parameters(path, RPPD_SUBCIRCUIT)
+    offset = re.findall(r"\bweff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", text)
+    end = re.findall(r"\brzspec\s*=\s*([0-9.eE+-]+)", text)
+    if len(offset) != 1:
+        raise FlugmidError(f"{where}: weff: not of the form w+offset")
+    if len(end) != 1:
+        raise FlugmidError(f"{where}: rzspec: missing")
+    width_offset = _spice_value(offset[0], f"{where}: weff") * 1e6
+    width_offset += model_parameter(path, RPPD_MODEL, "xw")
+    return width_offset, _spice_value(end[0], f"{where}: rzspec") * 1e6
+
+
+def rppd_resistance(w, l, res="res_typ"):
+    """Resistance in ohm of an rppd of w by l um at the models' nominal temperature."""
+    width_offset, end = rppd_geometry()
+    return unit_values(res).rppd_sheet * l / (w + width_offset) + 2 * end / w
+
+
+def mim_capacitance(w, l, cap="cap_typ"):
+    """Capacitance in F of a cap_cmim of w by l um."""
+    units = unit_values(cap=cap)
+    return units.mim_area * w * l + units.mim_perimeter * 2 * (w + l)

@@ -23,6 +23,7 @@ let cgd_n = @n.xn.nsg13_lv_nmos[cgd] + @n.xn.nsg13_lv_nmos[cgdol]
 let cgb_n = @n.xn.nsg13_lv_nmos[cgb]
 let cjd_n = @n.xn.nsg13_lv_nmos[cjd]
 let cjs_n = @n.xn.nsg13_lv_nmos[cjs]
+let sid_n = @n.xn.nsg13_lv_nmos[sid]
 let id_p = @n.xp.nsg13_lv_pmos[ids]
 let gm_p = @n.xp.nsg13_lv_pmos[gm]
 let gds_p = @n.xp.nsg13_lv_pmos[gds]
@@ -32,6 +33,7 @@ let cgd_p = @n.xp.nsg13_lv_pmos[cgd] + @n.xp.nsg13_lv_pmos[cgdol]
 let cgb_p = @n.xp.nsg13_lv_pmos[cgb]
 let cjd_p = @n.xp.nsg13_lv_pmos[cjd]
 let cjs_p = @n.xp.nsg13_lv_pmos[cjs]
-print id_n gm_n gds_n gmb_n cgs_n cgd_n cgb_n cjd_n cjs_n id_p gm_p gds_p gmb_p cgs_p cgd_p cgb_p cjd_p cjs_p
+let sid_p = @n.xp.nsg13_lv_pmos[sid]
+print id_n gm_n gds_n gmb_n cgs_n cgd_n cgb_n cjd_n cjs_n sid_n id_p gm_p gds_p gmb_p cgs_p cgd_p cgb_p cjd_p cjs_p sid_p
 .endc
 .end

@@ -37,6 +37,7 @@ let cgs1 = @n.xdut.xm1.nsg13_lv_nmos[cgs] + @n.xdut.xm1.nsg13_lv_nmos[cgsol]
 let cgd1 = @n.xdut.xm1.nsg13_lv_nmos[cgd] + @n.xdut.xm1.nsg13_lv_nmos[cgdol]
 let cgb1 = @n.xdut.xm1.nsg13_lv_nmos[cgb]
 let cjd1 = @n.xdut.xm1.nsg13_lv_nmos[cjd]
+let cjs1 = @n.xdut.xm1.nsg13_lv_nmos[cjs]
 let gm3 = @n.xdut.xm3.nsg13_lv_pmos[gm]
 let gds3 = @n.xdut.xm3.nsg13_lv_pmos[gds]
 let cgs3 = @n.xdut.xm3.nsg13_lv_pmos[cgs] + @n.xdut.xm3.nsg13_lv_pmos[cgsol]
@@ -44,7 +45,7 @@ let cgd3 = @n.xdut.xm3.nsg13_lv_pmos[cgd] + @n.xdut.xm3.nsg13_lv_pmos[cgdol]
 let cgb3 = @n.xdut.xm3.nsg13_lv_pmos[cgb]
 let cjd3 = @n.xdut.xm3.nsg13_lv_pmos[cjd]
 print idd_ma irep_ua vdd_v vout_v voutr_v i1_ma i3_ma
-print gm1 gmb1 gds1 cgs1 cgd1 cgb1 cjd1 gm3 gds3 cgs3 cgd3 cgb3 cjd3
+print gm1 gmb1 gds1 cgs1 cgd1 cgb1 cjd1 cjs1 gm3 gds3 cgs3 cgd3 cgb3 cjd3
 ac lin 1 2g 2g
 let k1_sim = mag(v(xdut.g1) / v(inn))
 let k3_sim = mag(v(xdut.g3) / v(inn))
