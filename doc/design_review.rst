@@ -26,9 +26,14 @@ R5   Start-up check of a self-biased reference    serious   Start bench from the
 R6   ngspice .sp refers NF to the circuit         serious   F = 1 + (F_sim - 1) T/290, pad test at 85 C      Step 4 (pending ``flugmid:review:R6``)
      temperature
 R7   Second .sp port loads the outputs            serious   Unilateral controlled source senses the output   Step 4 (pending ``flugmid:review:R7``)
-R8   Equations ignore Cgd times the gain, gds     serious   Half-circuit nodal form with Cgd, Cgb, gds1,     ``test_r8_coupling_and_gain_against_ngspice``:
-     and gmb                                                gds3, gmb1                                       k1 0.823 against 0.824, gain 20.04 dB against
-                                                                                                             20.02 dB at tt (passes)
+R8   Equations ignore Cgd times the gain, gds     serious   Half-circuit nodal form with Cgd, Cgb, gds1,     ``test_r8_coupling_and_gain_against_ngspice``
+     and gmb                                                gds3, gmb1, junctions, the input current and     on the probe's operating point: k1 0.832
+                                                            the noise sources (``doc/equations.rst``)        against 0.833, gain 19.54 against 19.52 dB at
+                                                                                                             tt. ``flugmid predict`` with figures from the
+                                                                                                             gm/ID tables, seven corners at 27 C and 1.2 V:
+                                                                                                             worst gain -0.074 dB (ff), Rin -0.52%
+                                                                                                             (ff_wcs), NF +0.059 dB (ss), no miss
+                                                                                                             (``tests/test_predict.py``, commit 3d82f4c)
 R9   Opened coupling capacitor barely raises NF   serious   NF margin measured on the extracted layout;      Step 8 (pending ``flugmid:review:R9``)
                                                             a miss stays listed
 R10  Two-tone runs dominate CI time               minor     12.2 ps maximum step, 20 s a tone run            Step 4 (pending ``flugmid:review:R10``)

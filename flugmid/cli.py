@@ -115,11 +115,13 @@ def predict(arguments, block_spec, block_sizes):
         module = importlib.import_module(f"{block.__name__}.predict")
     except ModuleNotFoundError:
         raise FlugmidError(f"block {block_spec.cell!r} has no predictions") from None
-    comparisons = module.predict(block_spec, block_sizes, arguments.netlist, tables=arguments.tables,
-                                 work=arguments.work, jobs=arguments.jobs)
+    comparisons, notes = module.predict(block_spec, block_sizes, arguments.netlist, tables=arguments.tables,
+                                        work=arguments.work, jobs=arguments.jobs)
     print(f"{block_spec.cell} at {block_spec.test_temp_c:g} C and {block_spec.test_vdd_v:g} V, {module.FREQUENCY / 1e9:g} GHz,"
           f" schematic {arguments.netlist}")
-    for line in verify.report(comparisons):
+    lines = verify.report(comparisons)
+    table = len(comparisons) + 1
+    for line in lines[:table] + notes + lines[table:]:
         print(line)
 
 

@@ -234,9 +234,10 @@ def printed(netlist, tmp_path_factory):
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        comparisons = predict.predict(block_spec, block_sizes, netlist, tables=tables, work=work, jobs=2)
+        comparisons, notes = predict.predict(block_spec, block_sizes, netlist, tables=tables, work=work, jobs=2)
     finally:
         os.chdir(cwd)
+    assert [note.split()[0] for note in notes] == [corner.name for corner in block_spec.corners]
     return block_spec, comparisons
 
 

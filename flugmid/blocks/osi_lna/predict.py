@@ -122,7 +122,9 @@ def corner_comparisons(corner, figures, simulated, coupling, bias, load, cload, 
     gamma = figures["sid1"] / (4 * equations.BOLTZMANN * (temp + 273.15) * figures["gm1"])
     simulated_nf = 10 * math.log10(noise_factor(simulated["inoise_v"], block_spec.source_ohm, temp))
     name = corner.name
-    return [
+    shares = " ".join(f"{source} {share:.3f}" for source, share in noise["shares"].items())
+    note = f"{name} shares of F - 1 at 2 GHz: {shares}"
+    return note, [
         Comparison(name, "rin_ohm", "extended", result["zin"].real, simulated["rin_ohm"], TOLERANCES["rin_ohm"]),
         Comparison(name, "rin_ohm", "thesis", thesis_rin, simulated["rin_ohm"]),
         Comparison(name, "gain_db", "extended", 20 * math.log10(abs(result["gain"])), simulated["gain_db"],
@@ -156,7 +158,8 @@ def run_corner(block_spec, block_sizes, corner, netlist, tables, folder, bench_t
 
 def predict(block_spec, block_sizes, netlist, tables=gmid.DEFAULT_FOLDER, work="build/predict", jobs=None,
             bench=BENCH):
-    """Comparisons at every corner of the spec, at the test temperature and supply, in corner order."""
+    """Comparisons at every corner of the spec, at the test temperature and supply, in corner order, and a
+    line for each corner with the noise sources' shares."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FlugmidError(f"{netlist}: no such netlist; run make")
@@ -172,12 +175,15 @@ def predict(block_spec, block_sizes, netlist, tables=gmid.DEFAULT_FOLDER, work="
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_corner, block_spec, block_sizes, corner, netlist, tables,
                                Path(work) / corner.name, bench_text) for corner in corners]
-    comparisons, problems = [], []
+    comparisons, notes, problems = [], [], []
     for future in futures:
         try:
-            comparisons += future.result()
+            note, found = future.result()
         except FlugmidError as error:
             problems += error.lines
+            continue
+        notes.append(note)
+        comparisons += found
     if problems:
         raise FlugmidError(*problems)
-    return comparisons
+    return comparisons, notes
