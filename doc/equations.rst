@@ -76,5 +76,5 @@ found (R8). The thesis noise factor misses by about 1.5 dB because it counts M1 
 how the extended form splits F - 1 (about 1.02) between the sources at each corner. At tt M3 takes 0.478,
 M1 0.281, RL 0.247 and the four bias resistors 0.011 together. M3's noise goes straight into the output, while
 the cross-coupling cancels part of M1's (the ideal stage would give M1 gamma/2, about 0.41). M3's share rests
-on its table figures, which are high by the current error above, so it is an upper estimate. Any step that
+on its table figures, whose current is 15% high at tt, so the share may be overstated by as much. Any step that
 lowers the NF therefore starts with gm3 and RL.

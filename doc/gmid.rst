@@ -41,23 +41,24 @@ The 5 mV VGS step keeps the look-up by gm/ID in weak inversion well inside the 1
 Quantities
 ----------
 
-Each point holds nine values of one device of 20 fingers of 1 um (W = 20 um, ng = 20), divided by the
+Each point holds ten values of one device of 20 fingers of 1 um (W = 20 um, ng = 20), divided by the
 drawn width, so they are per metre of width. They come straight from the OSDI operating-point values of the
 PSP model.
 
-=========  ======  ==================================================================
-Name       Unit    From the model
-=========  ======  ==================================================================
-id_w       A/m     ids
-gm_w       S/m     gm
-gds_w      S/m     gds
-gmb_w      S/m     gmb
-cgs_w      F/m     cgs + cgsol (intrinsic and overlap)
-cgd_w      F/m     cgd + cgdol
-cgb_w      F/m     cgb (the model gives no gate-bulk overlap value)
-cjd_w      F/m     cjd, the drain junction at VDB = VDS + VSB
-cjs_w      F/m     cjs, the source junction at VSB
-=========  ======  ==================================================================
+=========  =======  ==================================================================
+Name       Unit     From the model
+=========  =======  ==================================================================
+id_w       A/m      ids
+gm_w       S/m      gm
+gds_w      S/m      gds
+gmb_w      S/m      gmb
+cgs_w      F/m      cgs + cgsol (intrinsic and overlap)
+cgd_w      F/m      cgd + cgdol
+cgb_w      F/m      cgb (the model gives no gate-bulk overlap value)
+cjd_w      F/m      cjd, the drain junction at VDB = VDS + VSB
+cjs_w      F/m      cjs, the source junction at VSB
+sid_w      A2/Hz/m  sid, the white drain noise current density (flicker left out)
+=========  =======  ==================================================================
 
 The look-up adds these, computed from the interpolated values:
 
@@ -78,7 +79,7 @@ same for both. The kit's device subcircuit also gives an odd finger count a drai
 device and an even one shared drains, so one finger has nearly twice the drain junction per unit width of
 many. A table of one finger put Cgs of M1 25.8% high. With 20 fingers the look-up at M1's tt bias point
 gives gm1, gds1, Cgs1, Cgd1 and Cjd1 of the 48-finger M1 within +1.41% (Cgd1) of ngspice (``pytest -s
-tests/test_gmid.py -k m1`` at the commit that made the tables 20 fingers wide). A device with fingers
+tests/test_gmid.py -k m1`` at commit 0991f71). A device with fingers
 narrower than 1 um, such as M3 (0.3 um), still has more overlap and junction per unit width than the
 table gives.
 
@@ -106,7 +107,7 @@ checksums   SHA-256 of each array
 deck        the whole deck that the corner's ngspice process ran
 ==========  ========================================================================
 
-One table takes 20.9 MB on disk and the five take 104.4 MB (the benchmark run below).
+One table takes 29.8 MB on disk and the five take 149.1 MB (the benchmark run below).
 
 Before a look-up uses a table it is checked. A missing file names ``make tables``. A truncated or garbled
 archive (the zip directory or a member's CRC), an array that does not match its checksum or the shape of the
@@ -124,9 +125,9 @@ of the quantities above for that bias:
    $ flugmid lookup --device sg13_lv_nmos --corner tt --temp 27 --l 0.13 --vds 0.6 --vsb 0 --gm-id 12 id_w gm_gds ft
    id_w = 11.4177
    gm_gds = 17.2018
-   ft = 1.39642e+10
+   ft = 1.83963e+10
 
-This was run on the tables of commit 05bd6bc. In Python the same query is ``gmid.lookup(("id_w", "gm_gds", "ft"), "sg13_lv_nmos", "tt", 27, 0.13, 0.6, 0,
+This was run on the tables of commit 3d82f4c (ft rose from 1.39642e+10 with the tables of one finger, whose overlap per unit width is larger). In Python the same query is ``gmid.lookup(("id_w", "gm_gds", "ft"), "sg13_lv_nmos", "tt", 27, 0.13, 0.6, 0,
 gm_id=12)``. The look-up never extrapolates. It follows these rules:
 
 - Temperature and L must be grid values. With three temperatures and lengths as far apart as 0.13 and
@@ -158,7 +159,7 @@ Accuracy
 ``tests/test_gmid.py`` holds the look-up against direct ngspice operating points from a deck of its own
 (``tests/cases/gmid_op.sp``, with ``.temp`` in place of ``option temp``) at VGS off the 5 mV grid. ID/W,
 gm/ID, gm/gds and VGS, by VGS and by gm/ID, must agree within 1% for both devices. The largest errors, as
-``pytest -s tests/test_gmid.py -k direct_op`` prints them at commit 2ab70a4, are:
+``pytest -s tests/test_gmid.py -k direct_op`` prints them at commit 3d82f4c, are:
 
 ===============================================  ==============================================
 Points (L = 0.13 um)                              Largest error
@@ -166,7 +167,7 @@ Points (L = 0.13 um)                              Largest error
 weak inversion, VGS = 0.3013 V                    -0.240% (ID/W by gm/ID, NMOS, ss, 85 C)
 moderate inversion, VGS = 0.5037 V                -0.017% (ID/W by VGS, NMOS, ss, 85 C)
 strong inversion, VGS = 0.8521 V                  -0.006% (gm/gds by gm/ID, PMOS, tt and ss)
-VDS = 0.65 V, VSB = 0.1 V, all 12 quantities      +0.541% (gmb_w by VGS, NMOS, tt, 27 C)
+VDS = 0.65 V, VSB = 0.1 V, all 15 quantities      +0.541% (gmb_w by VGS, NMOS, tt, 27 C)
 ===============================================  ==============================================
 
 The first three rows are at VDS = 0.6 V and VSB = 0, at tt and 27 C and at ss and 85 C. The last row is
@@ -175,20 +176,20 @@ at tt and 27 C, between grid points of VDS and VSB in moderate inversion.
 Speed
 -----
 
-``study/gmid_benchmark.py --cpus 2,3`` at commit 05bd6bc, on the 8-core machine that runs the project,
+``study/gmid_benchmark.py --cpus 6,7`` at commit 3d82f4c, on the 8-core machine that runs the project,
 printed:
 
 =========================================  ===========================================
 Figure                                     Value
 =========================================  ===========================================
-one direct operating point                 160.5 ms (median of 20 ngspice runs)
-one look-up                                289 us (mean of 2000 calls)
-first look-up, which reads the table       67 ms
-direct operating point over look-up        555
-build of the five tables on 1 core         72.5 s
-build of the five tables on 2 cores        44.2 s
+one direct operating point                 105.3 ms (median of 20 ngspice runs)
+one look-up                                204 us (mean of 2000 calls)
+first look-up, which reads the table       84 ms
+direct operating point over look-up        517
+build of the five tables on 1 core         67.3 s
+build of the five tables on 2 cores        37.5 s
 =========================================  ===========================================
 
 On 2 cores the corners run as two, two and one, so the build takes about three corner runs. From a clean
-``build/gmid``, ``taskset -c 0,1 make tables`` took 42.4 s at the same commit, which is what the tables add
-to ``make test`` on CI's two cores.
+folder, ``taskset -c 6,7 make tables GMID=/tmp/gt`` took 36.3 s at the same commit, which is what the tables
+add to ``make test`` on CI's two cores.
