@@ -1,4 +1,4 @@
-"""IHP SG13G2 devices, grid, device limits, corner libraries and unit values of the passives."""
+"""IHP SG13G2 devices, grid, device limits, corner libraries, unit values of the passives and the MOS gate oxide."""
 
 import json
 import math
@@ -43,6 +43,11 @@ MOS_MODEL_FILES = (
 )
 MOS_OSDI_INSTANCE = {NMOS: "nsg13_lv_nmos", PMOS: "nsg13_lv_pmos"}
 
+# The gate oxide is read from the PSP model that each device subcircuit places
+# unless rfmode is set. Its toxo is a thickness times a .param of the MOS corner.
+MOS_PARAMETER_LIBRARY = "sg13g2_moslv_parm.lib"
+MOS_PSP_MODEL = {NMOS: "sg13g2_lv_nmos_psp", PMOS: "sg13g2_lv_pmos_psp"}
+
 # Unit values of the passives are read where the models state them: cap_carea
 # and rsh_rppd in each section of the corner libraries, and CJSW of cmim_core in
 # ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib, which no corner scales.
@@ -77,6 +82,12 @@ class Limits:
 class Rules:
     grid_nm: int
     limits: dict
+
+
+@dataclass(frozen=True)
+class GateOxide:
+    relative_permittivity: float  # epsroxo
+    thickness: float              # m, toxo with the corner's factor
 
 
 @dataclass(frozen=True)
@@ -243,14 +254,19 @@ def _statements(path):
     return statements
 
 
-def _assignment(text, name, where):
-    assignments = re.findall(r"(\w+)\s*=\s*([^\s=()]+)", text)
+def _assigned_text(text, name, where):
+    # a quoted expression is taken whole, quotes dropped
+    assignments = re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s=()]+)", text)
     values = [value for key, value in assignments if key.lower() == name.lower()]
     if not values:
         raise FlugmidError(f"{where}: missing")
     if len(values) > 1:
         raise FlugmidError(f"{where}: set {len(values)} times")
-    return _spice_value(values[0], where)
+    return values[0].strip("'").strip()
+
+
+def _assignment(text, name, where):
+    return _spice_value(_assigned_text(text, name, where), where)
 
 
 def library_parameter(path, section, name):
@@ -271,15 +287,62 @@ def library_parameter(path, section, name):
     return _assignment(" ".join(text), name, where)
 
 
-def model_parameter(path, model, name):
-    """Parameter NAME of the .model statement of MODEL."""
+def _model_statement(path, model):
     found = [statement for statement in _statements(path)
              if re.match(rf"\.model\s+{re.escape(model)}\s", statement, re.I)]
     if not found:
         raise FlugmidError(f"{path}: .model {model}: missing")
     if len(found) > 1:
         raise FlugmidError(f"{path}: .model {model}: stated {len(found)} times")
-    return _assignment(found[0], name, f"{path}: .model {model}: {name}")
+    return found[0]
+
+
+def model_parameter(path, model, name):
+    """Parameter NAME of the .model statement of MODEL."""
+    return _assignment(_model_statement(path, model), name, f"{path}: .model {model}: {name}")
+
+
+def model_product(path, model, name, library, section):
+    """Parameter NAME of MODEL written as a product of numbers and .param names of a corner section.
+
+    toxo of the lv MOS reads '2.2404e-09*sg13g2_lv_nmos_toxo', whose factor each MOS corner sets.
+    """
+    where = f"{path}: .model {model}: {name}"
+    text = _assigned_text(_model_statement(path, model), name, where)
+    value = 1.0
+    for factor in text.split("*"):
+        factor = factor.strip()
+        if re.fullmatch(r"[A-Za-z_]\w*", factor):
+            value *= library_parameter(library, section, factor)
+            continue
+        try:
+            value *= float(factor)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise FlugmidError(f"{where}: cannot read the value {text!r}")
+    return value
+
+
+def gate_oxide(device, corner="tt"):
+    """epsroxo and toxo of an lv MOS device at one MOS corner, such as tt."""
+    if device not in MOS_PSP_MODEL:
+        raise FlugmidError(f"device {device!r} is not an lv MOS of {NAME} (known: {', '.join(MOS_PSP_MODEL)})")
+    folder = pdk_root() / MODEL_FOLDER
+    section = f"mos_{corner}"
+    if section not in CORNER_SECTIONS["mos"]:
+        known = ", ".join(name.removeprefix("mos_") for name in CORNER_SECTIONS["mos"])
+        raise FlugmidError(f"corner {corner!r} is not a MOS corner of {NAME} (known: {known})")
+
+    path = folder / MOS_PARAMETER_LIBRARY
+    model = MOS_PSP_MODEL[device]
+    oxide = GateOxide(
+        relative_permittivity=model_parameter(path, model, "epsroxo"),
+        thickness=model_product(path, model, "toxo", folder / CORNER_LIBRARIES["mos"], section))
+    for field, value in vars(oxide).items():
+        if not value > 0:
+            raise FlugmidError(f"{path}: .model {model}: {field} at {corner} is {value!r}, not a positive value")
+    return oxide
 
 
 @cache
