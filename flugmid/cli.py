@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from flugmid import FlugmidError, gmid, netlist, sizes, spec
+from flugmid import FlugmidError, budget, gmid, netlist, sizes, spec
 
 DEFAULT_SPEC = "specs/osi_lna.yaml"
 DEFAULT_SIZES = "specs/osi_lna_sizes.yaml"
@@ -39,6 +39,12 @@ def _parser():
     lookup.add_argument("--kit", default=gmid.DEFAULT_KIT, help=f"default {gmid.DEFAULT_KIT}")
     lookup.add_argument("--tables", default=gmid.DEFAULT_FOLDER, help=f"default {gmid.DEFAULT_FOLDER}")
     lookup.add_argument("quantities", nargs="+", metavar="QUANTITY")
+
+    chains = commands.add_parser(
+        "budget", help="cascaded gain, NF and IIP3 of the chains of a link budget",
+        description="One line a cascaded figure of every chain: the value found, the file's cascaded value"
+                    " and their difference.")
+    chains.add_argument("--file", default=budget.DEFAULT_FILE, help=f"default {budget.DEFAULT_FILE}")
     return parser
 
 
@@ -76,6 +82,9 @@ def look_up(arguments):
 def run(arguments):
     if arguments.command == "lookup":
         look_up(arguments)
+        return
+    if arguments.command == "budget":
+        print("\n".join(budget.lines(arguments.file)))
         return
 
     block_spec = spec.load(arguments.spec)
