@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from flugmid import FlugmidError, budget, gmid, netlist, sizes, spec
+from flugmid import FlugmidError, budget, buffer, gmid, netlist, sizes, spec
 
 DEFAULT_SPEC = "specs/osi_lna.yaml"
 DEFAULT_SIZES = "specs/osi_lna_sizes.yaml"
@@ -45,6 +45,15 @@ def _parser():
         description="One line a cascaded figure of every chain: the value found, the file's cascaded value"
                     " and their difference.")
     chains.add_argument("--file", default=budget.DEFAULT_FILE, help=f"default {budget.DEFAULT_FILE}")
+
+    stage = commands.add_parser(
+        "buffer", help="input capacitance of the buffer device, formula against ngspice",
+        description=f"The thesis example, then a {buffer.WIDTH_UM:g} um {buffer.kit.NMOS} at"
+                    f" L = {buffer.LENGTH_UM:g} um: the formula with the kit's Cox against one ngspice"
+                    " operating point. Capacitances in fF.")
+    stage.add_argument("--corner", default="tt", help="MOS corner, default tt")
+    stage.add_argument("--work", default=buffer.DEFAULT_WORK,
+                       help=f"ngspice runs in WORK/CORNER, default {buffer.DEFAULT_WORK}")
     return parser
 
 
@@ -85,6 +94,9 @@ def run(arguments):
         return
     if arguments.command == "budget":
         print("\n".join(budget.lines(arguments.file)))
+        return
+    if arguments.command == "buffer":
+        print("\n".join(buffer.lines(arguments.corner, arguments.work)))
         return
 
     block_spec = spec.load(arguments.spec)

@@ -1,11 +1,13 @@
-"""Cascade equations and link budgets."""
+"""Cascade equations and link budgets, and the buffer's input capacitance against the kit and ngspice."""
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
 from conftest import assert_rejected
-from flugmid import FlugmidError, budget, equations
+from flugmid import FlugmidError, budget, buffer, equations
+from flugmid.kit import ihp_sg13g2 as kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = "tests/cases"
@@ -170,3 +172,125 @@ def test_bad_budget_refused(case, flugmid):
     assert_rejected(result, *BAD_BUDGETS[case])
     assert len(result.stderr.splitlines()) == len(BAD_BUDGETS[case])
     assert result.stdout == ""
+
+
+# buffer input capacitance
+def test_thesis_buffer_example():
+    # 3 dB as a voltage gain, GB = 10^(3/20) = 1.412538; Cgd = 0.0117 * 40e-6 * 90e-9 / 5 = 8.424 fF;
+    # Cin = 8.424 fF * (5/3 + 1.412538/2) = 8.424 fF * 2.372935 = 19.990 fF
+    assert buffer.thesis_example() == pytest.approx(19.9896e-15, rel=1e-5)
+
+    # only the 90 nm length gives about 20 fF; 80 nm and 100 nm give 17.8 fF and 22.2 fF
+    gain = equations.voltage_ratio(3)
+    for length, expected in ((80e-9, 17.769e-15), (100e-9, 22.211e-15)):
+        assert equations.buffer_input_capacitance(0.0117, 40e-6, length, gain) == pytest.approx(expected, rel=1e-4)
+
+
+def test_miller_formula_with_the_thesis_parts():
+    # with Cgs = 2/3 Cox W L and Cgd = Cox W L / 5, (Cgs + Cgd GB)/2 is Cgd (5/3 + GB/2)
+    cox, width, length, gain = 0.0117, 40e-6, 90e-9, equations.voltage_ratio(3)
+    cgs = equations.gate_source_capacitance(cox, width, length)
+    cgd = equations.gate_drain_capacitance(cox, width, length)
+    assert cgs == pytest.approx(10 / 3 * cgd, rel=1e-12)
+    assert equations.miller_input_capacitance(cgs, cgd, gain) == \
+        pytest.approx(equations.buffer_input_capacitance(cox, width, length, gain), rel=1e-12)
+
+
+def test_kit_oxide_capacitance():
+    # tt: 8.8541878128e-12 F/m * 3.9 / 2.2404e-9 m = 15.413 fF/um2
+    # ss: the toxo factor of mos_ss is 1.04, so 15.413 / 1.04 = 14.820 fF/um2
+    # the PMOS at tt: 8.8541878128e-12 * 3.9 / 1.9704e-9 = 17.525 fF/um2
+    for device, corner, expected in ((kit.NMOS, "tt", 15.41302e-3), (kit.NMOS, "ss", 14.82021e-3),
+                                     (kit.PMOS, "tt", 17.52504e-3)):
+        oxide = kit.gate_oxide(device, corner)
+        assert equations.oxide_capacitance(oxide.relative_permittivity, oxide.thickness) == \
+            pytest.approx(expected, rel=1e-6), (device, corner)
+
+
+@pytest.fixture
+def small_kit(tmp_path, monkeypatch):
+    """A PDK_ROOT whose lv MOS corner library and parameter file are the reader's cases."""
+    folder = tmp_path / kit.MODEL_FOLDER
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / CASES / "kit_mos_corners.lib", folder / kit.CORNER_LIBRARIES["mos"])
+    shutil.copy(ROOT / CASES / "kit_mos_parm.lib", folder / kit.MOS_PARAMETER_LIBRARY)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return folder
+
+
+def test_small_kit_oxide(small_kit):
+    assert kit.gate_oxide(kit.NMOS, "tt") == kit.GateOxide(3.9, pytest.approx(2.2404e-9, rel=1e-12))
+    assert kit.gate_oxide(kit.NMOS, "ss").thickness == pytest.approx(1.04 * 2.2404e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("device, corner, expected", [
+    (kit.PMOS, "tt", ".model sg13g2_lv_pmos_psp: toxo: missing"),
+    (kit.NMOS, "ff", "mos_ff: sg13g2_lv_nmos_toxo: missing"),
+    (kit.NMOS, "sf", "mos_sf: sg13g2_lv_nmos_toxo: cannot read the value '1.O2'"),
+    (kit.NMOS, "fs", ".model sg13g2_lv_nmos_psp: thickness at fs is 0.0, not a positive value"),
+    (kit.NMOS, "nocorner", "corner 'nocorner' is not a MOS corner of ihp-sg13g2"),
+    ("nodevice", "tt", "device 'nodevice' is not an lv MOS of ihp-sg13g2"),
+], ids=["no_toxo", "no_factor", "garbled_factor", "zero", "no_corner", "no_device"])
+def test_small_kit_oxide_refused(small_kit, device, corner, expected):
+    with pytest.raises(FlugmidError) as error:
+        kit.gate_oxide(device, corner)
+    assert expected in str(error.value)
+
+
+def test_garbled_thickness_refused(small_kit):
+    with pytest.raises(FlugmidError) as error:
+        kit.model_product(small_kit / kit.MOS_PARAMETER_LIBRARY, "garbled_psp", "toxo",
+                          small_kit / kit.CORNER_LIBRARIES["mos"], "mos_tt")
+    assert str(error.value).endswith(".model garbled_psp: toxo: cannot read the value"
+                                     " '2.2404e-O9*sg13g2_lv_nmos_toxo'")
+
+
+def test_missing_model_file_refused(small_kit):
+    (small_kit / kit.MOS_PARAMETER_LIBRARY).unlink()
+    with pytest.raises(FlugmidError, match=f"{kit.MOS_PARAMETER_LIBRARY}: no such file"):
+        kit.gate_oxide(kit.NMOS, "tt")
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return buffer.compare("tt", tmp_path_factory.mktemp("buffer"))
+
+
+def test_formula_against_ngspice(typical):
+    # Bands on formula / ngspice. The formula's Cgs + Cgd is about 1.43 times ngspice's Cgg, and
+    # its Cin about 1.41 times Cin from ngspice's Cgs and Cgd, because the model's intrinsic Cgs is
+    # far below 2/3 Cox W L. Both bands are 1.2 to 1.75, so a factor of 2 either way (0.7 or 2.8)
+    # falls well outside. The overlap Cgd is close to Cox W L / 5, so its band is 0.8 to 1.25.
+    simulated = typical.simulated
+    assert simulated["cgd"] < 0.05 * simulated["cgdol"], "the device is not in saturation"
+    assert 1.2 <= (typical.formula_cgs + typical.formula_cgd) / typical.cgg <= 1.75
+    assert 1.2 <= typical.formula_cin / typical.cin <= 1.75
+    assert 0.8 <= typical.formula_cgd / typical.cgd <= 1.25
+    assert typical.cgs < typical.formula_cgs
+    print(f"\nCgs + Cgd {1e15 * (typical.formula_cgs + typical.formula_cgd):.2f} fF against Cgg"
+          f" {1e15 * typical.cgg:.2f} fF, Cin {1e15 * typical.formula_cin:.2f} fF against"
+          f" {1e15 * typical.cin:.2f} fF")
+
+
+def test_formula_uses_the_kit_oxide(typical):
+    # Cox W L = 15.413 fF/um2 * 40 um * 0.13 um = 80.148 fF; Cgd = 16.030 fF; Cin = 16.030 * 2.372935 = 38.037 fF
+    assert typical.formula_cgd == pytest.approx(16.0297e-15, rel=1e-4)
+    assert typical.formula_cin == pytest.approx(38.0374e-15, rel=1e-4)
+
+
+def test_buffer_command(flugmid, tmp_path):
+    result = flugmid("buffer", "--work", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("thesis cin_ff 19.99 ")
+    assert "sg13g2 cox_ff_um2 15.41 (epsroxo 3.9, toxo 2.2404 nm)" in lines
+    for start in ("sg13g2 cin_ff 38.04 ngspice_cgg ", "sg13g2 cgs_ff 53.43 ngspice ", "sg13g2 cgd_ff 16.03 ngspice ",
+                  "sg13g2 cgs_cgd_ff 69.46 ngspice_cgg ", "sg13g2 cin_ff 38.04 ngspice_cgs_cgd "):
+        assert any(line.startswith(start) for line in lines), start
+    assert (tmp_path / "tt" / "run.log").is_file()
+
+
+def test_buffer_command_refuses_unknown_corner(flugmid, tmp_path):
+    assert_rejected(flugmid("buffer", "--corner", "nocorner", "--work", tmp_path),
+                    "corner 'nocorner' is not a MOS corner of ihp-sg13g2")
+    assert not (tmp_path / "nocorner").exists()
