@@ -117,6 +117,7 @@ def test_thesis_iip3_readings():
 
     with_duplexer = budget.cascade(table12.stages)["iip3_dbm"]
     without = budget.cascade(table12.stages[1:])["iip3_dbm"]
+    assert without == pytest.approx(-20.379, abs=0.001)
     assert round(with_duplexer, 1) == table12.cascaded["iip3_dbm"] != round(without, 1)
 
 
