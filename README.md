@@ -21,8 +21,13 @@ on the pending list.
     make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup` (doc/gmid.rst)
     make venv    # only the project's venv in .venv
 
-Every target makes the venv on first use and refreshes it when `pyproject.toml` changes.
+Every target makes the venv on first use and refreshes it when `pyproject.toml` changes. Two commands of the
+venv's `flugmid` print the receiver's hand figures, run from the project's root:
 
-Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the bias network over mismatch
-(`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`) and the review table (`doc/design_review.rst`). The
-mismatch study that sized the bias network is `study/mismatch.py`, which runs outside CI.
+    flugmid budget  # cascaded gain, NF and IIP3 of the thesis' link budget tables (doc/equations.rst)
+    flugmid buffer  # buffer input capacitance, formula against an ngspice operating point (doc/equations.rst)
+
+Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the link budget and buffer equations
+(`doc/equations.rst`), the bias network over mismatch (`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`)
+and the review table (`doc/design_review.rst`). The mismatch study that sized the bias network is
+`study/mismatch.py`, which runs outside CI.
