@@ -8,7 +8,7 @@ from flugmid.kit import ihp_sg13g2 as kit
 
 DEFAULT_WORK = "build/buffer"
 
-# thesis worked example, UMC 90 nm
+# worked example of the thesis, in its own 90 nm process
 THESIS_GAIN_DB = 3.0
 THESIS_WIDTH = 40e-6
 THESIS_LENGTH = 90e-9
