@@ -5,7 +5,7 @@ import importlib
 import math
 import sys
 
-from flugmid import FlugmidError, gmid, netlist, sizes, spec, verify
+from flugmid import FlugmidError, budget, buffer, gmid, netlist, sizes, spec, verify
 from flugmid.blocks import load_block
 
 DEFAULT_SPEC = "specs/osi_lna.yaml"
@@ -54,6 +54,21 @@ def _parser():
     lookup.add_argument("--kit", default=gmid.DEFAULT_KIT, help=f"default {gmid.DEFAULT_KIT}")
     lookup.add_argument("--tables", default=gmid.DEFAULT_FOLDER, help=f"default {gmid.DEFAULT_FOLDER}")
     lookup.add_argument("quantities", nargs="+", metavar="QUANTITY")
+
+    chains = commands.add_parser(
+        "budget", help="cascaded gain, NF and IIP3 of the chains of a link budget",
+        description="One line a cascaded figure of every chain: the value found, the file's cascaded value"
+                    " and their difference.")
+    chains.add_argument("--file", default=budget.DEFAULT_FILE, help=f"default {budget.DEFAULT_FILE}")
+
+    stage = commands.add_parser(
+        "buffer", help="input capacitance of the buffer device, formula against ngspice",
+        description=f"The thesis example, then a {buffer.WIDTH_UM:g} um {buffer.kit.NMOS} at"
+                    f" L = {buffer.LENGTH_UM:g} um: the formula with the kit's Cox against one ngspice"
+                    " operating point. Capacitances in fF.")
+    stage.add_argument("--corner", default="tt", help="MOS corner, default tt")
+    stage.add_argument("--work", default=buffer.DEFAULT_WORK,
+                       help=f"ngspice runs in WORK/CORNER, default {buffer.DEFAULT_WORK}")
     return parser
 
 
@@ -91,6 +106,12 @@ def look_up(arguments):
 def run(arguments):
     if arguments.command == "lookup":
         look_up(arguments)
+        return
+    if arguments.command == "budget":
+        print("\n".join(budget.lines(arguments.file)))
+        return
+    if arguments.command == "buffer":
+        print("\n".join(buffer.lines(arguments.corner, arguments.work)))
         return
 
     block_spec = spec.load(arguments.spec)
