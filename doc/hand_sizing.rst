@@ -55,14 +55,17 @@ Quantity  look-up      ngspice      difference
 ========  ===========  ===========  ==========
 gm1       9.2748 mS    9.2752 mS    -0.00%
 gds1      0.47781 mS   0.47761 mS   +0.04%
-Cgs1      45.380 fF    36.072 fF    +25.80%
+Cgs1      36.351 fF    36.072 fF    +0.77%
+Cgd1      19.898 fF    19.621 fF    +1.41%
+Cjd1      8.8373 fF    8.8363 fF    +0.01%
 ========  ===========  ===========  ==========
 
-These are printed by ``pytest -s tests/test_gmid.py -k m1`` at commit 2ab70a4. The same look-up on the
+These are printed by ``pytest -s tests/test_gmid.py -k m1`` at commit 0991f71. The same look-up on the
 command line is ``flugmid lookup --device sg13_lv_nmos --corner tt --temp 27 --l 0.13 --vds 0.7143 --vsb 0
---gm-id 10.264 gm_w gds_w cgs_w``, whose values are per metre of width. The table holds one finger, and the
-kit's model gives a device of 48 fingers less overlap per unit width (4.396e-10 against 6.334e-10 F/m for
-cgsol, printed by the same test), so Cgs1 from the table is high. The intrinsic part agrees.
+--gm-id 10.264 gm_w gds_w cgs_w``, whose values are per metre of width. The tables hold a device of 20
+fingers of 1 um. Tables of one finger put Cgs1 25.8% high, because the kit's model gives each finger a fixed
+overlap. ``flugmid predict`` uses these figures for the gain, Rin and NF at every corner
+(``doc/equations.rst``).
 
 Bias and trim
 -------------
