@@ -225,10 +225,15 @@ def device_problems(model, w, l, ng=None):
 
 
 # unit values of the passives
-def _spice_value(text, where):
-    # the bcs and wcs sections scale the typical value, as in 0.9*1.5E-15
+def _spice_value(text, where, parameter=None):
+    """A product of numbers, as the bcs and wcs sections scale the typical value (0.9*1.5E-15); a name among
+    the factors is read through parameter(name) when that is given."""
     value = 1.0
     for factor in text.split("*"):
+        factor = factor.strip()
+        if parameter is not None and re.fullmatch(r"[A-Za-z_]\w*", factor):
+            value *= parameter(factor)
+            continue
         try:
             value *= float(factor)
         except ValueError:
@@ -275,22 +280,31 @@ def _assignment(text, name, where):
     return _spice_value(_assigned_text(text, name, where), where)
 
 
-def library_parameter(path, section, name):
-    """The .param NAME of the .LIB SECTION block of a corner library."""
-    where = f"{path}: {section}: {name}"
+def _parameters_between(path, opening, closing, name, missing):
+    """The .param text between an opening statement of NAME and its closing one, every statement joined.
+
+    A .lib that opens a section has the section's name alone, so a .lib that loads a file is passed by.
+    """
     inside, found, text = False, False, []
     for statement in _statements(path):
         words = statement.split()
         keyword = words[0].lower()
-        if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+        named = len(words) > 1 and words[1].lower() == name.lower()
+        if keyword == opening and named and (opening != ".lib" or len(words) == 2):
             inside = found = True
-        elif keyword == ".endl":
+        elif keyword == closing:
             inside = False
         elif inside and keyword == ".param":
             text.append(statement[len(words[0]):])
     if not found:
-        raise FlugmidError(f"{path}: {section}: no such section")
-    return _assignment(" ".join(text), name, where)
+        raise FlugmidError(missing)
+    return " ".join(text)
+
+
+def library_parameter(path, section, name):
+    """The .param NAME of the .LIB SECTION block of a corner library."""
+    text = _parameters_between(path, ".lib", ".endl", section, f"{path}: {section}: no such section")
+    return _assignment(text, name, f"{path}: {section}: {name}")
 
 
 def _model_statement(path, model):
@@ -315,19 +329,7 @@ def model_product(path, model, name, library, section):
     """
     where = f"{path}: .model {model}: {name}"
     text = _assigned_text(_model_statement(path, model), name, where)
-    value = 1.0
-    for factor in text.split("*"):
-        factor = factor.strip()
-        if re.fullmatch(r"[A-Za-z_]\w*", factor):
-            value *= library_parameter(library, section, factor)
-            continue
-        try:
-            value *= float(factor)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise FlugmidError(f"{where}: cannot read the value {text!r}")
-    return value
+    return _spice_value(text, where, lambda factor: library_parameter(library, section, factor))
 
 
 def gate_oxide(device, corner="tt"):
@@ -371,19 +373,7 @@ def unit_values(res="res_typ", cap="cap_typ"):
 
 def subcircuit_parameters(path, name):
     """The .param text of the subcircuit NAME, every statement joined."""
-    inside, found, text = False, False, []
-    for statement in _statements(path):
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            inside = found = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword == ".param":
-            text.append(statement[len(words[0]):])
-    if not found:
-        raise FlugmidError(f"{path}: .subckt {name}: missing")
-    return " ".join(text)
+    return _parameters_between(path, ".subckt", ".ends", name, f"{path}: .subckt {name}: missing")
 
 
 @cache

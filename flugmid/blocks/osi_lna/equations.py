@@ -8,6 +8,13 @@ FIGURES = ("gm1", "gmb1", "gds1", "cgs1", "cgd1", "cgb1", "cjd1", "cjs1",
            "gm3", "gds3", "cgs3", "cgd3", "cgb3", "cjd3")
 
 
+def _required(figures, names, circuit):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise KeyError(f"{circuit} without {', '.join(missing)}")
+    return figures
+
+
 def thesis_gain(gm1, gm3, load):
     """Av = (2 gm1 + gm3) RL/2 with RL the differential load (section 4.2.2), so RL/2 is one side's load."""
     return (2 * gm1 + gm3) * load
@@ -25,10 +32,7 @@ def half_circuit(figures, coupling, bias, load, cload, frequency):
     Cgb, so the coupling ratio falls well below one. Returns the coupling ratios of both gates, the complex
     differential gain and the complex differential input impedance.
     """
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise KeyError(f"half circuit without {', '.join(missing)}")
-    op = figures
+    op = _required(figures, FIGURES, "half circuit")
     jw = 2j * math.pi * frequency
     cc1, cc3 = coupling
     bias1, bias3 = bias
@@ -76,10 +80,7 @@ def noise_half_circuit(figures, coupling, bias, load, cload, frequency, source, 
     the source resistance. Each side's devices are independent sources, so the mirror side doubles their
     power. The figures must hold sid1 and sid3, the white drain noise current densities in A2/Hz.
     """
-    missing = [name for name in (*FIGURES, "sid1", "sid3") if name not in figures]
-    if missing:
-        raise KeyError(f"noise half circuit without {', '.join(missing)}")
-    op = figures
+    op = _required(figures, (*FIGURES, "sid1", "sid3"), "noise half circuit")
     jw = 2j * math.pi * frequency
     cc1, cc3 = coupling
     bias1, bias3 = bias
