@@ -1,4 +1,5 @@
 """The block equations and flugmid predict: hand cases, the comparison rules and the run on the schematic."""
+import dataclasses
 import math
 import os
 from pathlib import Path
@@ -74,7 +75,7 @@ def test_each_capacitance_lowers_the_gain(name, value):
 def test_matched_stage_noise_by_hand():
     # Matched (2 gm1 = 1/50 ohm), gates on INN, gm3 = 0, gamma = 1: M1 adds gamma/2 and the two loads add
     # 2/(gm1 RL), so F = 1 + 0.5 + 2/(10 mS * 700 ohm) = 1.785714
-    thermal = 4 * equations.BOLTZMANN * 300.15
+    thermal = 4 * 1.380649e-23 * 300.15
     figures = ideal(gm3=0.0, sid1=thermal * 10e-3, sid3=0.0)
     result = equations.noise_half_circuit(figures, (1.0, 1.0), (1e30, 1e30), 700.0, 0.0, 1.0, 100.0, 27)
     assert result["factor"] == pytest.approx(1.785714, rel=1e-6)
@@ -182,6 +183,16 @@ def test_garbled_bench_is_refused(text, message):
     corner = spec_and_sizes()[0].corners[0]
     with pytest.raises(FlugmidError, match=message):
         predict.deck(text, corner, 27, 1.2, "net.spice", 50.0)
+
+
+def test_sizes_without_the_core_devices_are_refused():
+    block_sizes = spec_and_sizes()[1]
+    kept = {name: device for name, device in block_sizes.devices.items() if name not in ("M3", "RL1")}
+    crippled = dataclasses.replace(block_sizes, devices=kept)
+    with pytest.raises(FlugmidError, match="sizes: no device M3"):
+        predict.device_figures(crippled, KIT, spec_and_sizes()[0].corners[0], 27, {}, "build/gmid")
+    with pytest.raises(FlugmidError, match="sizes: no device RL1"):
+        predict.passives(crippled, KIT, spec_and_sizes()[0].corners[0])
 
 
 # passives against ngspice

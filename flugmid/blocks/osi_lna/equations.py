@@ -67,6 +67,11 @@ def half_circuit(figures, coupling, bias, load, cload, frequency):
 BOLTZMANN = 1.380649e-23
 
 
+def thermal_density(temperature):
+    """4 k T in J, the noise density of one ohm or one siemens over its resistance or conductance."""
+    return 4 * BOLTZMANN * (temperature + 273.15)
+
+
 def thesis_noise_factor(gamma):
     """F = 1 + gamma/2 of the ideal cross-coupled common-gate stage (section 4.2.2)."""
     return 1 + gamma / 2
@@ -85,7 +90,7 @@ def noise_half_circuit(figures, coupling, bias, load, cload, frequency, source, 
     cc1, cc3 = coupling
     bias1, bias3 = bias
     half = source / 2
-    thermal = 4 * BOLTZMANN * (temperature + 273.15)
+    thermal = thermal_density(temperature)
 
     # unknowns: INP, gate of M1, gate of M3, output; rows sum the currents leaving each node
     matrix = np.zeros((4, 4), complex)

@@ -78,11 +78,15 @@ def deck(bench_text, corner, temp, vdd, netlist, source_ohm):
     return "\n".join([lines[0], *header, *circuit]) + CONTROL.format(frequency=FREQUENCY)
 
 
+def _devices(block_sizes, names):
+    missing = [name for name in names if name not in block_sizes.devices]
+    if missing:
+        raise FlugmidError(f"sizes: no device {', '.join(missing)}")
+    return block_sizes.devices
+
+
 def passives(block_sizes, kit, corner):
-    devices = block_sizes.devices
-    for name in ("C1", "C3", "RB1", "RB3", "RL1"):
-        if name not in devices:
-            raise FlugmidError(f"sizes: no device {name}")
+    devices = _devices(block_sizes, ("C1", "C3", "RB1", "RB3", "RL1"))
     coupling = tuple(kit.mim_capacitance(devices[name].w, devices[name].l, corner.cap) for name in ("C1", "C3"))
     bias = tuple(kit.rppd_resistance(devices[name].w, devices[name].l, corner.res) for name in ("RB1", "RB3"))
     load = kit.rppd_resistance(devices["RL1"].w, devices["RL1"].l, corner.res)
@@ -91,7 +95,7 @@ def passives(block_sizes, kit, corner):
 
 def device_figures(block_sizes, kit, corner, temp, bias, tables):
     """gm, gds, gmb and the capacitances of M1 and M3 from the tables at the bias point that ngspice found."""
-    devices = block_sizes.devices
+    devices = _devices(block_sizes, ("M1", "M3"))
     names = ("id_w", "gm_w", "gmb_w", "gds_w", "cgs_w", "cgd_w", "cgb_w", "cjd_w", "cjs_w", "sid_w")
     points = {
         "1": (devices["M1"], bias["vg1_v"] - bias["vinp_v"], bias["vout_v"] - bias["vinp_v"], bias["vinp_v"]),
@@ -109,7 +113,7 @@ def device_figures(block_sizes, kit, corner, temp, bias, tables):
 
 def noise_factor(inoise, source_ohm, temperature):
     """ngspice's input-referred noise density over the port resistor's own, at the circuit temperature."""
-    return inoise ** 2 / (4 * equations.BOLTZMANN * (temperature + 273.15) * source_ohm)
+    return inoise ** 2 / (equations.thermal_density(temperature) * source_ohm)
 
 
 def corner_comparisons(corner, figures, simulated, coupling, bias, load, cload, block_spec):
@@ -119,7 +123,7 @@ def corner_comparisons(corner, figures, simulated, coupling, bias, load, cload, 
     temp = block_spec.test_temp_c
     noise = equations.noise_half_circuit(figures, coupling, bias, load, cload, FREQUENCY,
                                          block_spec.differential_ohm, temp)
-    gamma = figures["sid1"] / (4 * equations.BOLTZMANN * (temp + 273.15) * figures["gm1"])
+    gamma = figures["sid1"] / (equations.thermal_density(temp) * figures["gm1"])
     simulated_nf = 10 * math.log10(noise_factor(simulated["inoise_v"], block_spec.source_ohm, temp))
     name = corner.name
     shares = " ".join(f"{source} {share:.3f}" for source, share in noise["shares"].items())
