@@ -10,10 +10,10 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "PolyRes": (128, 0), "EXTBlock": (111, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "PolyRes": (128, 0), "EXTBlock": (111, 0),
 }
 PIN, LABEL = 2, 25
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # cut layer above each metal: (name, size, space, space in a large array, side enclosure, end enclosure)
 CUTS = {
@@ -22,6 +22,7 @@ CUTS = {
     "Metal3": ("Via3", 0.19, 0.22, 0.29, 0.01, 0.05),
     "Metal4": ("Via4", 0.19, 0.22, 0.29, 0.01, 0.05),
     "Metal5": ("TopVia1", 0.42, 0.42, 0.42, 0.42, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 1.06, 0.5, 0.5),
 }
 CONT, CONT_SPACE, CONT_SPACE_ARRAY, CONT_ENCLOSURE = 0.16, 0.18, 0.2, 0.07
 

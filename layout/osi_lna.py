@@ -11,7 +11,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from layout.draw import Box, Canvas, LayoutError, snap, um
-from layout.rows import Channel, Group, Row, Unit, bounding, mos_params, res_params
+from layout.rows import Channel, Group, Row, Trunk, Unit, bounding, mos_params, res_params
 
 GRID = 0.005
 TOP = "osi_lna"
@@ -76,12 +76,27 @@ PINS = ["INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IREP"
 N_BIAS = ["MN1", "MN2", "MS1", "MS3", "MND", "MR1", "MTB", "MWB", "MT0", "MW0", "MT1", "MW1", "MT2", "MW2",
           "MT3", "MW3"]
 P_BIAS = ["MP1", "MP2", "MS2", "MPD", "MPX", "MR3"]
-RESISTORS = [["RL1", "RL2", "RB1", "RB2", "RB3", "RB4", "RR"], ["RS1", "RS2", "RS3", "RS4", "RLR"]]
+# loads at the right end of the lower row, next to the output trunks
+RESISTORS = [["RB1", "RB2", "RB3", "RB4", "RL1", "RL2"], ["RR", "RS1", "RS2", "RS3", "RS4", "RLR"]]
 CAPACITORS = ["C1", "C2", "C3", "C4"]
 
-WIDE = {"INP": 0.8, "INN": 0.8, "OUTP": 0.5, "OUTN": 0.5, "VDD": 1.0, "VSS": 1.0}
-# RF nets keep their neighbours further off, because the output pole is set by a few tens of fF
-APART = {net: 2.0 for net in ("INP", "INN", "OUTP", "OUTN", "G1", "G2", "G3", "G4")}
+WIDE = {"INP": 2.5, "INN": 2.5, "OUTP": 0.6, "OUTN": 0.6, "VDD": 2.0, "VSS": 1.0,
+        "G1": 1.0, "G2": 1.0, "G3": 1.0, "G4": 1.0}
+# Output and gate nets keep their neighbours further off, because the output pole is set by a few tens of fF.
+APART = {"INP": 1.0, "INN": 1.0, **{net: 2.0 for net in ("OUTP", "OUTN", "G1", "G2", "G3", "G4")}}
+# source tracks nearest the rows, and the two inputs alternate between the bands
+NEAR_INPUT = {0: ["INP", "INN"], 2: ["INN", "INP"]}
+NEAR_SUPPLY = {0: ["VDD"], 2: ["VDD"]}
+# Trunks right of the groups: outputs nearest, on TopMetal2 alone and far apart, because their capacitance
+# sets the output pole; inputs and supplies on TopMetal1 and TopMetal2 under 5 um wide, the width at which
+# TopMetal2 needs 5 um of space.
+OUTPUT_TRUNKS = ["OUTP", "OUTN"]
+INPUT_TRUNKS = ["INP", "INN"]
+SUPPLY_TRUNKS = ["VDD", "VSS"]
+OUTPUT_TRUNK = (2.0, 8.0)     # width, space
+WIDE_TRUNK = (4.5, 2.0)
+TRUNK_GAP = 2.0
+PIN_HEIGHT = 4.0
 ROW_WIDTH = 45.0      # a bias row is filled up to about this width
 MAX_FINGERS = 12      # a longer device is split into parallel units
 GROUP_GAP = 3.0
@@ -138,7 +153,9 @@ def pair(canvas, table, first, second, bulk, tap):
                  (second, parts_b[1], nets_b), (first, parts_a[1], nets_a)], False)
     upper = row([(second, parts_b[2], nets_b), (first, parts_a[2], nets_a),
                  (first, parts_a[3], nets_a), (second, parts_b[3], nets_b)], True)
-    return Group(canvas, f"{first}{second}", [lower, upper], tap=tap, tap_net=bulk, widths=WIDE, spaces=APART)
+    near = NEAR_INPUT if bulk == "VSS" else NEAR_SUPPLY
+    return Group(canvas, f"{first}{second}", [lower, upper], tap=tap, tap_net=bulk, widths=WIDE, spaces=APART,
+                 near=near)
 
 
 # bias devices, filled into rows
@@ -238,19 +255,42 @@ def build(table):
     for name in CAPACITORS:
         for net in NETS[name]:
             count[net] = count.get(net, 0) + 1
-    order = ["INP", "INN", "G1", "G2", "G3", "G4", "OUTP", "OUTN", "VBN", "VBP", "VDD", "VSS"]
+    order = ["INP", "INN", "G1", "G2", "G3", "G4", "VBN", "VBP"]
     joined = [net for net in order if net in count] + sorted(net for net in count if net not in order)
-    channel = Channel(canvas, [net for net in joined if count[net] > 1 or net in PINS], -1.8, WIDE, APART)
+    # trunk nets take a channel column only to reach the capacitors
+    plated = {net for name in CAPACITORS for net in NETS[name]}
+    trunked = set(OUTPUT_TRUNKS + INPUT_TRUNKS + SUPPLY_TRUNKS)
+    channel = Channel(canvas, [net for net in joined if (count[net] > 1 or net in PINS)
+                               and (net not in trunked or net in plated)], -1.8, WIDE, APART)
+    core = groups[:3]
+    outputs = Trunk(canvas, OUTPUT_TRUNKS, max(group.reach for group in core) + TRUNK_GAP, *OUTPUT_TRUNK,
+                    pad=0.7, bus=("TopMetal2",))
+    inputs = Trunk(canvas, INPUT_TRUNKS, outputs.right + OUTPUT_TRUNK[1], *WIDE_TRUNK)
+    supply = Trunk(canvas, SUPPLY_TRUNKS, max([inputs.right + WIDE_TRUNK[1]] + [group.reach + TRUNK_GAP
+                                                                                for group in groups]), *WIDE_TRUNK)
+    trunks = {net: trunk for trunk in (outputs, inputs, supply) for net in trunk.nets}
 
     y = 0.0
     for group in groups:
-        group.draw(0.0, y + (group.ring_width if group.tap else 0.0), channel)
+        group.draw(0.0, y + (group.ring_width if group.tap else 0.0), [channel, outputs, inputs, supply])
         y = group.box.y2 + GROUP_GAP
     capacitor_column(canvas, channel, table, channel.left - 1.0, 0.0)
     channel.draw()
+    for trunk in (outputs, inputs, supply):
+        trunk.draw()
+
+    # pins of the trunks halfway along the core, the others at the top of their columns
+    middle = (core[0].box.y1 + core[-1].box.y2) / 2
     for net in PINS:
-        column = channel.boxes[net]
-        canvas.label("Metal3", net, Box(column.x1, max(column.y1, column.y2 - 1.0), column.x2, column.y2))
+        trunk = trunks.get(net)
+        if trunk is None:
+            column = channel.boxes[net]
+            canvas.label("Metal3", net, Box(column.x1, max(column.y1, column.y2 - 1.0), column.x2, column.y2))
+            continue
+        bus = trunk.boxes[net]
+        centre = (bus.y1 + bus.y2) / 2 if net in ("INP", "INN") else min(max(middle, bus.y1 + PIN_HEIGHT / 2),
+                                                                         bus.y2 - PIN_HEIGHT / 2)
+        canvas.label("TopMetal2", net, Box(bus.x1, centre - PIN_HEIGHT / 2, bus.x2, centre + PIN_HEIGHT / 2))
     return layout
 
 

@@ -77,9 +77,11 @@ class Group:
     """Rows between bands. widths: track width by net; spaces: the least space around a net's tracks."""
 
     def __init__(self, canvas, name, rows, tap=None, tap_net=None, widths=None, spaces=None, shared=True,
-                 ring_gap=0.6, ring_width=0.6):
+                 ring_gap=0.6, ring_width=0.6, near=None):
         self.canvas, self.name, self.rows, self.shared = canvas, name, rows, shared
-        self.channel = None
+        self.channels = []
+        # band: nets whose tracks go nearest the rows, nearest first
+        self.near = near or {}
         self.tap, self.tap_net = tap, tap_net
         self.widths, self.spaces = widths or {}, spaces or {}
         self.ring_gap, self.ring_width = ring_gap, ring_width
@@ -186,14 +188,20 @@ class Group:
         outer_x1 = self.ring_box.x1 - (self.ring_width if self.tap else 0)
         outer_x2 = self.ring_box.x2 + (self.ring_width if self.tap else 0)
         if self.tap:
-            self.bands[0].need(self.tap_net, outer_x1, outer_x2)
-        self.columns = {net: self.channel.column(net) for net in self.places if net in self.channel.nets}
-        self.left_edge = min([outer_x1] + [c[0] for c in self.columns.values()])
-        self.right_edge = max([outer_x2] + [c[1] for c in self.columns.values()])
+            # the ring is tied on its right side, where the supply trunks are
+            self.bands[0].need(self.tap_net, self.ring_box.x2, outer_x2)
+        self.columns = {}
+        for channel in self.channels:
+            for net in self.places:
+                if net in channel.nets:
+                    self.columns.setdefault(net, []).append((channel, channel.column(net)))
+        reaches = [span for found in self.columns.values() for _, span in found]
+        self.left_edge = min([outer_x1] + [span[0] for span in reaches])
+        self.right_edge = max([outer_x2] + [span[1] for span in reaches])
         for band in self.bands:
             for net in list(band.extents):
-                if net in self.columns:
-                    band.need(net, *self.columns[net])
+                for _, span in self.columns.get(net, []):
+                    band.need(net, *span)
             self._pack(band)
 
     def _pack(self, band):
@@ -208,6 +216,11 @@ class Group:
                     break
             else:
                 lines.append([[net], x2])
+        order = self.near.get(band.index, [])
+        if order:
+            # a band below the rows has its nearest track on top, a band above them at the bottom
+            rank = lambda line: min([order.index(net) for net in line[0] if net in order] or [len(order)])
+            lines.sort(key=rank, reverse=band.index == 0)
         band.slots = [[0.0, max(self.width_of(net) for net in nets), nets] for nets, _ in lines]
 
     # placement in y
@@ -242,9 +255,14 @@ class Group:
         return self.rows[band // 2] if band % 2 == 0 else None
 
     # drawing
-    def draw(self, x, y, channel):
-        """Draw with the group's origin at (x, y), wired to the channel's columns; returns self in the top frame."""
-        self.channel = channel
+    @property
+    def reach(self):
+        """Right edge of the ring, or of the rows without one, in the group's frame."""
+        return self.inner + (self.ring_gap + self.ring_width if self.tap else 0.0)
+
+    def draw(self, x, y, channels):
+        """Draw with the group's origin at (x, y), wired to the channels' columns; returns self in the top frame."""
+        self.channels = channels
         self.plan()
         self.arrange()
         self.ox, self.oy = snap(x), snap(y)
@@ -273,18 +291,21 @@ class Group:
                     low, high = min(low, track.y1), max(high, track.y2)
                     canvas.box("Metal1", move(Box(x1, low, x2, high)))
                     canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal1", "Metal2")
-        for net in self.columns:
+        for net, found in self.columns.items():
             for band in self.bands:
                 if net in band.track:
-                    self.channel.attach(net, move(band.track[net]), "Metal2")
+                    for channel, _ in found:
+                        channel.attach(net, move(band.track[net]), "Metal2")
         if self.tap:
             self.ring_outer = ring(canvas, move(self.ring_box), self.ring_width, self.tap)
             for band in self.bands:
                 track = band.track.get(self.tap_net)
                 if track is not None:
+                    # only sides that the track itself crosses, since another net may share its line
                     for x1, x2 in ((self.ring_box.x1 - self.ring_width, self.ring_box.x1),
                                    (self.ring_box.x2, self.ring_box.x2 + self.ring_width)):
-                        canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal1", "Metal2")
+                        if track.x1 <= x1 and x2 <= track.x2:
+                            canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal1", "Metal2")
             if self.tap == "ntap":
                 canvas.box("NWell", self.ring_outer.grown(0.24 + 0.06))
         self.box = move(Box(self.left_edge, 0.0 - (self.ring_width if self.tap else 0), self.right_edge,
@@ -366,3 +387,56 @@ class Channel:
             self.boxes[net] = self.canvas.box("Metal3", Box(x1, low - short, x2, high + short))
             for box, layer in found:
                 self.canvas.via(Box(x1, box.y1, x2, box.y2), layer, "Metal3")
+
+
+class Trunk:
+    """Vertical buses on TopMetal1 and TopMetal2 right of the groups, one per net, for the RF and supply nets.
+
+    Each Metal2 track that reaches a bus gets a Via2 array over the crossing and a pad of Metal3 to TopMetal1
+    with full via arrays, so every change of layer has as many cuts as the crossing holds.
+    """
+
+    def __init__(self, canvas, nets, left, width, space, pad=1.0, bus=("TopMetal1", "TopMetal2")):
+        self.canvas, self.nets, self.pad, self.bus = canvas, list(nets), pad, bus
+        self.columns = {}
+        cursor = left
+        for net in self.nets:
+            self.columns[net] = (snap(cursor), snap(cursor + width))
+            cursor = snap(cursor + width + space)
+        self.right = snap(cursor - space)
+        self.attached = {net: [] for net in self.nets}
+        self.boxes = {}
+
+    def column(self, net):
+        return self.columns[net]
+
+    def attach(self, net, box, layer):
+        if layer != "Metal2":
+            raise LayoutError(f"a trunk takes Metal2 tracks, not {layer}")
+        self.attached[net].append(box)
+
+    def draw(self, spans=None):
+        """Draws every bus over its tracks, or over spans[net] = (y1, y2) where that reaches further."""
+        for net in self.nets:
+            found = self.attached[net]
+            if not found:
+                raise LayoutError(f"net {net} has a trunk but nothing reaches it")
+            x1, x2 = self.columns[net]
+            low = min(box.y1 for box in found) - self.pad
+            high = max(box.y2 for box in found) + self.pad
+            if spans and net in spans:
+                low, high = min(low, spans[net][0]), max(high, spans[net][1])
+            self.boxes[net] = Box(x1, low, x2, high)
+            self.canvas.via(self.boxes[net], self.bus[0], self.bus[-1])
+            for box in found:
+                self.canvas.via(Box(x1, box.y1, x2, box.y2), "Metal2", "Metal3")
+            # pads that would overlap are drawn as one, so that no two cut arrays overlap
+            pads = []
+            for box in sorted(found, key=lambda item: item.y1):
+                y1, y2 = max(low, box.y1 - self.pad), min(high, box.y2 + self.pad)
+                if pads and y1 <= pads[-1][1] + 1.0:
+                    pads[-1][1] = max(pads[-1][1], y2)
+                else:
+                    pads.append([y1, y2])
+            for y1, y2 in pads:
+                self.canvas.via(Box(x1, y1, x2, y2), "Metal3", self.bus[0])
