@@ -33,4 +33,7 @@ All three are described in `doc/equations.rst`.
 Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the block, link budget and buffer equations
 (`doc/equations.rst`), the bias network over mismatch (`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`)
 and the review table (`doc/design_review.rst`). The mismatch study that sized the bias network is
-`study/mismatch.py`, which runs outside CI.
+`study/mismatch.py`, which runs outside CI. Until the sp bench exists, `study/rf_estimate.py` estimates S11 and NF
+of an extracted netlist at every process corner, both temperatures and both supply ends (trim code 8):
+
+    .venv/bin/python study/rf_estimate.py --netlist build/extracted/osi_lna.spice --jobs 2
