@@ -76,8 +76,10 @@ PINS = ["INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IREP"
 N_BIAS = ["MN1", "MN2", "MS1", "MS3", "MND", "MR1", "MTB", "MWB", "MT0", "MW0", "MT1", "MW1", "MT2", "MW2",
           "MT3", "MW3"]
 P_BIAS = ["MP1", "MP2", "MS2", "MPD", "MPX", "MR3"]
-# loads at the right end of the lower row, next to the output trunks
-RESISTORS = [["RB1", "RB2", "RB3", "RB4", "RL1", "RL2"], ["RR", "RS1", "RS2", "RS3", "RS4", "RLR"]]
+# loads at the right end of their row, next to the output trunks; the long reference resistors and the
+# replica load sit left of the capacitors
+LOADS = ["RB1", "RB2", "RB3", "RB4", "RL1", "RL2"]
+REFERENCE = ["RR", "RS1", "RS2", "RS3", "RS4", "RLR"]
 CAPACITORS = ["C1", "C2", "C3", "C4"]
 
 WIDE = {"INP": 2.5, "INN": 2.5, "OUTP": 0.6, "OUTN": 0.6, "VDD": 2.0, "VSS": 1.0,
@@ -190,8 +192,8 @@ def filled_rows(canvas, table, names):
 
 
 def capacitor_column(canvas, channel, table, right, bottom):
-    """C1 to C4 stacked left of the channel, each plate taken to its net's column on Metal4."""
-    y = bottom
+    """C1 to C4 stacked left of the channel, each plate taken to its net's column on Metal4; returns their left edge."""
+    y, left = bottom, right
     for name in CAPACITORS:
         size = table[name]
         shapes = canvas.footprint("cmim", {"w": um(size["w"]), "l": um(size["l"])})
@@ -222,8 +224,9 @@ def capacitor_column(canvas, channel, table, right, bottom):
         wire = Box(island.x1, island.cy - 0.4, channel.column(top_net)[1], island.cy + 0.4)
         canvas.box("Metal4", wire)
         channel.attach(top_net, wire, "Metal4")
+        left = min(left, x + bounding(shapes).x1)
         y = plate.y2 + MIM_GAP
-    return y
+    return left
 
 
 def build(table):
@@ -241,27 +244,38 @@ def build(table):
     groups = [
         pair(canvas, table, "M1", "M2", "VSS", "ptap"),
         pair(canvas, table, "M3", "M4", "VDD", "ntap"),
-        Group(canvas, "resistors", [Row(sum((units_of(table, name) for name in row), []), align="left")
-                                    for row in RESISTORS], tap="ptap", tap_net="VSS", shared=False, **rails),
-        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), tap="ptap", tap_net="VSS", shared=False, **rails),
+        Group(canvas, "loads", [Row(sum((units_of(table, name) for name in LOADS), []), align="left")],
+              tap="ptap", tap_net="VSS", shared=False, **rails),
         Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), tap="ntap", tap_net="VDD", shared=False, **rails),
+        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), tap="ptap", tap_net="VSS", shared=False, **rails),
     ]
+
+    reference = Group(canvas, "reference", [Row(sum((units_of(table, name) for name in REFERENCE), []),
+                                                align="left")], tap="ptap", tap_net="VSS", shared=False, **rails)
 
     # every net that joins two places gets a column, RF nets nearest the groups
     count = {}
-    for group in groups:
+    for group in groups + [reference]:
         for net, bands in group.places.items():
             count[net] = count.get(net, 0) + len(bands)
     for name in CAPACITORS:
         for net in NETS[name]:
             count[net] = count.get(net, 0) + 1
+    # Columns from the groups outwards: RF and bias nets, the nets that the reference group shares with
+    # them, then its own. Tracks from the reference group come from the left and those of the other groups
+    # from the right, so a left track never passes a column that a right track at its height ends on.
     order = ["INP", "INN", "G1", "G2", "G3", "G4", "VBN", "VBP"]
-    joined = [net for net in order if net in count] + sorted(net for net in count if net not in order)
-    # trunk nets take a channel column only to reach the capacitors
-    plated = {net for name in CAPACITORS for net in NETS[name]}
+    own = set(reference.places)
+    shared = own & {net for group in groups for net in group.places}
+    joined = ([net for net in order if net in count] + sorted(net for net in count if net not in order + list(own))
+              + sorted(shared, reverse=True) + sorted(own - shared))
+    # Trunk nets take a channel column only to reach the capacitors or the reference group, which ties VSS
+    # through the column to the nbias group.
+    plated = {net for name in CAPACITORS for net in NETS[name]} | {"VSS"}
     trunked = set(OUTPUT_TRUNKS + INPUT_TRUNKS + SUPPLY_TRUNKS)
     channel = Channel(canvas, [net for net in joined if (count[net] > 1 or net in PINS)
                                and (net not in trunked or net in plated)], -1.8, WIDE, APART)
+    no_vss = set(channel.nets) - {"VSS"}
     core = groups[:3]
     outputs = Trunk(canvas, OUTPUT_TRUNKS, max(group.reach for group in core) + TRUNK_GAP, *OUTPUT_TRUNK,
                     pad=0.7, bus=("TopMetal2",))
@@ -272,9 +286,11 @@ def build(table):
 
     y = 0.0
     for group in groups:
-        group.draw(0.0, y + (group.ring_width if group.tap else 0.0), [channel, outputs, inputs, supply])
+        reach = channel if group.name == "nbias" else (channel, no_vss)
+        group.draw(0.0, y + (group.ring_width if group.tap else 0.0), [reach, outputs, inputs, supply])
         y = group.box.y2 + GROUP_GAP
-    capacitor_column(canvas, channel, table, channel.left - 1.0, 0.0)
+    left = capacitor_column(canvas, channel, table, channel.left - 1.0, 0.0)
+    reference.draw(left - GROUP_GAP - reference.reach, reference.ring_width, [channel])
     channel.draw()
     for trunk in (outputs, inputs, supply):
         trunk.draw()

@@ -5,7 +5,9 @@ import sys
 import klayout.db as db
 
 # layer numbers of SG13G2 (drawing purpose 0, text 25)
-ACTIV, GATPOLY, CONT, METAL1, PSD, VIA1, METAL2, VIA2, METAL3, NWELL = 1, 5, 6, 8, 14, 19, 10, 29, 30, 31
+ACTIV, GATPOLY, CONT, PSD, NWELL = 1, 5, 6, 14, 31
+# metals and the cuts between them, Metal1 to TopMetal2
+STACK = (8, 19, 10, 29, 30, 49, 50, 66, 67, 125, 126, 133, 134)
 TEXT = 25
 INPUTS = ("INP", "INN")
 GROUND = "VSS"
@@ -28,8 +30,9 @@ def extract(path, top_name):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = lambda number, purpose=0: l2n.make_layer(layout.layer(number, purpose), f"{number}_{purpose}")
     activ, psd, nwell, poly, cont = layer(ACTIV), layer(PSD), layer(NWELL), layer(GATPOLY), layer(CONT)
-    metals = [layer(METAL1), layer(VIA1), layer(METAL2), layer(VIA2), layer(METAL3)]
-    labels = l2n.make_text_layer(layout.layer(METAL3, TEXT), "labels")
+    metals = [layer(number) for number in STACK]
+    labels = [(metals[index], l2n.make_text_layer(layout.layer(number, TEXT), f"labels_{number}"))
+              for index, number in enumerate(STACK) if index % 2 == 0]
 
     # n diffusion outside the wells, and the substrate taps
     ndiff = activ - psd - nwell
@@ -47,7 +50,8 @@ def extract(path, top_name):
     l2n.connect(cont, metals[0])
     for low, high in zip(metals, metals[1:]):
         l2n.connect(low, high)
-    l2n.connect(metals[-1], labels)
+    for metal, text in labels:
+        l2n.connect(metal, text)
     l2n.extract_netlist()
     return layout, l2n, top, sd, tap
 
@@ -70,7 +74,7 @@ def check(path, top_name):
                 raise RingError(f"{path}: {label} is shorted to {others}")
     for name in INPUTS + (GROUND,):
         if name not in nets:
-            raise RingError(f"{path}: no net labelled {name} on Metal3")
+            raise RingError(f"{path}: no net labelled {name}")
 
     # the input pair is every n diffusion on the input nets
     pair = db.Region()

@@ -191,10 +191,12 @@ class Group:
             # the ring is tied on its right side, where the supply trunks are
             self.bands[0].need(self.tap_net, self.ring_box.x2, outer_x2)
         self.columns = {}
-        for channel in self.channels:
+        for channel, allowed in self.channels:
             for net in self.places:
-                if net in channel.nets:
-                    self.columns.setdefault(net, []).append((channel, channel.column(net)))
+                if net in channel.nets and (allowed is None or net in allowed):
+                    # columns are placed in the top frame, tracks in the group's own
+                    x1, x2 = channel.column(net)
+                    self.columns.setdefault(net, []).append((channel, (snap(x1 - self.ox), snap(x2 - self.ox))))
         reaches = [span for found in self.columns.values() for _, span in found]
         self.left_edge = min([outer_x1] + [span[0] for span in reaches])
         self.right_edge = max([outer_x2] + [span[1] for span in reaches])
@@ -261,11 +263,14 @@ class Group:
         return self.inner + (self.ring_gap + self.ring_width if self.tap else 0.0)
 
     def draw(self, x, y, channels):
-        """Draw with the group's origin at (x, y), wired to the channels' columns; returns self in the top frame."""
-        self.channels = channels
+        """Draw with the group's origin at (x, y), wired to the channels' columns; returns self in the top frame.
+
+        An entry of channels is a channel, or a channel and the nets that may use it.
+        """
+        self.channels = [entry if isinstance(entry, tuple) else (entry, None) for entry in channels]
+        self.ox, self.oy = snap(x), snap(y)
         self.plan()
         self.arrange()
-        self.ox, self.oy = snap(x), snap(y)
         canvas = self.canvas
         move = lambda box: box.moved(self.ox, self.oy)
         for row in self.rows:

@@ -49,7 +49,7 @@ def test_drawn_layout_passes(tmp_path):
     ("ring_gap.patch", "no closed ring of substrate taps encloses the input pair"),
     ("ring_beside.patch", "no closed ring of substrate taps encloses the input pair"),
     ("ring_floating.patch", "the ring around the input pair is not connected to VSS"),
-    ("ring_no_label.patch", "no net labelled INP on Metal3"),
+    ("ring_no_label.patch", "no net labelled INP"),
     ("ring_input_on_ground.patch", "INP is shorted to VSS"),
 ])
 def test_planted_fault_fails(tmp_path, patch, message):
