@@ -71,13 +71,14 @@ $(GMID)/sizes.txt: FORCE
 $(TABLES) &: $(GMID_SOURCES) $(SIZES) $(GMID)/sizes.txt $(MOS_MODEL_FILES) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid.gmid --sizes $(SIZES) --out $(GMID) $(if $(GMID_JOBS),--jobs $(GMID_JOBS))
 
-# Sign-off runs even after a failed unit test, so CI shows both; a failed
+# Sign-off runs even after a failed unit test, so CI shows both. A failed
 # build skips it, because it would only judge stale or missing files.
 test: $(PYTHON_READY) $(TABLES)
 	@status=0; \
 	FLUGMID_TABLES=$(GMID) $(PYTHON) -m pytest -q tests || status=1; \
 	if $(MAKE) --no-print-directory netlist layout ring; then \
 		signoff run signoff/osi_lna.toml || status=1; \
+		echo "figures of every row: build/signoff/osi_lna/spec/table.md"; \
 	else \
 		status=1; \
 	fi; \
