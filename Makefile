@@ -49,7 +49,8 @@ $(INPUTS): FORCE
 $(NETLIST): $(SPEC) $(SIZES) specs/corners.yaml $(PACKAGE) $(INPUTS) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid netlist --spec $(SPEC) --sizes $(SIZES) --out $@
 
-# A failed run must not leave the last GDS behind for sign-off to judge.
+# flugmid check refuses a bad spec or sizes file before the old GDS is removed. A layout
+# run that fails leaves no GDS (.DELETE_ON_ERROR), so sign-off never judges a stale one.
 $(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(LAYOUT_SOURCES) $(INPUTS) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid check --spec $(SPEC) --sizes $(SIZES)
 	@rm -f $@

@@ -17,11 +17,14 @@ def flugmid():
     return lambda *arguments: _run([sys.executable, "-m", "flugmid", *map(str, arguments)])
 
 
+def run_make(*arguments):
+    """make from the project's root with the Python that runs the tests"""
+    return _run(["make", "--no-print-directory", f"PYTHON={sys.executable}", *map(str, arguments)])
+
+
 @pytest.fixture
 def make():
-    """Run make from the project's root with the Python that runs the tests."""
-    return lambda *arguments: _run(["make", "--no-print-directory", f"PYTHON={sys.executable}",
-                                    *map(str, arguments)])
+    return run_make
 
 
 @pytest.fixture(scope="module")
