@@ -1,71 +1,157 @@
-Design review table
+Design review cases
 ===================
 
-The findings of the design review of the architecture, with the fix that the design carries and the test or
-run that covers each. Cases from the second reading of the plan follow.
+The LNA is a differential common-gate stage with cross-coupled gates, biased from a constant-gm reference
+through a 4-bit trim mirror, with a 1/48 replica of one output branch that the calibration reads. Sign-off
+extracts the first layout with R and C, and the layout is being redrawn so that the input wiring adds
+little resistance in series with the source. The benches still hold the trim code at 8, because the
+calibration search is not built yet.
 
-==== ============================================ ========= ================================================ ==================================================
-Id   Failing case                                 Severity  Fix                                              Test or run
-==== ============================================ ========= ================================================ ==================================================
-R1   In-deck calibration re-ran at each point's   serious   Trim bits as voltage sources changed with        Step 5 (pending ``flugmid:review:R1``). Benches
-     own temperature and supply, hiding drift               ``alter``, search at 27 C and 1.2 V, then        hold code 8 for now, so nothing is recalibrated.
-                                                            restore
-R2   Two-tone plan not coherent, IIP3 about       serious   100 ns window, tones on bins 199 and 201,        Step 4 (pending ``flugmid:review:R2``)
-     30 dB low                                              rectangular FFT on 2^k points
-R3   Replica with its drain at VDD tracks the     serious   Replica is a 1/48 copy of one output branch      ``tests/test_review.py::test_r3_replica_drain_
-     core poorly                                            (MR1, MR3, scaled rppd)                          follows_outp``: drain within 25 mV of OUTP and the
-                                                                                                             core-to-replica ratio within half an LSB over the
-                                                                                                             seven corners (passes, schematic)
-R4   3 mA budget does not close with a            serious   Constant-gm reference with rppd and rsil in      ``test_r4_current_at_ss_bcs_hot_high_supply``,
-     resistor-from-VDD reference                            series, budget line in                           the current rows over 28 points and 560
-                                                            ``doc/bias_mismatch.rst``                        samples (2.514 and 2.870 mA after extraction),
-                                                                                                             and the drift bench (stretch rows drift_hot
-                                                                                                             1.186, drift_cold 1.066)
-R5   Start-up check of a self-biased reference    serious   Start bench from the zero state, startup row,    Step 5 and 8 (pending ``flugmid:review:R5``). The
-     cannot fail                                            planted fault removing the start-up device       start-up device MS1 is in the schematic.
-R6   ngspice .sp refers NF to the circuit         serious   F = 1 + (F_sim - 1) T/290, pad test at 85 C      Step 4 (pending ``flugmid:review:R6``)
-     temperature
-R7   Second .sp port loads the outputs            serious   Unilateral controlled source senses the output   Step 4 (pending ``flugmid:review:R7``)
-R8   Equations ignore Cgd times the gain, gds     serious   Half-circuit nodal form with Cgd, Cgb, gds1,     ``test_r8_coupling_and_gain_against_ngspice``
-     and gmb                                                gds3, gmb1, junctions, the input current and     on the probe's operating point: k1 0.832
-                                                            the noise sources (``doc/equations.rst``)        against 0.833, gain 19.54 against 19.52 dB at
-                                                                                                             tt. ``flugmid predict`` with figures from the
-                                                                                                             gm/ID tables, seven corners at 27 C and 1.2 V:
-                                                                                                             worst gain -0.074 dB (ff), Rin -0.52%
-                                                                                                             (ff_wcs), NF +0.059 dB (ss), no miss
-                                                                                                             (``tests/test_predict.py``, commit 3d82f4c)
-R9   Opened coupling capacitor barely raises NF   serious   NF margin measured on the extracted layout;      Step 8 (pending ``flugmid:review:R9``)
-                                                            a miss stays listed
-R10  Two-tone runs dominate CI time               minor     12.2 ps maximum step, 20 s a tone run            Step 4 (pending ``flugmid:review:R10``)
-==== ============================================ ========= ================================================ ==================================================
+Each case gives the fix that the design carries and the test or run that covers it, or the row of
+``signoff/pending`` that waits for the part that will cover it. The ids follow the Design review of the
+architecture (its sections R1 to R10, Measured at the first landing, Measured at the third review, and
+Review of the calibration and extraction changes).
+
+Architecture
+------------
+
+R1, in-deck calibration (serious)
+   The calibration re-ran at each point's own temperature and supply, which hid the drift of a chip whose
+   code is set at test. The trim bits become voltage sources changed with ``alter``, the search runs at
+   27 C and 1.2 V, and the deck then restores its own point. This waits for ``flugmid:review:R1``. Until
+   then the benches hold code 8, so nothing is recalibrated.
+
+R2, two-tone frequency plan (serious)
+   Tones and products that fall between FFT bins make IIP3 read far too low. The tone bench uses a 100 ns
+   window with the tones on bins 199 and 201 and a rectangular FFT on 2^k points. This waits for
+   ``flugmid:review:R2``.
+
+R3, replica tracking (serious)
+   A replica with its drain at VDD tracks the core poorly. The replica is a 1/48 copy of one output branch
+   (MR1, MR3 and a scaled rppd). ``test_r3_replica_drain_follows_outp`` in ``tests/test_review.py`` holds
+   the replica's drain within 25 mV of OUTP and the core-to-replica ratio within half an LSB over the seven
+   corners, on the schematic.
+
+R4, current budget (serious)
+   The 3 mA budget does not close with a resistor-from-VDD reference. The reference is a constant-gm cell
+   whose resistor is an rppd in series with rsil, and the budget line is worked out in
+   ``doc/bias_mismatch.rst`` (Current budget at ss_bcs). ``test_r4_current_at_ss_bcs_hot_high_supply``
+   in ``tests/test_review.py`` covers the worst point on the schematic, and sign-off covers the
+   ``current`` and ``current_mismatch`` rows and prints the drift factors as the stretch rows
+   ``drift_hot`` and ``drift_cold``. The figures are in ``doc/hand_sizing.rst`` (Current budget, and
+   Results after extraction).
+
+R5, start-up of the reference (serious)
+   A start-up check of a self-biased reference cannot fail unless it starts from the zero state. The start
+   bench releases the reference from its zero state for the ``startup`` row, and a planted fault removes
+   the start-up device. This waits for ``flugmid:review:R5``. The start-up device MS1 is already in the
+   schematic.
+
+R6, noise figure reference temperature (serious)
+   ngspice's .sp refers NF to the circuit temperature. The sp bench converts with
+   F = 1 + (F_sim - 1) T/290 and is checked on a matched 6 dB pad at 85 C. This waits for
+   ``flugmid:review:R6``.
+
+R7, output loading in .sp (serious)
+   The second .sp port loads the outputs and makes S11 look better than it is. A unilateral controlled
+   source senses the output in its place. This waits for ``flugmid:review:R7``.
+
+R8, equations and coupling capacitors (serious)
+   The thesis forms ignore Cgd times the gain, gds and gmb. The half circuit is solved in nodal form with
+   Cgd, Cgb, gds1, gds3, gmb1, the junctions, the input current and the noise sources
+   (``doc/equations.rst``). ``test_r8_coupling_and_gain_against_ngspice`` in ``tests/test_review.py``
+   checks the coupling ratios and the gain against the probe's operating point, and
+   ``tests/test_predict.py`` checks ``flugmid predict`` at the seven corners. The figures are in
+   ``doc/hand_sizing.rst`` (Core) and ``doc/equations.rst`` (Predictions against ngspice).
+
+R9, planted NF fault (serious)
+   An opened coupling capacitor raises NF only a little, so its fault may not be caught. The NF margin of
+   the fault is measured on the extracted layout, and a miss stays listed. This waits for
+   ``flugmid:review:R9``.
+
+R10, CI time of the tone runs (minor)
+   The two-tone runs dominate CI time. The tone bench gets a fixed maximum step and a budget for one run on
+   the extracted netlist on one core, which R14 and M5 raised to 25 s. This waits for
+   ``flugmid:review:R10``.
 
 Second reading of the plan
 --------------------------
 
-1. The replica's own mismatch sets the core current after calibration, and no binding row samples mismatch.
-   The case holds. The mismatch study (``doc/bias_mismatch.rst``) calibrated each of 40 samples at tt:
-   with the replica exactly on target, M1 lands between -20.4 % and +23.8 % of its mean (9.6 % sigma), and
-   8 samples cannot reach the target with any code. MR1 and MND cannot grow at 0.13 um under the 1/40 rule,
-   and a longer replica stops tracking the core. It stays open as ``flugmid:review:second_replica_mismatch``
-   until the calibration step runs gain and S11 over the calibrated samples.
+Replica mismatch after calibration
+   The replica's own mismatch sets the core current after calibration, and no binding row sampled it. The
+   case holds on the schematic (``doc/bias_mismatch.rst``, Calibrated core current). MR1 and MND could not
+   grow under the 1/40 rule, and a longer replica stops tracking the core. M3 and R11 below carry the fix.
+   The case stays open as ``flugmid:review:second_replica_mismatch``.
 
-2. A constant-gm reference cannot meet the 1.12 current factor at 85 C. The case held for the first sizes
-   (1.20 with an rppd resistor alone at tt). The rsil share brought the block to 1.067 at ss_bcs, but the
-   resize for ``current_mismatch`` (shorter MPX) made the hot factor 1.17 to 1.19 over the corners. The
-   supply step alone gives 1.11 to 1.12, mostly through M1, whose drain follows VDD, so no reference can
-   close it by itself. The ``drift`` bench prints both factors as stretch rows, and the current rows hold
-   with margin because the calibrated current is lower than the plan assumed. It stays open as
+Drift factor of the reference
+   A constant-gm reference cannot hold the current factor from the test condition to 85 C and 1.32 V at
+   the 1.12 of the first budget line. The rsil share brought the factor under 1.12, but the resize for
+   ``current_mismatch`` (a shorter MPX) raised the hot factor above 1.12 at every corner again. The
+   ``drift`` bench prints both factors as stretch rows (``doc/hand_sizing.rst``, Current budget), and R13
+   below takes the measured factor into the budget line. The case stays open as
    ``flugmid:review:second_drift_factor``.
 
-Measured at the first landing
------------------------------
+Measured on the first schematic and layout
+------------------------------------------
 
-M1. Bias network over mismatch. The bias mirrors were studied group by group and the reference and MPX
-resized (``doc/bias_mismatch.rst``). The ``current_mismatch`` row now holds after extraction, worst
-2.870 mA at ff, 85 C, 1.32 V (``make test`` at commit 416fbbc), where 29 of 560 schematic samples were above
-3 mA before. The spread itself did not shrink (M1 sigma 7.1 % before, 7.9 % after), because the dominant
-devices are the 0.13 um diodes that must track the core.
+M1, bias network over mismatch
+   With the first sizes, samples at ss_bcs, -40 C and 1.32 V drew more than 3 mA. The bias mirrors were
+   studied group by group and the reference and MPX resized (``doc/bias_mismatch.rst``). The
+   ``current_mismatch`` row of sign-off covers it.
 
-M2. Current row sign. ``benches/op.sp`` counts the supply once, and ``tests/test_current.py`` holds it
-against the sum of 20 supply-side ammeters from a second deck at ss_bcs, -40 C, 1.32 V (agreement within
-1e-4, and the old sum outside it).
+M2, sign of the current row
+   ``benches/op.sp`` took the replica current away from a supply current that already carried it, so the
+   row read low. It now counts the supply once, and ``tests/test_current.py`` holds it against the sum of
+   20 supply-side ammeters from a second deck at ss_bcs, -40 C and 1.32 V (agreement within 1e-4, and the
+   old sum outside it).
+
+M3, calibration over mismatch
+   Calibrated sample by sample, the first extracted layout found no code that reached the target on many
+   samples. The replica is one 1/48 finger whose current is the NMOS current less the PMOS current, so its
+   spread is wider than the whole trim range. The replica, its load, the bias diodes and the trim range are
+   sized together for span and tracking (R11), and four locked rows judge the calibrated chip over
+   mismatch. This waits for ``osi_lna:spec:calibration_mismatch``, ``osi_lna:spec:gain_mismatch``,
+   ``osi_lna:spec:s11_mismatch`` and ``osi_lna:spec:nf_mismatch``.
+
+M4, wiring resistance
+   Sign-off extracted capacitance only, while the specification asks for R and C. With resistance
+   extracted, the wiring between the INP pin and the sources of M1 sits in series with the 50 ohm source
+   and lowers M1's current. Sign-off now extracts R and C (``parasitics = "rc"`` on the cell), and the RF
+   and supply nets are redrawn on the thick top metals with via arrays, under 2 ohm from each input pin to
+   its sources. ``make wiring`` (the ``flugmid wiring`` check on the extracted netlist) and
+   ``tests/test_wiring.py`` cover it. The figures are added after the redraw.
+
+M5, simulation cost
+   Magic extracts every finger as its own device, so the R and C netlist of the first layout made a
+   two-tone run far longer than the budget of R10, and the calibration search adds an operating point per
+   code in every run. The bias devices get fewer, wider fingers and the core as few as its RF figures
+   allow, the calibration search becomes a successive approximation over the four bits, and the tone
+   settings are checked against a long reference run. The instance count and run times are added after
+   the redraw. The tone-run part waits for ``flugmid:review:R10``.
+
+Calibration and extraction changes
+----------------------------------
+
+R11, span and tracking of the replica (serious)
+   A 1/8 replica still spreads about 10 %, because MND, MPD and MPX, which it shares with the core, carry
+   most of its variance. The corners and three sigma need a span of about 2.4:1, against the 1.38:1 of
+   the present trim (``doc/bias_mismatch.rst``, Trim range over the corners). The span and the tracking
+   error are sized apart, the bias diodes get area, the trim keeps four bits, and each step is bounded by
+   the current and gain margins. This waits for ``flugmid:review:R11``.
+
+R12, corners of the mismatch rows (serious)
+   Once every corner calibrates to the same replica current, the resistor corner sets the gain. The gain,
+   S11 and NF rows over mismatch therefore run at ss, ff, ss_bcs and ff_wcs, which pair the MOS and
+   resistor extremes, and the locked rows list exactly these corners. This waits for
+   ``flugmid:review:R12``.
+
+R13, binding point of the budget line (minor)
+   The budget line named -40 C as binding, but 85 C binds at every calibrated corner. The line is taken at
+   85 C and 1.32 V with the measured drift factor, and the 1/40 rule of R4 no longer applies to the
+   replica and the bias diodes, which are sized for span and tracking. This waits for
+   ``flugmid:review:R13``.
+
+R14, run count and tone run time (minor)
+   The mismatch rows add 840 op runs, and the settling of the gate bias (seven time constants of RB times
+   C1) plus the window make a tone run 22.5 to 24.3 s on the extracted netlist. The budget is 25 s a tone
+   run, and a shorter RB times C is the way to cut it. This waits for ``flugmid:review:R14``.
