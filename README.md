@@ -3,14 +3,25 @@
 flugmid sizes inductorless wideband receiver blocks on IHP SG13G2 and carries them to a signed-off layout. The first
 block is the OSI DCCC CG LNA (`osi_lna`): a hand-sized schematic with its constant-gm reference, 4-bit trim
 and replica, rendered from `specs/osi_lna_sizes.yaml` through a Jinja2 template, with ngspice benches in
-`benches/`. The layout script `layout/osi_lna.py` draws the same sizes with the kit's PCells in KLayout, and
-sign-off judges the netlist extracted from that layout. Every open item is listed in `signoff/pending`.
+`benches/`. The layout script `layout/osi_lna.py` draws the same sizes with the kit's PCells in KLayout.
 
 ## Required tools
 
-ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, and `signoff`, the project's
-sign-off command. Only a last line of `SIGNOFF PASS` signs a block off. `SIGNOFF OPEN` means that every failure is
-on the pending list.
+ngspice 45, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, and `signoff`, the
+project's sign-off command. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` signs a
+block off.
+
+## Sign-off
+
+Sign-off extracts R and C from the layout (`parasitics = "rc"` on the cell in `signoff/osi_lna.toml`) and
+judges the extracted netlist. The wire resistance matters because the input pins are the sources of the input
+pair, so any wiring between a pin and its sources sits in series with the 50 ohm source. The pex item of the
+report names what was extracted, as wiring capacitance and a count of wire resistors (`signoff run -v`
+prints it, and `build/signoff/osi_lna/report.json` holds it).
+
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row for each open item,
+for example `osi_lna:spec:s11` for the S11 row, which waits for the sp bench. `.ci/run` prints that list
+after `make test` and then repeats the verdict as its own last line.
 
 ## Commands
 
@@ -21,8 +32,11 @@ on the pending list.
     make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup` (doc/gmid.rst)
     make venv    # only the project's venv in .venv
 
-Every target makes the venv on first use and refreshes it when `pyproject.toml` changes. Three commands of the
-venv's `flugmid` (`.venv/bin/flugmid`) print the hand figures after `make`, run from the project's root:
+Every target makes the venv on first use and refreshes it when `pyproject.toml` changes. `make test` ends by
+pointing at `build/signoff/osi_lna/spec/table.md`, which holds the worst figure and its point for every row.
+
+Three commands of the venv's `flugmid` (`.venv/bin/flugmid`) print the hand figures after `make`, run from the
+project's root:
 
     flugmid predict  # Rin, gain and NF of the LNA from the gm/ID tables beside ngspice at every corner
     flugmid budget   # cascaded gain, NF and IIP3 of the thesis' link budget tables
@@ -31,6 +45,7 @@ venv's `flugmid` (`.venv/bin/flugmid`) print the hand figures after `make`, run 
 All three are described in `doc/equations.rst`.
 
 Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the block, link budget and buffer equations
-(`doc/equations.rst`), the bias network over mismatch (`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`)
-and the review table (`doc/design_review.rst`). The mismatch study that sized the bias network is
-`study/mismatch.py`, which runs outside CI.
+(`doc/equations.rst`), the gm/ID tables (`doc/gmid.rst`), the bias network over mismatch
+(`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`) and the design review cases with the test or pending
+row of each (`doc/design_review.rst`). The mismatch study that sized the bias network is `study/mismatch.py`,
+which runs outside CI.
