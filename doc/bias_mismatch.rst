@@ -3,8 +3,8 @@ Bias network over mismatch
 
 The bias chain of the LNA sets the core current at a fixed trim code, so its mismatch goes straight into the
 ``current_mismatch`` row (40 fixed-seed samples at code 8, every corner, -40 C and 85 C, 1.32 V). With the
-first sizes 29 of the 560 samples drew more than 3 mA, the worst 3.51 mA at ss_bcs and -40 C. The resize
-below brings the worst sample to 2.93 mA and moves it to ff at 85 C. Four devices changed, all in
+first sizes some samples drew more than 3 mA, mostly at ss_bcs and -40 C, and the resize below brings every
+sample under 3 mA (see current_mismatch per corner below). Four devices changed, all in
 ``specs/osi_lna_sizes.yaml`` (commit 87a0fa4):
 
 ======  ==================  ====================  =============================================
@@ -77,8 +77,7 @@ The spread of M1's current comes from MND, MPD and M1, all at L = 0.13 um, and n
 
 So the resize instead lowers the spread of the code 8 current over corners and temperature, which is what
 the row adds the mismatch to. A shorter MPX follows MPD more closely over process, and the mirror gain no
-longer rises in the cold (at ss_bcs and its calibrated code, the factor from 27 C, 1.2 V to -40 C, 1.32 V falls from 1.19 to 1.06).
-The price is MPX's own mismatch (0.25 um2 in place of 1.3 um2), which raises the MPD and MPX share of M1's
+longer rises in the cold (see the factors at -40 C in Current budget at ss_bcs below). The price is MPX's own mismatch (0.25 um2 in place of 1.3 um2), which raises the MPD and MPX share of M1's
 spread from 3.0 % to 4.5 %. With the longer reference alone (MPX unchanged) the ss_bcs, -40 C, 1.32 V current
 fell from 1.374 to 1.314 times the tt current, and the reference's share falls from 1.5 % to 1.0 %. MPX's
 width sets the current at code 8. These trial sizes were run with ``python study/mismatch.py points`` and
@@ -116,7 +115,7 @@ After calibration at 27 C and 1.2 V the ss_bcs part sits at code 2 (replica 14.6
 and at -40 C the factor is 1.064. One LSB is the supply step of one code at ss_bcs (0.0516 mA). Tracking is
 the remaining factor. Over the seven corners the load current over the replica current moves by 0.28 %, so
 the corners cost nothing, but the mismatch of the replica moves the calibrated core current by up to +23.8 %
-(next section), which gives 2.164 mA x 1.238 = 2.68 mA. With the old sizes the same line reads 2.024 mA
+(Calibrated core current below), which gives 2.164 mA x 1.238 = 2.68 mA. With the old sizes the same line reads 2.024 mA
 (code 0, where the replica is still 16.348 uA against 15.913 uA) x 1.190 (-40 C, 1.32 V) x 1.027 = 2.474 mA,
 and the calibration can't reach the target there at all. These factors come from ngspice runs of the study
 deck at commit 1d50305 (``mismatch.deck`` at ss_bcs with the calibrated code, 27 C and 1.2 V against -40 C and
@@ -125,10 +124,11 @@ deck at commit 1d50305 (``mismatch.deck`` at ss_bcs with the calibrated code, 27
 current_mismatch per corner
 ---------------------------
 
-Worst of the 40 samples at code 8, 1.32 V. The sign-off column is ``signoff run signoff/osi_lna.toml --only
-spec`` at commit 1d50305, which uses the op bench as it stands and so leaves out the replica current
-(about 0.02 mA). The study columns count the whole supply (``python study/mismatch.py corners``, commit
-1d50305, with ``--netlist build/study/before/osi_lna.spice`` for the old sizes).
+Worst of the 40 samples at code 8, 1.32 V. The sign-off column is
+``signoff run signoff/osi_lna.toml --only spec`` at commit 1d50305, which uses the op bench as it stood
+then and so leaves out the replica current (about 0.02 mA). The study columns count the whole supply
+(``python study/mismatch.py corners``, commit 1d50305, with ``--netlist build/study/before/osi_lna.spice``
+for the old sizes).
 
 ========  =====  ==================  ==================  ================
 Corner    Temp   study, before       study, after        sign-off, after
@@ -199,8 +199,8 @@ at the first code at or above target     9.32 %, -13.8 % to      9.35 %, -18.9 %
 =======================================  ======================  ======================
 
 So the case holds. Calibration moves the core by about 9.5 % (one sigma) and up to 24 % over the 40 samples,
-which is no better than leaving the code at 8 (7.9 % sigma). For 8 of the 40 samples the replica can't reach
-the target with any code. MR1 alone gives 8.7 % of the replica current, and the replica current is MR1's
-current less MR3's, which adds to the relative spread. The replica can't grow at 0.13 um under the 1/40 rule,
-and at a longer length it stops tracking the core (with MR1 and MR3 at 0.26 um the load current over the
-replica current moved by 21 % over the corners, against 0.28 % now).
+which is no better than leaving the code at 8 (7.9 % sigma), and 8 samples reach no code at all. MR1 alone
+gives 8.7 % of the replica current, and the replica current is MR1's current less MR3's, which adds to the
+relative spread. The replica can't grow at 0.13 um under the 1/40 rule, and at a longer length it stops
+tracking the core (with MR1 and MR3 at 0.26 um the load current over the replica current moved by 21 % over
+the corners, against 0.28 % now). The review cases M3 and R11 take this further (``doc/design_review.rst``).

@@ -74,8 +74,8 @@ R10, CI time of the tone runs (minor)
    the extracted netlist on one core, which R14 and M5 raised to 25 s. This waits for
    ``flugmid:review:R10``.
 
-Second reading of the plan
---------------------------
+Second reading
+--------------
 
 Replica mismatch after calibration
    The replica's own mismatch sets the core current after calibration, and no binding row sampled it. The

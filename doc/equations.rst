@@ -23,7 +23,7 @@ The gain is OUTP over INP, and the differential input impedance is 2 over the cu
 form solves the same nodes with INP loaded by half the 100 ohm differential source, injects the white drain
 noise of M1 and M3 and the thermal noise of RL, RB1 and RB3 one at a time, and doubles each power for the
 mirror side. The noise factor is taken at the circuit temperature, as ngspice's own noise analysis takes it
-(the 290 K conversion of the nf row belongs to the sp bench).
+(the 290 K conversion belongs to the sp bench, for which the nf row waits as ``osi_lna:spec:nf``).
 
 The thesis forms (Inductorless wideband zero-IF receiver front-end for WiMAX/LTE, section 4.2.2) are kept for
 comparison. They assume gates that follow the opposite input exactly:
@@ -45,8 +45,8 @@ Device figures and passives
 gm, gmb, gds, the gate and junction capacitances and the drain noise of M1 and M3 come from the gm/ID tables
 (``doc/gmid.rst``) by VGS at the bias point, times the drawn width. The bias point itself (the voltages at the
 terminals of M1 and M3) is read from an ngspice operating point of the schematic at each corner with the
-trim code of the benches (8), because the calibration and the optimiser that will predict it come with later
-steps. C1 to C4 follow the cap_cmim model (area and perimeter values of the corner), and RL and RB1 to RB4
+trim code of the benches (8). The calibration waits for ``osi_lna:spec:calibration`` and the optimiser
+that will predict the bias point for ``flugmid:optimiser:sizes``. C1 to C4 follow the cap_cmim model (area and perimeter values of the corner), and RL and RB1 to RB4
 follow the rppd subcircuit: the sheet resistance of the corner over the width widened by 12 nm, plus 35
 ohm um over the width for each end. ``tests/test_predict.py`` holds both resistors against ngspice within
 1e-4 at the three resistor corners.

@@ -1,8 +1,8 @@
 gm/ID tables
 ============
 
-The hand equations and the optimiser size the block from tables of the two lv MOS devices
-(sg13_lv_nmos and sg13_lv_pmos) rather than from fresh simulations. ``make tables`` writes one table per
+The hand equations size the block from tables of the two lv MOS devices (sg13_lv_nmos and sg13_lv_pmos)
+rather than from fresh simulations, and so will the optimiser (``flugmid:optimiser:sizes``). ``make tables`` writes one table per
 MOS corner (the sections mos_tt, mos_ss, mos_ff, mos_sf and mos_fs of cornerMOSlv.lib) to
 ``build/gmid/ihp-sg13g2_<corner>.npz``. ``make`` and ``make test`` build them from source, so they are never
 committed.
@@ -78,10 +78,9 @@ carries a fixed share of overlap capacitance, so at M1's bias point (see ``doc/h
 same for both. The kit's device subcircuit also gives an odd finger count a drain on the outside of the
 device and an even one shared drains, so one finger has nearly twice the drain junction per unit width of
 many. A table of one finger put Cgs of M1 25.8% high. With 20 fingers the look-up at M1's tt bias point
-gives gm1, gds1, Cgs1, Cgd1 and Cjd1 of the 48-finger M1 within +1.41% (Cgd1) of ngspice (``pytest -s
-tests/test_gmid.py -k m1`` at commit 0991f71). A device with fingers
-narrower than 1 um, such as M3 (0.3 um), still has more overlap and junction per unit width than the
-table gives.
+gives gm1, gds1, Cgs1, Cgd1 and Cjd1 of the 48-finger M1 close to ngspice (the figures are in
+``doc/hand_sizing.rst``, M1 from the gm/ID tables). A device with fingers narrower than 1 um, such as M3
+(0.3 um), still has more overlap and junction per unit width than the table gives.
 
 File
 ----
@@ -127,8 +126,14 @@ of the quantities above for that bias:
    gm_gds = 17.2018
    ft = 1.83963e+10
 
-This was run on the tables of commit 3d82f4c (ft rose from 1.39642e+10 with the tables of one finger, whose overlap per unit width is larger). In Python the same query is ``gmid.lookup(("id_w", "gm_gds", "ft"), "sg13_lv_nmos", "tt", 27, 0.13, 0.6, 0,
-gm_id=12)``. The look-up never extrapolates. It follows these rules:
+This was run on the tables of commit 3d82f4c. ft was 1.39642e+10 with the tables of one finger, whose
+overlap per unit width is larger. In Python the same query is:
+
+.. code-block:: python
+
+   gmid.lookup(("id_w", "gm_gds", "ft"), "sg13_lv_nmos", "tt", 27, 0.13, 0.6, 0, gm_id=12)
+
+The look-up never extrapolates. It follows these rules:
 
 - Temperature and L must be grid values. With three temperatures and lengths as far apart as 0.13 and
   0.18 um, an interpolated value would look more exact than it is, so the designer picks a grid value.

@@ -61,11 +61,15 @@ Cjd1      8.8373 fF    8.8363 fF    +0.01%
 ========  ===========  ===========  ==========
 
 These are printed by ``pytest -s tests/test_gmid.py -k m1`` at commit 0991f71. The same look-up on the
-command line is ``flugmid lookup --device sg13_lv_nmos --corner tt --temp 27 --l 0.13 --vds 0.7143 --vsb 0
---gm-id 10.264 gm_w gds_w cgs_w``, whose values are per metre of width. The tables hold a device of 20
-fingers of 1 um. Tables of one finger put Cgs1 25.8% high, because the kit's model gives each finger a fixed
-overlap. ``flugmid predict`` uses these figures for the gain, Rin and NF at every corner
-(``doc/equations.rst``).
+command line is:
+
+.. code-block:: none
+
+   flugmid lookup --device sg13_lv_nmos --corner tt --temp 27 --l 0.13 --vds 0.7143 --vsb 0 --gm-id 10.264 gm_w gds_w cgs_w
+
+Its values are per metre of width. The tables hold a device of 20 fingers of 1 um, because the kit's model
+gives each finger a fixed overlap (``doc/gmid.rst``, Quantities). ``flugmid predict`` uses these figures
+for the gain, Rin and NF at every corner (``doc/equations.rst``).
 
 Bias and trim
 -------------
@@ -80,41 +84,41 @@ The trim mirror sinks (17 + code) unit currents from the VBP diode MPD. Each uni
 an NMOS switch below it, and the base has a switch tied on, so every branch sees the same series device.
 MPD (3 fingers of 0.3 um) sets VBP for M3 and M4 at a ratio of 16. MPX (3 fingers of 0.46 um at 0.18 um)
 mirrors MPD into the VBN diode MND, and MND (one finger of 1.0 um) sets M1 and M2 at a ratio of 48. Every
-bias branch carries less than 1/40 of the M1 current at all 28 points (largest 1/47.5 for the MND branch).
+bias branch carries less than 1/40 of the M1 current at all 28 points (``doc/bias_mismatch.rst``,
+Operating point and the 1/40 rule).
 
-The replica (MR1, MR3 and a 64.3 um rppd, all 1/48 of one output branch) has its drain within 25 mV of OUTP
-and the core-to-replica ratio within half an LSB over the seven corners at the test condition
-(``test_r3_replica_drain_follows_outp``).
+The replica (MR1, MR3 and a 64.3 um rppd, all 1/48 of one output branch) copies one output branch, so its
+drain follows OUTP (``doc/design_review.rst``, R3).
 
 Current budget
 --------------
 
 The budget line, its factors and the calibrated current over mismatch are in ``doc/bias_mismatch.rst``.
-With the code held at 8 the block draws 1.875 mA at tt, 27 C, 1.2 V. The ``drift`` bench moves one run
-from the test condition to 85 C and to -40 C at 1.32 V, and its factors are printed as the stretch rows
-``drift_hot`` and ``drift_cold`` (limit 1.12, the figure that the budget line of the plan allowed):
+The ``drift`` bench moves one run with the code held at 8 from the test condition to 85 C and to -40 C at
+1.32 V, and its factors are printed as the stretch rows ``drift_hot`` and ``drift_cold`` (limit 1.12, the
+factor that the first budget line allowed):
 
 ==============  =======================  =========================================
 Factor          worst over the corners   note
 ==============  =======================  =========================================
-85 C, 1.32 V    1.186 (sf)               1.168 to 1.186, above the plan's 1.12
+85 C, 1.32 V    1.186 (sf)               1.168 to 1.186, above 1.12
 -40 C, 1.32 V   1.066 (ss)               1.046 to 1.066
 ==============  =======================  =========================================
 
-These come from ``make test`` (``signoff run signoff/osi_lna.toml``) at commit 416fbbc on the extracted
-netlist. A scratch copy of the drift deck (not committed) that makes the two moves one at a time, run on
-the schematic of commit 416fbbc, gave 1.110 to 1.123 for the supply step alone (27 C) and 1.056 to 1.068
-for the temperature step alone (1.2 V), so the supply step by itself uses the whole 1.12. The supply step mostly comes from M1, whose drain follows VDD. The current rows still
-hold, because the calibrated current is lower than the plan assumed. The drift bench was checked against
+These come from ``make test`` (``signoff run signoff/osi_lna.toml``) at commit 416fbbc, on the netlist
+extracted with capacitance only. M1's drain follows VDD, so the supply step alone raises the current
+through M1's output conductance, whatever the reference does. The current rows still hold, because the
+calibrated current is lower than the first budget line assumed. The drift bench was checked against
 separate op runs at ss_bcs (before the resize): 2.4826 mA at the test condition, 1.0667 to 85 C and 1.1803
 to -40 C from the op bench against 1.0668 and 1.1803 from the drift bench.
 
-Results after extraction over the 28 points
--------------------------------------------
+Results after extraction
+------------------------
 
-These figures come from ``make test`` at commit 416fbbc, which runs ``signoff run signoff/osi_lna.toml`` on
-the netlist extracted from the layout (code 8). The schematic figures of the same sizes are in
-``doc/bias_mismatch.rst``.
+These figures come from ``make test`` at commit 416fbbc, which ran ``signoff run signoff/osi_lna.toml`` on
+the netlist extracted from the first layout with capacitance only (code 8, all 28 points). Sign-off now
+extracts R and C, and the figures of the redrawn layout will replace these (``doc/design_review.rst``, M4).
+The schematic figures of the same sizes are in ``doc/bias_mismatch.rst``.
 
 ================  =============================  =========================
 Row               worst                          point
@@ -124,12 +128,9 @@ flatness          1.362 dB (limit 3)             ss, -40 C, 1.08 V
 current           2.514 mA (limit 3)             ff, 85 C, 1.32 V
 current_mismatch  2.870 mA (limit 3)             ff, 85 C, 1.32 V, sample 36
 flatness_wide     4.50 dB (stretch, limit 3)     ss, -40 C, 1.08 V
-area              38436 um2 (stretch, 20000)     bounding box
 ================  =============================  =========================
 
 Extraction costs about 2 dB of gain and 1 dB of flatness against the schematic. The wiring capacitance
-that matters is listed in ``doc/layout.rst``. S11, NF and IIP3 have no bench yet. S11 was the row at risk
-after the resize, which lowered the M1 current. A scratch copy of the ac bench (not committed) that reads the
-input impedance at the 50 ohm balun port gives a worst S11 over the 28 points of -11.27 dB after extraction
-and -10.95 dB on the schematic, both at ff_wcs, 85 C, 1.08 V, with the sizes of commit 416fbbc. The sp bench
-of step 4 will measure it properly.
+that matters and the area are listed in ``doc/layout.rst``. S11, NF and IIP3 have no bench yet, and their
+rows wait for ``osi_lna:spec:s11``, ``osi_lna:spec:nf`` and ``osi_lna:spec:iip3``. S11 is the row at
+risk, because the resize for mismatch lowered the M1 current.
