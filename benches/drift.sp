@@ -1,6 +1,6 @@
 * osi_lna supply current drift from the test condition, trim code 8 held
 
-* run at the test condition (27 C, 1.2 V); the control block moves supply and temperature itself
+* The deck runs at the test condition (27 C, 1.2 V), and the control block moves supply and temperature.
 vdd vdd 0 {vdd}
 virep vdd irep 0
 

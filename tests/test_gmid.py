@@ -68,8 +68,8 @@ def peak(tables, device, corner, temp, length, vds, vsb):
     return ratio[gmid.branch(ratio)[0]]
 
 
-# Points off the 5 mV VGS grid, in weak, moderate and strong inversion as the share of the gm/ID peak
-# shows; the two corners run at two temperatures, so the table's temperature steps are checked too.
+# points off the 5 mV VGS grid
+# The two corners run at different temperatures, so the table's temperature steps are checked too.
 REGIONS = {"weak": (0.3013, 0.85, 1.0), "moderate": (0.5037, 0.4, 0.75), "strong": (0.8521, 0.0, 0.3)}
 CORNERS = (("tt", 27), ("ss", 85))
 

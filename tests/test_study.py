@@ -298,7 +298,7 @@ def test_points_names_the_largest_bias_branch(monkeypatch, capsys, netlist_path,
     assert ends == [["45.0", "(MND)"], ["45.0", "(MN1)"], ["45.0", "(MR1)"], ["45.0", "(MR1)"], ["45.0", "(MN1)"]]
 
 
-# replica current at each code over the corners; tt's code 8 (18 uA) is the target
+# replica current at code 0 by corner, target 18 uA at tt and code 8
 TRIM_REPLICA = {"tt": 10.0, "ss": 8.0, "ff": 12.0, "sf": 10.5, "fs": 18.0, "ss_bcs": 3.0, "ff_wcs": 11.0}
 
 
@@ -334,7 +334,7 @@ def test_trim_fails_just_past_either_end(monkeypatch, capsys, netlist_path, tmp_
     assert "ss_bcs      2.999   17.999  1.000  out of range" in out
 
 
-# calibrated: the nominal replica is the target (18 uA); per seed the replica start and M1 at each code
+# replica at code 0 and M1 by code, for the nominal part and each seed
 CALIBRATED = {"nominal": (10.0, lambda code: 900.0), "seed_1": (10.0, lambda code: 800.0 + 10 * code),
               "seed_2": (10.5, lambda code: 800.0 + 20 * code), "seed_3": (19.0, lambda code: 700.0 + code)}
 

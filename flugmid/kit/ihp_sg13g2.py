@@ -33,8 +33,7 @@ CORNER_SECTIONS = {
     "cap": ("cap_typ", "cap_bcs", "cap_wcs"),
 }
 
-# gm/ID tables: the lv MOS model files that a table is built from, whose
-# checksums it carries, and the OSDI instance inside each device subcircuit
+# model files behind the gm/ID tables
 MOS_MODEL_FILES = (
     f"{MODEL_FOLDER}/cornerMOSlv.lib",
     f"{MODEL_FOLDER}/sg13g2_moslv_mod.lib",
@@ -60,8 +59,7 @@ RESISTOR_LIBRARY = "resistors_mod.lib"
 RPPD_SUBCIRCUIT = "rppd"
 RPPD_MODEL = "res_rppd"
 
-# The limits come from the parameter table of the kit's KLayout PCells, the
-# same table that the layout script draws from.
+# device limits, from the PCell table
 TECH_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 PCELLS = {NMOS: "nmos", PMOS: "pmos", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim"}
 
