@@ -87,8 +87,8 @@ mirrors MPD into the VBN diode MND, and MND (one finger of 1.0 um) sets M1 and M
 bias branch carries less than 1/40 of the M1 current at all 28 points (``doc/bias_mismatch.rst``,
 Operating point and the 1/40 rule).
 
-The replica (MR1, MR3 and a 64.3 um rppd, all 1/48 of one output branch) copies one output branch, so its
-drain follows OUTP (``doc/design_review.rst``, R3).
+The replica (MR1, MR3 and a 64.3 um rppd) is a 1/48 copy of one output branch, so its drain follows OUTP
+(``doc/design_review.rst``, R3).
 
 Current budget
 --------------
