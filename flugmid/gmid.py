@@ -29,8 +29,8 @@ VDS_STEP_V = 0.1
 VDS_RANGE_V = (0.1, 1.3)
 VSB_V = (0.0, 0.2, 0.4, 0.6)
 # The kit's model gives each finger a fixed overlap and its own drain junction
-# geometry, so the tabulated device has many fingers of 1 um, like the block's.
-WIDTH_UM = 20.0
+# geometry, so the tabulated device has many fingers of 2 um, like the input pair's.
+WIDTH_UM = 40.0
 FINGERS = 20
 AXES = ("device", "temperature_c", "length_um", "vsb_v", "vds_v", "vgs_v")
 

@@ -464,13 +464,13 @@ def test_m1_from_the_tables(tables, tmp_path):
         print(f"{name}1: table {table[name]:.4e}, ngspice {probed:.4e}, {100 * (table[name] / probed - 1):+.2f}%")
         assert table[name] == pytest.approx(probed, rel=0.02, abs=0), name
 
-    # The kit's model gives every finger a fixed overlap, so one finger has more per unit width than 48.
+    # The kit's model gives every finger a fixed overlap, so one finger has more per unit width than 24.
     header = [f".lib {KIT.corner_library('mos')} mos_tt", ".temp 27",
               f".param vgs_v={found['vgs']:.6f} vds_v={figures['vout_v']:.6f}"]
     title, body = FINGERS_DECK.read_text().split("\n", 1)
     fingers = ngspice.run(title + "\n" + "\n".join(header) + "\n" + body, tmp_path / "fingers")
-    print(f"cgsol per width: {fingers['cgsol_1'] * 1e6:.4e} F/m for one finger, {fingers['cgsol_48'] / 48 * 1e6:.4e}"
-          f" F/m for 48; cgs per width: {fingers['cgs_1'] * 1e6:.4e} and {fingers['cgs_48'] / 48 * 1e6:.4e} F/m")
-    assert fingers["cgs_48"] == pytest.approx(fingers["cgs_1"] * 48, rel=0.01, abs=0)
-    assert fingers["cgsol_48"] / 48 < 0.9 * fingers["cgsol_1"]
-    assert fingers["cgs_48"] + fingers["cgsol_48"] == pytest.approx(figures["cgs1"], rel=0.01, abs=0)
+    print(f"cgsol per width: {fingers['cgsol_1'] / 2 * 1e6:.4e} F/m for one finger, {fingers['cgsol_24'] / 48 * 1e6:.4e}"
+          f" F/m for 24; cgs per width: {fingers['cgs_1'] / 2 * 1e6:.4e} and {fingers['cgs_24'] / 48 * 1e6:.4e} F/m")
+    assert fingers["cgs_24"] == pytest.approx(fingers["cgs_1"] * 24, rel=0.01, abs=0)
+    assert fingers["cgsol_24"] / 24 < 0.9 * fingers["cgsol_1"]
+    assert fingers["cgs_24"] + fingers["cgsol_24"] == pytest.approx(figures["cgs1"], rel=0.01, abs=0)
