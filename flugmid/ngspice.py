@@ -6,7 +6,8 @@ from pathlib import Path
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
-ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|unknown (subckt|model)|failed!|singular matrix|timestep too small",
+# [ \t] and not \s, so that a match never starts on the blank line above the message
+ERROR = re.compile(r"^[ \t]*(error|fatal)\b|could not find|unknown (subckt|model)|failed!|singular matrix|timestep too small",
                    re.I | re.M)
 
 
