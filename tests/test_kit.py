@@ -1,4 +1,5 @@
-"""Unit values of the SG13G2 passives, read from the model files."""
+"""Unit values of the SG13G2 passives and wires, read from the model files and the extraction rules."""
+import math
 import shutil
 from pathlib import Path
 
@@ -71,3 +72,51 @@ def test_unit_values_of_the_kit():
     assert best.mim_area < typical.mim_area < worst.mim_area
     assert best.rppd_sheet < typical.rppd_sheet < worst.rppd_sheet
     assert best.mim_perimeter == typical.mim_perimeter == worst.mim_perimeter
+
+
+# wire resistance from Magic's extraction rules
+def test_wire_values_of_the_kit():
+    values = kit.wire_values()
+    assert values.sheet == pytest.approx({"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
+                                          "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}, rel=1e-12)
+    assert values.cut == pytest.approx({"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2,
+                                        "TopVia2": 1.1}, rel=1e-12)
+
+
+def test_wire_values_of_the_nominal_ngspice_style_only():
+    # the case gives other values in an lvs style before it, a high-resistance variant and a second ngspice style
+    assert kit.wire_values(CASES / "magic_extract.tech") == kit.wire_values()
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("magic_extract_garbled.tech", "magic_extract_garbled.tech: line 28: '9OOO' is not a positive resistance"),
+    ("magic_extract_twice.tech", "magic_extract_twice.tech: line 19: Metal2 given twice in the ngspice style"),
+    ("magic_extract_no_topmetal1.tech", "magic_extract_no_topmetal1.tech: the ngspice style gives no resistance of"
+                                        " TopMetal1"),
+    ("absent.tech", "absent.tech: no such file"),
+], ids=["garbled", "twice", "missing_layer", "no_file"])
+def test_bad_wire_rules_refused(case, expected):
+    with pytest.raises(FlugmidError) as error:
+        kit.wire_values(CASES / case)
+    assert str(error.value) == f"{CASES}/{expected}"
+
+
+def test_path_resistance():
+    # 0.11 ohm x 24 squares + 9 ohm / 4 cuts + 0.011 ohm x 10 squares
+    path = [("Metal1", 12, 0.5), ("Via1", 4), ("TopMetal2", 100, 10.0)]
+    assert kit.path_resistance(path) == pytest.approx(5.0, rel=1e-12)
+    assert kit.path_resistance([]) == 0.0
+
+
+@pytest.mark.parametrize("part, expected", [
+    (("Metal9", 1, 1), "neither (metal, length um, width um) nor (via, cuts)"),
+    (("Via1", 0), "the cut count must be a whole number of 1 or more"),
+    (("Via1", 2.5), "the cut count must be a whole number of 1 or more"),
+    (("Metal1", -1, 1), "length and width must be positive numbers in um"),
+    (("Metal1", 1, math.nan), "length and width must be positive numbers in um"),
+    (("Metal1", 1), "neither (metal, length um, width um) nor (via, cuts)"),
+], ids=["unknown_metal", "no_cuts", "half_cut", "negative_length", "nan_width", "via_form_of_a_metal"])
+def test_bad_path_refused(part, expected):
+    with pytest.raises(FlugmidError) as error:
+        kit.path_resistance([("Metal2", 5, 1), part])
+    assert expected in str(error.value)

@@ -20,6 +20,9 @@ RESISTOR_MODELS = ("rppd", "rsil")
 CAPACITOR_MODELS = ("cap_cmim",)
 MODELS = MOS_MODELS + RESISTOR_MODELS + CAPACITOR_MODELS
 
+# every MOS that an extracted netlist can hold
+ANY_MOS_MODELS = MOS_MODELS + ("sg13_hv_nmos", "sg13_hv_pmos")
+
 # corner libraries
 MODEL_FOLDER = "ihp-sg13g2/libs.tech/ngspice/models"
 CORNER_LIBRARIES = {
@@ -65,6 +68,16 @@ RPPD_MODEL = "res_rppd"
 TECH_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 PCELLS = {NMOS: "nmos", PMOS: "pmos", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim"}
 
+# Magic's extraction rules give the wire resistance that the extracted netlist
+# carries. Magic calls TopMetal1 and TopMetal2 metal6 and metal7, and TopVia1
+# and TopVia2 via5 and via6.
+MAGIC_EXTRACT_RULES = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+MAGIC_STYLE = "ngspice"
+MAGIC_METALS = {"Metal1": "metal1", "Metal2": "metal2", "Metal3": "metal3", "Metal4": "metal4",
+                "Metal5": "metal5", "TopMetal1": "metal6", "TopMetal2": "metal7"}
+MAGIC_VIAS = {"Via1": "via1", "Via2": "via2", "Via3": "via3", "Via4": "via4", "TopVia1": "via5",
+              "TopVia2": "via6"}
+
 # The PCells draw a finger narrower than 0.3 um without contacts unless its
 # width is a multiple of 10 nm, and KLayout does not complain.
 NARROW_FINGER_UM = 0.3
@@ -94,6 +107,12 @@ class Rules:
 class GateOxide:
     relative_permittivity: float  # epsroxo
     thickness: float              # m, toxo with the corner's factor
+
+
+@dataclass(frozen=True)
+class WireValues:
+    sheet: dict    # ohm per square, by metal
+    cut: dict      # ohm per cut, by via
 
 
 @dataclass(frozen=True)
@@ -403,3 +422,109 @@ def mim_capacitance(w, l, cap="cap_typ"):
     """Capacitance in F of a cap_cmim of w by l um."""
     units = unit_values(cap=cap)
     return units.mim_area * w * l + units.mim_perimeter * 2 * (w + l)
+
+
+# wire resistance
+def _rule_lines(path):
+    """(line number, words) of the rules, comments dropped."""
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except FileNotFoundError:
+        raise FlugmidError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise FlugmidError(f"{path}: cannot be read ({error})") from None
+    return [(number, words) for number, line in enumerate(lines, 1) if (words := line.split("#")[0].split())]
+
+
+def _nominal_style(path):
+    """Lines of the first ngspice style of the extract section that hold for the nominal variant ()."""
+    section, style, variants, found = None, None, None, []
+    for number, words in _rule_lines(path):
+        keyword = words[0]
+        if section is None:
+            section = "extract" if words == ["extract"] else "other"
+        elif keyword == "end":
+            if section == "extract" and style:
+                return found
+            section, style = None, None
+        elif section == "extract" and keyword == "style":
+            if style:
+                return found
+            style = len(words) > 1 and words[1] == MAGIC_STYLE
+            variants = None
+        elif style and keyword == "variants":
+            variants = "".join(words[1:]).split(",")
+        elif style and (variants is None or "()" in variants or "*" in variants):
+            found.append((number, words))
+    if style:
+        raise FlugmidError(f"{path}: the {MAGIC_STYLE} style has no end")
+    raise FlugmidError(f"{path}: extract: no style {MAGIC_STYLE}")
+
+
+def _milliohm(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not value > 0 or not math.isfinite(value):
+        raise FlugmidError(f"{where}: {text!r} is not a positive resistance")
+    return value / 1000
+
+
+@cache
+def _wire_values(path):
+    sheet, cut = {}, {}
+    metals = {f"(allm{magic[-1]})/{magic}": name for name, magic in MAGIC_METALS.items()}
+    vias = {magic: name for name, magic in MAGIC_VIAS.items()}
+    for number, words in _nominal_style(path):
+        where = f"{path}: line {number}"
+        if words[0] == "resist" and len(words) > 1 and words[1] in metals:
+            table, name = sheet, metals[words[1]]
+        elif words[0] == "contact" and len(words) > 1 and words[1] in vias:
+            table, name = cut, vias[words[1]]
+        else:
+            continue
+        # resist takes a corner fraction as an optional third word
+        if len(words) != 3 and not (words[0] == "resist" and len(words) == 4):
+            raise FlugmidError(f"{where}: cannot read {' '.join(words)!r}")
+        if name in table:
+            raise FlugmidError(f"{where}: {name} given twice in the {MAGIC_STYLE} style")
+        table[name] = _milliohm(words[2], where)
+
+    missing = [name for name in MAGIC_METALS if name not in sheet] + [name for name in MAGIC_VIAS if name not in cut]
+    if missing:
+        raise FlugmidError(f"{path}: the {MAGIC_STYLE} style gives no resistance of {', '.join(missing)}")
+    return WireValues({name: sheet[name] for name in MAGIC_METALS}, {name: cut[name] for name in MAGIC_VIAS})
+
+
+def wire_values(path=None):
+    """Sheet resistance of each metal and resistance of one cut of each via, in ohm, as Magic extracts them in
+    the nominal variant of its first ngspice style."""
+    return _wire_values(Path(path) if path else pdk_root() / MAGIC_EXTRACT_RULES)
+
+
+def _positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def path_resistance(parts, values=None):
+    """Resistance in ohm of a path in series: wire segments (metal, length um, width um) and via arrays
+    (via, cuts), such as [("Metal1", 12, 0.5), ("Via1", 4), ("Metal2", 30, 2)]."""
+    values = values or wire_values()
+    total = 0.0
+    for part in parts:
+        if len(part) == 3 and part[0] in values.sheet:
+            metal, length, width = part
+            if not (_positive(length) and _positive(width)):
+                raise FlugmidError(f"path part {part!r}: length and width must be positive numbers in um")
+            total += values.sheet[metal] * length / width
+        elif len(part) == 2 and part[0] in values.cut:
+            via, cuts = part
+            if not isinstance(cuts, int) or isinstance(cuts, bool) or cuts < 1:
+                raise FlugmidError(f"path part {part!r}: the cut count must be a whole number of 1 or more")
+            total += values.cut[via] / cuts
+        else:
+            raise FlugmidError(f"path part {part!r}: neither (metal, length um, width um) nor (via, cuts);"
+                               f" metals {', '.join(values.sheet)}, vias {', '.join(values.cut)}")
+    return total
