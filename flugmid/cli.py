@@ -12,6 +12,8 @@ DEFAULT_SPEC = "specs/osi_lna.yaml"
 DEFAULT_SIZES = "specs/osi_lna_sizes.yaml"
 DEFAULT_NETLIST = "build/netlist/osi_lna.spice"
 DEFAULT_WORK = "build/predict"
+DEFAULT_EXTRACTED = "build/extracted/osi_lna.spice"
+DEFAULT_WIRING_WORK = "build/wiring"
 
 
 def _parser():
@@ -69,6 +71,18 @@ def _parser():
     stage.add_argument("--corner", default="tt", help="MOS corner, default tt")
     stage.add_argument("--work", default=buffer.DEFAULT_WORK,
                        help=f"ngspice runs in WORK/CORNER, default {buffer.DEFAULT_WORK}")
+
+    wires = commands.add_parser(
+        "wiring", help="wire resistance from the input pins to the input devices, on the extracted netlist",
+        description="One operating point of the extracted netlist at the test temperature and supply, trim word"
+                    " 1000, each input pin held at 0 V through its own ammeter. For each pin the largest"
+                    " V(finger)/I(pin) over every MOS finger with a drain or source on the pin's net is printed"
+                    " in ohm. Exits 1 when a pin is above the block's limit.")
+    wires.add_argument("--spec", default=DEFAULT_SPEC, help=f"default {DEFAULT_SPEC}")
+    wires.add_argument("--netlist", default=DEFAULT_EXTRACTED, help=f"default {DEFAULT_EXTRACTED}")
+    wires.add_argument("--corner", default="tt", help="a corner of the spec, default tt")
+    wires.add_argument("--work", default=DEFAULT_WIRING_WORK,
+                        help=f"ngspice runs in WORK/CORNER, default {DEFAULT_WIRING_WORK}")
     return parser
 
 
@@ -113,6 +127,8 @@ def run(arguments):
     if arguments.command == "buffer":
         print("\n".join(buffer.lines(arguments.corner, arguments.work)))
         return
+    if arguments.command == "wiring":
+        return wiring(arguments)
 
     block_spec = spec.load(arguments.spec)
     block_sizes = sizes.load(arguments.sizes)
@@ -128,14 +144,36 @@ def run(arguments):
         predict(arguments, block_spec, block_sizes)
 
 
+def _block_module(cell, name, what):
+    block = load_block(cell)
+    try:
+        return importlib.import_module(f"{block.__name__}.{name}")
+    except ModuleNotFoundError as error:
+        if error.name != f"{block.__name__}.{name}":
+            raise
+        raise FlugmidError(f"block {cell!r} has no {what}") from None
+
+
+def wiring(arguments):
+    block_spec = spec.load(arguments.spec)
+    corners = {corner.name: corner for corner in block_spec.corners}
+    if arguments.corner not in corners:
+        raise FlugmidError(f"--corner: {arguments.corner!r} is not a corner of {arguments.spec}"
+                           f" (known: {', '.join(corners)})")
+    module = _block_module(block_spec.cell, "wiring", "wiring check")
+    results = module.measure(arguments.netlist, corners[arguments.corner], block_spec.test_temp_c,
+                             block_spec.test_vdd_v, block_spec.load_ff, work=arguments.work)
+    print(f"{block_spec.cell} input wiring at {arguments.corner}, {block_spec.test_temp_c:g} C and"
+          f" {block_spec.test_vdd_v:g} V, extracted {arguments.netlist}")
+    for line in module.lines(results):
+        print(line)
+    return 0 if all(result.passed for result in results) else 1
+
+
 def predict(arguments, block_spec, block_sizes):
     if arguments.jobs is not None and arguments.jobs < 1:
         raise FlugmidError(f"--jobs: {arguments.jobs} is not a whole number of 1 or more")
-    block = load_block(block_spec.cell)
-    try:
-        module = importlib.import_module(f"{block.__name__}.predict")
-    except ModuleNotFoundError:
-        raise FlugmidError(f"block {block_spec.cell!r} has no predictions") from None
+    module = _block_module(block_spec.cell, "predict", "predictions")
     comparisons, notes = module.predict(block_spec, block_sizes, arguments.netlist, tables=arguments.tables,
                                         work=arguments.work, jobs=arguments.jobs)
     print(f"{block_spec.cell} at {block_spec.test_temp_c:g} C and {block_spec.test_vdd_v:g} V, {module.FREQUENCY / 1e9:g} GHz,"
@@ -149,7 +187,7 @@ def predict(arguments, block_spec, block_sizes):
 def main(argv=None):
     arguments = _parser().parse_args(argv)
     try:
-        run(arguments)
+        status = run(arguments)
     except FlugmidError as error:
         for line in error.lines:
             print(f"flugmid: {line}", file=sys.stderr)
@@ -157,4 +195,4 @@ def main(argv=None):
     except OSError as error:
         print(f"flugmid: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0

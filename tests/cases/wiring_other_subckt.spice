@@ -1,0 +1,9 @@
+* wiring case: the fingers in a subcircuit of another name
+.subckt osi_lna_core INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 IREP VDD VSS
+Rload1 VDD OUTP 2000
+Rload2 VDD OUTN 2000
+X1 OUTP VDD INP__label0xt1 VSS sg13_lv_nmos w=1u l=0.13u
+Rw1 INP INP__label0xt1 1.2
+X2 OUTN VDD INN__label1xt1 VSS sg13_lv_nmos w=1u l=0.13u
+Rw2 INN INN__label1xt1 1.2
+.ends osi_lna_core
