@@ -28,7 +28,7 @@ PYTHON_READY := $(VENV)/.stamp
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout ring tables test venv clean FORCE
+.PHONY: all netlist layout ring tables wiring test venv clean FORCE
 
 all: netlist layout ring tables
 
@@ -71,13 +71,21 @@ $(GMID)/sizes.txt: FORCE
 $(TABLES) &: $(GMID_SOURCES) $(SIZES) $(GMID)/sizes.txt $(MOS_MODEL_FILES) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid.gmid --sizes $(SIZES) --out $(GMID) $(if $(GMID_JOBS),--jobs $(GMID_JOBS))
 
-# Sign-off runs even after a failed unit test, so CI shows both; a failed
-# build skips it, because it would only judge stale or missing files.
+# signoff extract writes build/extracted/ from the GDS that the sign-off file
+# names, whatever BUILD is set to.
+wiring: $(GDS) | $(PYTHON_READY)
+	signoff extract signoff/osi_lna.toml osi_lna
+	$(PYTHON) -m flugmid wiring --spec $(SPEC) --netlist build/extracted/osi_lna.spice --work $(BUILD)/wiring
+
+# Sign-off and the input wiring check run even after a failed unit test, so CI
+# shows all three; a failed build skips both, because they would only judge
+# stale or missing files.
 test: $(PYTHON_READY) $(TABLES)
 	@status=0; \
 	FLUGMID_TABLES=$(GMID) $(PYTHON) -m pytest -q tests || status=1; \
 	if $(MAKE) --no-print-directory netlist layout ring; then \
 		signoff run signoff/osi_lna.toml || status=1; \
+		$(MAKE) --no-print-directory wiring || status=1; \
 	else \
 		status=1; \
 	fi; \

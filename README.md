@@ -19,6 +19,7 @@ on the pending list.
     make layout  # only the GDS in build/gds/
     make ring    # only the guard ring rule on that GDS, report in build/reports/
     make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup` (doc/gmid.rst)
+    make wiring  # extract the layout and check the input wiring resistance (make test runs it after sign-off)
     make venv    # only the project's venv in .venv
 
 Every target makes the venv on first use and refreshes it when `pyproject.toml` changes. Three commands of the
@@ -29,6 +30,14 @@ venv's `flugmid` (`.venv/bin/flugmid`) print the hand figures after `make`, run 
     flugmid buffer   # buffer input capacitance, formula against an ngspice operating point
 
 All three are described in `doc/equations.rst`.
+
+`flugmid wiring` takes the extracted netlist in `build/extracted/` and finds the wire resistance between each
+input pin and the source fingers of its input device, which adds to the 50 ohm of the source. One operating
+point is run at the test condition with INP and INN held at 0 V through their own ammeters, and for each pin the
+largest V(finger)/I(pin) over every finger with a drain or source on the pin's net is printed. The command exits 1
+when a pin is above 2 ohm. The sheet and via resistances that Magic extracts with are read by
+`flugmid.kit.ihp_sg13g2.wire_values()`, and `path_resistance()` adds up a route of segments and via arrays for a
+quick estimate, for example `path_resistance([("Metal3", 150, 0.8), ("Via2", 4)])` is 18.75 ohm.
 
 Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the block, link budget and buffer equations
 (`doc/equations.rst`), the bias network over mismatch (`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`)
