@@ -277,10 +277,11 @@ def build(table):
                                and (net not in trunked or net in plated)], -1.8, WIDE, APART)
     no_vss = set(channel.nets) - {"VSS"}
     core = groups[:3]
-    inputs = Trunk(canvas, INPUT_TRUNKS, max(group.reach for group in core) + TRUNK_GAP, *WIDE_TRUNK)
-    outputs = Trunk(canvas, OUTPUT_TRUNKS, inputs.right + OUTPUT_TRUNK[1], *OUTPUT_TRUNK, pad=0.7, bus=("TopMetal2",))
-    supply = Trunk(canvas, SUPPLY_TRUNKS, max([outputs.right + WIDE_TRUNK[1]] + [group.reach + TRUNK_GAP
-                                                                                 for group in groups]), *WIDE_TRUNK)
+    outputs = Trunk(canvas, OUTPUT_TRUNKS, max(group.reach for group in core) + TRUNK_GAP, *OUTPUT_TRUNK,
+                    pad=0.7, bus=("TopMetal2",))
+    inputs = Trunk(canvas, INPUT_TRUNKS, outputs.right + OUTPUT_TRUNK[1], *WIDE_TRUNK)
+    supply = Trunk(canvas, SUPPLY_TRUNKS, max([inputs.right + WIDE_TRUNK[1]] + [group.reach + TRUNK_GAP
+                                                                                for group in groups]), *WIDE_TRUNK)
     trunks = {net: trunk for trunk in (outputs, inputs, supply) for net in trunk.nets}
 
     y = 0.0
