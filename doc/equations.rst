@@ -172,8 +172,8 @@ On SG13G2, ``flugmid buffer`` takes Cox from the kit's model files. The sg13_lv_
 PSP model sg13g2_lv_nmos_psp (rfmode 0), whose ``epsroxo`` is 3.9 and whose ``toxo`` in
 sg13g2_moslv_parm.lib is 2.2404 nm times the ``.param sg13g2_lv_nmos_toxo`` of the MOS corner section in
 cornerMOSlv.lib (1.00 at tt, 1.04 at ss, 0.96 at ff). A missing file, section or parameter, or a value that
-cannot be read, is refused. The device is 40 um wide, drawn as 40 fingers of 1 um because the block's own
-devices use 1 um fingers, at the minimum length of 0.13 um. The command then writes a small deck of that
+cannot be read, is refused. The device is 40 um wide, drawn as 40 fingers of 1 um at the minimum length of
+0.13 um. The command then writes a small deck of that
 device and runs one operating point through ngspice in ``build/buffer/<corner>/`` (``--work`` moves it,
 ``--corner`` picks the MOS corner, tt by default). The bias is VGS = VDS = 0.6 V, half the 1.2 V supply,
 with VSB = 0 V and 27 C. There the device carries 0.735 mA with gm = 7.62 mS, so gm/ID is 10.4 S/A, which

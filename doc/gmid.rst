@@ -41,7 +41,8 @@ The 5 mV VGS step keeps the look-up by gm/ID in weak inversion well inside the 1
 Quantities
 ----------
 
-Each point holds ten values of one device of 20 fingers of 1 um (W = 20 um, ng = 20), divided by the
+Each point holds ten values of one device of 20 fingers of 2 um (W = 40 um, ng = 20), the finger of the
+input pair, divided by the
 drawn width, so they are per metre of width. They come straight from the OSDI operating-point values of the
 PSP model.
 
@@ -74,13 +75,14 @@ ft         Hz      gm_w / (2 pi cgg_w)
 
 The tabulated device has many fingers because the kit's model does not scale with width alone. Each finger
 carries a fixed share of overlap capacitance, so at M1's bias point (see ``doc/hand_sizing.rst``) cgsol is
-6.334e-10 F/m for one finger of 1 um and 4.396e-10 F/m for 48 such fingers, while the intrinsic cgs is the
-same for both. The kit's device subcircuit also gives an odd finger count a drain on the outside of the
+6.319e-10 F/m for one finger of 2 um and 4.412e-10 F/m for 24 such fingers, while the intrinsic cgs is the
+same for both (``pytest -s tests/test_gmid.py -k m1``). The kit's device subcircuit also gives an odd finger count a drain on the outside of the
 device and an even one shared drains, so one finger has nearly twice the drain junction per unit width of
-many. A table of one finger put Cgs of M1 25.8% high. With 20 fingers the look-up at M1's tt bias point
-gives gm1, gds1, Cgs1, Cgd1 and Cjd1 of the 48-finger M1 close to ngspice (the figures are in
-``doc/hand_sizing.rst``, M1 from the gm/ID tables). A device with fingers narrower than 1 um, such as M3
-(0.3 um), still has more overlap and junction per unit width than the table gives.
+many. With 20 fingers the look-up at M1's tt bias point gives gm1, gds1, Cgs1, Cgd1 and Cjd1 of the
+24-finger M1 close to ngspice (the figures are in ``doc/hand_sizing.rst``, M1 from the gm/ID tables). The
+finger width matters as well, because the kit's model moves the current per unit width with it, so the
+table's finger is the input pair's. A device with narrower fingers, such as M3 (0.6 um), still has more
+overlap and junction per unit width than the table gives.
 
 File
 ----

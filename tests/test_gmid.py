@@ -160,9 +160,9 @@ def query(tables, **change):
     ({"vsb": 0.001}, {"vsb": -0.001}, "VSB = -0.001 V is below the table's least 0 V"),
     ({"vsb": 0.599}, {"vsb": 0.601}, "VSB = 0.601 V is above the table's greatest 0.6 V"),
     ({"vgs": 1.319}, {"vgs": 1.321}, "VGS = 1.321 V is above 1.32 V, the greatest on the table"),
-    ({"vgs": 0.246}, {"vgs": 0.244}, "VGS = 0.244 V is below 0.245 V, where gm/ID peaks"),
-    ({"gm_id": 27.57}, {"gm_id": 27.59}, "gm/ID = 27.59 S/A is above the peak 27.58"),
-    ({"gm_id": 1.70}, {"gm_id": 1.68}, "gm/ID = 1.68 S/A is below 1.69"),
+    ({"vgs": 0.236}, {"vgs": 0.234}, "VGS = 0.234 V is below 0.235 V, where gm/ID peaks"),
+    ({"gm_id": 27.72}, {"gm_id": 27.74}, "gm/ID = 27.74 S/A is above the peak 27.7259"),
+    ({"gm_id": 1.66}, {"gm_id": 1.64}, "gm/ID = 1.64 S/A is below 1.65"),
     ({"device": PMOS, "vsb": 0.599}, {"device": PMOS, "vsb": 0.601}, "VBS = 0.601 V is above"),
     ({"corner": "ff"}, {"corner": "nocorner"}, "corner 'nocorner' is not a MOS corner of ihp-sg13g2"),
     ({"device": PMOS}, {"device": "nodevice"}, "device 'nodevice' is not in the table"),
@@ -336,7 +336,7 @@ def test_header_names_kit_corner_checksums_and_deck(tables):
         header = json.loads(str(archive["header"][()]))
     assert header["kit"] == "ihp-sg13g2" and header["corner"] == "ss"
     assert set(header["models"]) == set(KIT.MOS_MODEL_FILES)
-    assert header["width_um"] == 20.0 and header["fingers"] == 20
+    assert header["width_um"] == 40.0 and header["fingers"] == 20
     assert "cornerMOSlv.lib mos_ss" in header["deck"]
     assert header["axes"]["temperature_c"] == [-40.0, 27.0, 85.0]
     assert {0.13, 0.18, 0.26, 0.5, 1.0, 2.0, 3.0, 4.0, 10.0} <= set(header["axes"]["length_um"])
@@ -360,8 +360,8 @@ def test_deck_steps_temperature_and_bulk_in_one_process():
     assert [line for line in text.splitlines() if line.startswith("option temp=")] == \
         ["option temp=-40", "option temp=27", "option temp=85"]
     assert text.count("\ndc vgs 0 1.32 0.005 vds 0.1 1.3 0.1\n") == 12
-    assert "xn1 d g 0 b sg13_lv_nmos w=20u ng=20 l=4u" in text
-    assert "xp0 dp gp 0 bp sg13_lv_pmos w=20u ng=20 l=0.13u" in text
+    assert "xn1 d g 0 b sg13_lv_nmos w=40u ng=20 l=4u" in text
+    assert "xp0 dp gp 0 bp sg13_lv_pmos w=40u ng=20 l=0.13u" in text
 
 
 def raw_file(path, flags="real", points=3, drop=0, names=("v(v-sweep)", "v(d)")):

@@ -1,16 +1,16 @@
-* gm/ID check: one operating point of each lv MOS, 20 fingers of 1 um as in the table
+* gm/ID check: one operating point of each lv MOS, 20 fingers of 2 um as in the table
 * The test puts the corner library, .temp and the parameters vgs_v, vds_v, vsb_v and l_um ahead of this body.
 
 vgn gn 0 {vgs_v}
 vdn dn 0 {vds_v}
 vbn bn 0 {-vsb_v}
-xn dn gn 0 bn sg13_lv_nmos w=20u l={l_um*1e-6} ng=20
+xn dn gn 0 bn sg13_lv_nmos w=40u l={l_um*1e-6} ng=20
 
 * PMOS with its source at ground, every bias below it
 vgp gp 0 {-vgs_v}
 vdp dp 0 {-vds_v}
 vbp bp 0 {vsb_v}
-xp dp gp 0 bp sg13_lv_pmos w=20u l={l_um*1e-6} ng=20
+xp dp gp 0 bp sg13_lv_pmos w=40u l={l_um*1e-6} ng=20
 
 .control
 op
