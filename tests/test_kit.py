@@ -79,8 +79,8 @@ def test_wire_values_of_the_kit():
     values = kit.wire_values()
     assert values.sheet == pytest.approx({"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
                                           "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}, rel=1e-12)
-    assert values.cut == pytest.approx({"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2,
-                                        "TopVia2": 1.1}, rel=1e-12)
+    assert values.cut == pytest.approx({"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0,
+                                        "TopVia1": 2.2, "TopVia2": 1.1}, rel=1e-12)
 
 
 def test_wire_values_of_the_nominal_ngspice_style_only():

@@ -1,12 +1,14 @@
 """flugmid wiring on small netlists whose wire resistors set V/I exactly."""
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import assert_rejected
 from flugmid import FlugmidError, spec
+from flugmid.kit import ihp_sg13g2 as kit
 from flugmid.blocks.osi_lna import wiring
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -142,3 +144,49 @@ def test_unknown_corner_refused(flugmid, tmp_path):
     result = flugmid("wiring", "--netlist", CASES / "wiring_limit_pass.spice", "--corner", "slow",
                      "--work", tmp_path)
     assert_rejected(result, "--corner: 'slow' is not a corner of specs/osi_lna.yaml")
+
+
+# Hand estimate of the drawn layout's worst INP finger, read off its GDS: the pin halfway along the INP trunk
+# feeds the lower and the upper band alike, each through a pad (Via2 to TopVia2 and 8.2 um of trunk) and a
+# 2.5 um Metal2 track from the trunk's centre at x = 42.01 um past the source columns of M1. Each column takes
+# one or two finger currents through its stub: Via1, 1.6 um of 0.16 um Metal1, half the finger's own 2 um
+# Metal1 column and its diffusion contacts.
+TRUNK_X = 42.01
+SOURCE_COLUMNS = {"lower": [1.26, 2.28, 3.3, 4.32, 12.24, 13.26, 14.28, 15.3],
+                  "upper": [4.92, 5.94, 6.96, 7.98, 8.58, 9.6, 10.62, 11.64]}
+FINGER_SHARES = [1, 2, 2, 1, 1, 2, 2, 1]
+PAD = [("Via2", 45), ("Via3", 83), ("Via4", 88), ("TopVia1", 20), ("TopVia2", 10), ("TopMetal2", 8.2, 4.5),
+       ("TopMetal1", 8.2, 4.5)]
+STUB = [("Via1", 6), ("Metal1", 1.6, 0.16), ("Metal1", 1.0, 0.16), ("Cont", 6)]
+
+
+def hand_estimate(values):
+    """Largest drop over the pin current, each band taking half of it."""
+    bus = 1 / (1 / kit.path_resistance(PAD[-2:-1], values) + 1 / kit.path_resistance(PAD[-1:], values))
+    pad = kit.path_resistance(PAD[:-2], values) + bus
+    stub = kit.path_resistance(STUB, values)
+    finger = 1 / 24
+    worst = 0.0
+    for columns in SOURCE_COLUMNS.values():
+        current, drop, x = 0.5, 0.5 * pad, TRUNK_X
+        for column, share in sorted(zip(columns, FINGER_SHARES), reverse=True):
+            drop += current * kit.path_resistance([("Metal2", x - column, 2.5)], values)
+            worst = max(worst, drop + share * finger * stub)
+            current -= share * finger
+            x = column
+    return worst
+
+
+def test_hand_estimate_of_the_drawn_layout(make, block_spec, tmp_path):
+    built = make("layout")
+    assert built.returncode == 0, built.stdout + built.stderr
+    extracted = subprocess.run(["signoff", "extract", "signoff/osi_lna.toml", "osi_lna"], cwd=ROOT,
+                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    typical = next(corner for corner in block_spec.corners if corner.name == "tt")
+    results = wiring.measure(ROOT / "build/extracted/osi_lna.spice", typical, block_spec.test_temp_c,
+                             block_spec.test_vdd_v, block_spec.load_ff, tmp_path)
+    measured = {result.pin: result.ohm for result in results}["INP"]
+    estimate = hand_estimate(kit.wire_values())
+    print(f"\nINP wiring: {measured:.3f} ohm measured, {estimate:.3f} ohm by hand")
+    assert 0.75 <= measured / estimate <= 1.33

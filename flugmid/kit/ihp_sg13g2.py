@@ -73,8 +73,8 @@ MAGIC_EXTRACT_RULES = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
 MAGIC_STYLE = "ngspice"
 MAGIC_METALS = {"Metal1": "metal1", "Metal2": "metal2", "Metal3": "metal3", "Metal4": "metal4",
                 "Metal5": "metal5", "TopMetal1": "metal6", "TopMetal2": "metal7"}
-MAGIC_VIAS = {"Via1": "via1", "Via2": "via2", "Via3": "via3", "Via4": "via4", "TopVia1": "via5",
-              "TopVia2": "via6"}
+MAGIC_VIAS = {"Cont": "alldiffcont", "Via1": "via1", "Via2": "via2", "Via3": "via3", "Via4": "via4",
+              "TopVia1": "via5", "TopVia2": "via6"}
 
 # The PCells draw a finger narrower than 0.3 um without contacts unless its
 # width is a multiple of 10 nm, and KLayout does not complain.
