@@ -2,10 +2,10 @@ Design review cases
 ===================
 
 The LNA is a differential common-gate stage with cross-coupled gates, biased from a constant-gm reference
-through a 4-bit trim mirror, with a 1/48 replica of one output branch that the calibration reads. Sign-off
-extracts the first layout with R and C, and the layout is being redrawn so that the input wiring adds
-little resistance in series with the source. The benches still hold the trim code at 8, because the
-calibration search is not built yet.
+through a 4-bit trim mirror, with a 1/24 replica of one output branch that the calibration reads. Sign-off
+extracts the layout with R and C. The layout brings the inputs, outputs and supplies out on trunks of the
+top metals, so that the input wiring adds little resistance in series with the source. The benches still
+hold the trim code at 8, because the calibration search is not built yet.
 
 Each case gives the fix that the design carries and the test or run that covers it, or the row of
 ``signoff/pending`` that waits for the part that will cover it. The ids follow the Design review of the
@@ -27,8 +27,8 @@ R2, two-tone frequency plan (serious)
    ``flugmid:review:R2``.
 
 R3, replica tracking (serious)
-   A replica with its drain at VDD tracks the core poorly. The replica is a 1/48 copy of one output branch
-   (MR1, MR3 and a scaled rppd). ``test_r3_replica_drain_follows_outp`` in ``tests/test_review.py`` holds
+   A replica with its drain at VDD tracks the core poorly. The replica is a 1/24 copy of one output branch
+   (MR1 and MR3, one finger of M1 and of M3 each, and an rppd of 24 times RL). ``test_r3_replica_drain_follows_outp`` in ``tests/test_review.py`` holds
    the replica's drain within 25 mV of OUTP and the core-to-replica ratio within half an LSB over the seven
    corners, on the schematic.
 
@@ -110,24 +110,34 @@ M3, calibration over mismatch
    samples. The replica is one 1/48 finger whose current is the NMOS current less the PMOS current, so its
    spread is wider than the whole trim range. The replica, its load, the bias diodes and the trim range are
    sized together for span and tracking (R11), and four locked rows judge the calibrated chip over
-   mismatch. This waits for ``osi_lna:spec:calibration_mismatch``, ``osi_lna:spec:gain_mismatch``,
-   ``osi_lna:spec:s11_mismatch`` and ``osi_lna:spec:nf_mismatch``.
+   mismatch. This waits for ``osi_lna:spec:calibration_mismatch``, ``osi_lna:spec:s11_mismatch`` and
+   ``osi_lna:spec:nf_mismatch``. The ``gain_mismatch`` row already holds with the code held at 8, worst
+   15.41 dB at ss, 85 C, 1.08 V, sample 35 (``make test`` at commit 54f7cc1), so sign-off judges it now.
 
 M4, wiring resistance
    Sign-off extracted capacitance only, while the specification asks for R and C. With resistance
    extracted, the wiring between the INP pin and the sources of M1 sits in series with the 50 ohm source
    and lowers M1's current. Sign-off now extracts R and C (``parasitics = "rc"`` on the cell), and the RF
    and supply nets are redrawn on the thick top metals with via arrays, under 2 ohm from each input pin to
-   its sources. ``make wiring`` (the ``flugmid wiring`` check on the extracted netlist) and
-   ``tests/test_wiring.py`` cover it. The figures are added after the redraw.
+   its sources. ``make wiring`` (the ``flugmid wiring`` check on the extracted netlist, run by
+   ``make test``) and ``tests/test_wiring.py`` cover it, with a hand estimate of the worst finger. At commit
+   54f7cc1 INP measures 1.602 ohm (1.424 ohm by hand) and INN 1.716 ohm, against 15.3 and 12.0 ohm on the
+   first layout (``doc/layout.rst``, Extracted wiring). Gain, flatness, current and current_mismatch hold
+   at all their points after R and C extraction (``doc/hand_sizing.rst``, Results after extraction).
 
 M5, simulation cost
    Magic extracts every finger as its own device, so the R and C netlist of the first layout made a
    two-tone run far longer than the budget of R10, and the calibration search adds an operating point per
    code in every run. The bias devices get fewer, wider fingers and the core as few as its RF figures
    allow, the calibration search becomes a successive approximation over the four bits, and the tone
-   settings are checked against a long reference run. The instance count and run times are added after
-   the redraw. The tone-run part waits for ``flugmid:review:R10``.
+   settings are checked against a long reference run. The redrawn layout's extracted netlist holds 208
+   model instances and 1451 wire resistors, against 416 and 2273 before. On one core, at tt, 27 C and
+   1.2 V, the op bench takes 0.16 s of analysis (0.32 s before) and 0.9 to 1.3 s in all with the netlist's
+   loading (2.2 s before), and the ac bench 1.65 s of analysis (3.32 s before) and 2.4 to 2.5 s in all
+   (5.0 to 5.3 s before), by ngspice's own ``rusage`` on the op and ac benches with the tt models, the
+   extracted netlists of commits 1596c73 (before) and 54f7cc1 (after). A whole ``signoff run`` took 29
+   minutes of processor time on the redrawn layout and 48 on the first one, on this machine's 8 cores. The
+   calibration search and the tone-run part wait for ``flugmid:review:R1`` and ``flugmid:review:R10``.
 
 Calibration and extraction changes
 ----------------------------------

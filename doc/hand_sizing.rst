@@ -8,8 +8,10 @@ read them. The bias network was resized afterwards from a mismatch study (``doc/
 Core
 ----
 
-M1 and M2 are 48 fingers of 1.0 um at 0.13 um, 0.90 mA each at tt. M3 and M4 are 48 fingers of 0.3 um, so
-the replica can be one finger of each (1/48). Each load is a 700 ohm rppd. The output common mode then sits near
+M1 and M2 are 24 fingers of 2.0 um at 0.13 um, 0.91 mA each at tt. M3 and M4 are 24 fingers of 0.6 um, so
+the replica can be one finger of each (1/24). Each load is a 700 ohm rppd. The first sizes had 48 fingers of
+1.0 um and 0.3 um, and halving the fingers halved the model instances of the core in the extracted netlist
+(``doc/layout.rst``). The output common mode then sits near
 0.71 V at 1.2 V, which keeps M3 in saturation (the first attempt at 0.17 V across M3 put it in triode and
 lost 6 dB of gain).
 
@@ -34,61 +36,71 @@ and ``flugmid.blocks.osi_lna.equations.half_circuit`` solves the three nodes tog
 ================================  ===========  ==========  =====================
 Quantity at tt, 27 C, 1.2 V        hand         ngspice     thesis form
 ================================  ===========  ==========  =====================
-coupling ratio of M1 (k1)          0.832        0.833
-coupling ratio of M3 (k3)          0.959        0.958
-differential gain at 2 GHz         19.54 dB     19.52 dB    23.0 dB
+coupling ratio of M1 (k1)          0.831        0.832
+coupling ratio of M3 (k3)          0.957        0.957
+differential gain at 2 GHz         19.58 dB     19.56 dB    23.15 dB
 ================================  ===========  ==========  =====================
 
 The hand and ngspice columns are printed by ``pytest -s tests/test_review.py -k r8`` on the schematic netlist
-at commit 416fbbc. The thesis form Av = (2 gm1 + gm3) RL/2, with gm1 = 9.28 mS, gm3 = 1.81 mS and 694 ohm
-from the same operating point, overestimates the gain by 3.5 dB, as the design review found.
+at commit 54f7cc1, and the thesis form Av = (2 gm1 + gm3) RL/2 by ``flugmid predict`` at the same commit. The
+thesis form overestimates the gain by 3.6 dB, as the design review found.
 
 M1 from the gm/ID tables
 ------------------------
 
-At its tt bias point (27 C, 1.2 V, code 8) the probe deck gives M1 a gm/ID of 10.264 S/A at VDS = 0.7143 V
-and VSB = 0. The look-up (``doc/gmid.rst``) at that gm/ID and L = 0.13 um puts VGS at 0.5962 V, and its
+At its tt bias point (27 C, 1.2 V, code 8) the probe deck gives M1 a gm/ID of 10.395 S/A at VDS = 0.7037 V
+and VSB = 0. The look-up (``doc/gmid.rst``) at that gm/ID and L = 0.13 um puts VGS at 0.5839 V, and its
 values per unit width times the 48 um of M1 compare with the probe's operating point as follows:
 
 ========  ===========  ===========  ==========
 Quantity  look-up      ngspice      difference
 ========  ===========  ===========  ==========
-gm1       9.2748 mS    9.2752 mS    -0.00%
-gds1      0.47781 mS   0.47761 mS   +0.04%
-Cgs1      36.351 fF    36.072 fF    +0.77%
-Cgd1      19.898 fF    19.621 fF    +1.41%
-Cjd1      8.8373 fF    8.8363 fF    +0.01%
+gm1       9.4524 mS    9.4524 mS    +0.00%
+gds1      0.48921 mS   0.48914 mS   +0.01%
+Cgs1      36.231 fF    36.151 fF    +0.22%
+Cgd1      19.742 fF    19.662 fF    +0.40%
+Cjd1      8.6601 fF    8.6598 fF    +0.00%
 ========  ===========  ===========  ==========
 
-These are printed by ``pytest -s tests/test_gmid.py -k m1`` at commit 0991f71. The same look-up on the
+These are printed by ``pytest -s tests/test_gmid.py -k m1`` at commit 54f7cc1. The same look-up on the
 command line is:
 
 .. code-block:: none
 
-   flugmid lookup --device sg13_lv_nmos --corner tt --temp 27 --l 0.13 --vds 0.7143 --vsb 0 --gm-id 10.264 gm_w gds_w cgs_w
+   flugmid lookup --device sg13_lv_nmos --corner tt --temp 27 --l 0.13 --vds 0.7037 --vsb 0 --gm-id 10.395 gm_w gds_w cgs_w
 
-Its values are per metre of width. The tables hold a device of 20 fingers of 1 um, because the kit's model
+Its values are per metre of width. The tables hold a device of 20 fingers of 2 um, because the kit's model
 gives each finger a fixed overlap (``doc/gmid.rst``, Quantities). ``flugmid predict`` uses these figures
 for the gain, Rin and NF at every corner (``doc/equations.rst``).
 
 Bias and trim
 -------------
 
-A constant-gm cell (MN1, MN2 at K = 4, MP1, MP2, all L = 4 um) sets the reference current. Its resistor is
-an rppd in series with four rsil segments (tc1 of 170 and 3100 ppm/K in the kit's models), so the
-resistance rises with temperature and the current rises less than a plain rppd would give. The start-up
+A constant-gm cell (MN1, MN2 at K = 4, MP1, MP2, all L = 4 um) sets the reference current. MN1 and MN2 are
+10 and 40 fingers of 2 um, MP1 and MP2 two fingers of 10 um each. Its resistor is an rppd (RR, 7.15 um) in
+series with four rsil segments (RS1 to RS4, 104.5 um each, tc1 of 170 and 3100 ppm/K in the kit's models), so
+the resistance rises with temperature and the current rises less than a plain rppd would give. The start-up
 device MS1 injects current from NB into NA while NS is high. MS2 (0.3 um by 10 um) pulls NS up weakly and
 MS3 pulls it down once NA is up, so MS1 is off in normal operation.
 
-The trim mirror sinks (17 + code) unit currents from the VBP diode MPD. Each unit is an NMOS at L = 3 um with
-an NMOS switch below it, and the base has a switch tied on, so every branch sees the same series device.
-MPD (3 fingers of 0.3 um) sets VBP for M3 and M4 at a ratio of 16. MPX (3 fingers of 0.46 um at 0.18 um)
-mirrors MPD into the VBN diode MND, and MND (one finger of 1.0 um) sets M1 and M2 at a ratio of 48. Every
-bias branch carries less than 1/40 of the M1 current at all 28 points (``doc/bias_mismatch.rst``,
-Operating point and the 1/40 rule).
+The reference NMOS were 20 and 80 fingers of 1 um in the first sizes. The kit's model gives a wider finger
+less current at the same bias, while M1 in 2 um fingers carries more than in 1 um fingers, so both moved the
+core current. The resistors were lengthened by 10% to re-centre it: the op bench on the schematic at tt,
+27 C and 1.2 V gives 1.899 mA, of which 29.8 uA is the replica, against 1.875 mA with a 14.6 uA replica for
+the first sizes (``signoff sim signoff/osi_lna.toml op --corner tt --schematic`` at commits b01a3c9 and
+54f7cc1).
 
-The replica (MR1, MR3 and a 64.3 um rppd) is a 1/48 copy of one output branch, so its drain follows OUTP
-(``doc/design_review.rst``, R3).
+The trim mirror sinks (17 + code) unit currents from the VBP diode MPD. Each unit is an NMOS at L = 3 um with
+an NMOS switch below it, and the base has a switch tied on, so every branch sees a series device. The units
+keep one finger of 1 um each so that the bits stay binary, while each switch is one wide finger (the base's
+two). MPD (3 fingers of 0.3 um) sets VBP for M3 and M4 at a ratio of 16. MPX (3 fingers of 0.46 um at
+0.18 um) mirrors MPD into the VBN diode MND, and MND (one finger of 1.0 um) sets M1 and M2 at a width ratio
+of 48. The reference, trim and diode branches each carry less than 1/40 of the M1 current
+(``doc/bias_mismatch.rst``, Operating point and the 1/40 rule), which no longer applies to the replica.
+
+The replica (MR1, one 2 um finger, MR3, one 0.6 um finger, and a 32.525 um rppd of 24 times RL) is a 1/24
+copy of one output branch with the core's own fingers, so its drain follows OUTP
+(``doc/design_review.rst``, replica tracking).
 
 Current budget
 --------------
@@ -101,36 +113,41 @@ factor that the first budget line allowed):
 ==============  =======================  =========================================
 Factor          worst over the corners   note
 ==============  =======================  =========================================
-85 C, 1.32 V    1.186 (sf)               1.168 to 1.186, above 1.12
--40 C, 1.32 V   1.066 (ss)               1.046 to 1.066
+85 C, 1.32 V    1.204 (sf)               1.177 to 1.204, above 1.12
+-40 C, 1.32 V   1.041 (fs)               1.018 to 1.041
 ==============  =======================  =========================================
 
-These come from ``make test`` (``signoff run signoff/osi_lna.toml``) at commit 416fbbc, on the netlist
-extracted with capacitance only. M1's drain follows VDD, so the supply step alone raises the current
-through M1's output conductance, whatever the reference does. The current rows still hold, because the
-calibrated current is lower than the first budget line assumed. The drift bench was checked against
-separate op runs at ss_bcs (before the resize): 2.4826 mA at the test condition, 1.0667 to 85 C and 1.1803
-to -40 C from the op bench against 1.0668 and 1.1803 from the drift bench.
+These come from ``make test`` (``signoff run signoff/osi_lna.toml``) at commit 54f7cc1, on the netlist
+extracted with R and C. The hot factor rose from 1.169 to 1.187 of the first layout (capacitance only),
+because the reference NMOS in wide fingers move more with temperature. M1's drain follows VDD, so the supply
+step alone raises the current through M1's output conductance, whatever the reference does. The current rows
+still hold, because the calibrated current is lower than the first budget line assumed. The drift bench was
+checked against separate op runs at ss_bcs (with the sizes before the mismatch resize): 2.4826 mA at the test
+condition, 1.0667 to 85 C and 1.1803 to -40 C from the op bench against 1.0668 and 1.1803 from the drift
+bench.
 
 Results after extraction
 ------------------------
 
-These figures come from ``make test`` at commit 416fbbc, which ran ``signoff run signoff/osi_lna.toml`` on
-the netlist extracted from the first layout with capacitance only (code 8, all 28 points). Sign-off now
-extracts R and C, and the figures of the redrawn layout will replace these (``doc/design_review.rst``, M4).
-The schematic figures of the same sizes are in ``doc/bias_mismatch.rst``.
+These figures come from ``make test`` at commit 54f7cc1, which ran ``signoff run signoff/osi_lna.toml`` on
+the netlist extracted from the redrawn layout with R and C (code 8, all 28 points, and 40 samples for the
+mismatch rows). The schematic figures of the first sizes are in ``doc/bias_mismatch.rst``.
 
-================  =============================  =========================
-Row               worst                          point
-================  =============================  =========================
-gain              16.69 dB (limit 15)            sf, 85 C, 1.08 V
-flatness          1.362 dB (limit 3)             ss, -40 C, 1.08 V
-current           2.514 mA (limit 3)             ff, 85 C, 1.32 V
-current_mismatch  2.870 mA (limit 3)             ff, 85 C, 1.32 V, sample 36
-flatness_wide     4.50 dB (stretch, limit 3)     ss, -40 C, 1.08 V
-================  =============================  =========================
+================  ==========================  ===============================  =====================
+Row               worst                       point                            first layout, C only
+================  ==========================  ===============================  =====================
+gain              16.49 dB (limit 15)         sf, 85 C, 1.08 V                 16.69 dB
+flatness          1.344 dB (limit 3)          ss, -40 C, 1.08 V                1.362 dB
+current           2.421 mA (limit 3)          ff, 85 C, 1.32 V                 2.514 mA
+current_mismatch  2.721 mA (limit 3)          ff, 85 C, 1.32 V, sample 31      2.870 mA
+gain_mismatch     15.41 dB (limit 15)         ss, 85 C, 1.08 V, sample 35      not run
+flatness_wide     4.47 dB (stretch, limit 3)  ss, -40 C, 1.08 V                4.50 dB
+================  ==========================  ===============================  =====================
 
-Extraction costs about 2 dB of gain and 1 dB of flatness against the schematic. The wiring capacitance
-that matters and the area are listed in ``doc/layout.rst``. S11, NF and IIP3 have no bench yet, and their
-rows wait for ``osi_lna:spec:s11``, ``osi_lna:spec:nf`` and ``osi_lna:spec:iip3``. S11 is the row at
-risk, because the resize for mismatch lowered the M1 current.
+The first layout's figures come from ``make test`` at commit 416fbbc. With R and C extracted that layout
+gave 14.66 dB of gain at sf, 85 C, 1.08 V, because of the wiring in series with the inputs
+(``doc/layout.rst``). S11, NF and IIP3 have no bench yet, and their rows wait for ``osi_lna:spec:s11``,
+``osi_lna:spec:nf`` and ``osi_lna:spec:iip3``. Until then ``study/rf_estimate.py`` estimates S11 and NF of
+the extracted netlist at the 28 points: at commit 54f7cc1 the worst S11 is -11.08 dB (ff_wcs, 85 C,
+1.08 V, at 0.9 GHz) and the worst NF 4.12 dB (sf, 85 C, 1.08 V), against -9.30 dB and 4.80 dB on the first
+layout with R and C.
