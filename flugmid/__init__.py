@@ -34,6 +34,17 @@ _UniqueKeyLoader.add_constructor(
     yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
 
 
+def read_lines(path, missing="no such file"):
+    """The lines of a text file, or FlugmidError naming the file."""
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8").splitlines()
+    except FileNotFoundError:
+        raise FlugmidError(f"{path}: {missing}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise FlugmidError(f"{path}: cannot be read ({error})") from None
+
+
 def read_yaml(path):
     """Return the mapping at the top of a YAML file, or raise FlugmidError."""
     path = Path(path)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
-from flugmid import FlugmidError
+from flugmid import FlugmidError, read_lines
 
 NAME = "ihp-sg13g2"
 
@@ -425,13 +425,7 @@ def mim_capacitance(w, l, cap="cap_typ"):
 # wire resistance
 def _rule_lines(path):
     """(line number, words) of the rules, comments dropped."""
-    path = Path(path)
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError:
-        raise FlugmidError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise FlugmidError(f"{path}: cannot be read ({error})") from None
+    lines = read_lines(path)
     return [(number, words) for number, line in enumerate(lines, 1) if (words := line.split("#")[0].split())]
 
 

@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from flugmid import FlugmidError, ngspice
+from flugmid import FlugmidError, ngspice, read_lines
 from flugmid.blocks.osi_lna import PORTS
 from flugmid.kit import ihp_sg13g2 as kit
 
@@ -59,13 +59,7 @@ def on_net(node, pin):
 def _statements(path):
     """(line number, text) of every statement, + lines joined and comments dropped."""
     path = Path(path)
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError:
-        raise FlugmidError(f"{path}: no such netlist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise FlugmidError(f"{path}: cannot be read ({error})") from None
-
+    lines = read_lines(path, "no such netlist")
     statements = []
     for number, line in enumerate(lines, 1):
         text = line.strip()
