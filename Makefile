@@ -74,7 +74,7 @@ $(TABLES) &: $(GMID_SOURCES) $(SIZES) $(GMID)/sizes.txt $(MOS_MODEL_FILES) | $(P
 
 # signoff extract writes build/extracted/ from the GDS that the sign-off file
 # names, whatever BUILD is set to.
-wiring: $(GDS) | $(PYTHON_READY)
+wiring: $(NETLIST) $(GDS) | $(PYTHON_READY)
 	signoff extract signoff/osi_lna.toml osi_lna
 	$(PYTHON) -m flugmid wiring --spec $(SPEC) --netlist build/extracted/osi_lna.spice --work $(BUILD)/wiring
 

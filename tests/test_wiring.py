@@ -178,7 +178,7 @@ def hand_estimate(values):
 
 
 def test_hand_estimate_of_the_drawn_layout(make, block_spec, tmp_path):
-    built = make("layout")
+    built = make("netlist", "layout")
     assert built.returncode == 0, built.stdout + built.stderr
     extracted = subprocess.run(["signoff", "extract", "signoff/osi_lna.toml", "osi_lna"], cwd=ROOT,
                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
