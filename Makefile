@@ -13,7 +13,7 @@ PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/
 KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
 LAYOUT_SOURCES := layout/osi_lna.py layout/rows.py layout/draw.py
 RING := $(BUILD)/reports/ring.txt
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) klayout -zz
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 INPUTS := $(BUILD)/inputs.txt
 GMID := $(BUILD)/gmid
 TABLES := $(foreach corner,tt ss ff sf fs,$(GMID)/ihp-sg13g2_$(corner).npz)

@@ -4,7 +4,9 @@ import math
 
 import klayout.db as db
 
-GRID = 0.005
+from flugmid.kit import ihp_sg13g2 as kit
+
+GRID = kit.rules().grid_nm / 1000
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),

@@ -5,50 +5,24 @@ import sys
 
 import klayout.db as db
 
-# KLayout's Python does not read PYTHONPATH, so the project root is put on the path here
+# KLayout's Python ignores PYTHONPATH, so the project root goes on the path here
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
+# the sizes module is imported by its full name, since -rd sizes=... sets a global of that name
+import flugmid.sizes
+from flugmid import FlugmidError
 from layout.draw import Box, Canvas, LayoutError, snap, um
 from layout.rows import Channel, Group, Row, Trunk, Unit, bounding, mos_params, res_params
 
-GRID = 0.005
 TOP = "osi_lna"
 
 
 def load_sizes(path):
-    """{device: {model, w, l, ng}} from the sizes file, checked by flugmid.sizes where it is present."""
-    try:
-        from flugmid import sizes as checked
-    except ModuleNotFoundError as missing:
-        if missing.name not in ("flugmid", "flugmid.sizes"):
-            raise
-        checked = None
-    if checked is not None:
-        found = checked.load(path).devices
-        table = {name: {"model": item.model, "w": item.w, "l": item.l, "ng": item.ng} for name, item in found.items()}
-    else:
-        import yaml
-        with open(path) as handle:
-            data = yaml.safe_load(handle)
-        if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
-            raise LayoutError(f"{path}: no 'devices' table")
-        table = {name: dict(entry) for name, entry in data["devices"].items()}
-    for name, entry in table.items():
-        for key in ("model", "w", "l"):
-            if entry.get(key) is None:
-                raise LayoutError(f"{path}: devices.{name}.{key}: missing")
-        if entry["model"].startswith("sg13_"):
-            if entry.get("ng") is None:
-                entry["ng"] = 1
-            finger = entry["w"] / entry["ng"]
-            steps = round(finger / GRID)
-            if abs(finger - steps * GRID) > 1e-9:
-                raise LayoutError(f"{path}: devices.{name}: finger width {finger:g} um is off the {GRID:g} um grid")
-            if finger < 0.3 and steps % 2:
-                raise LayoutError(f"{path}: devices.{name}: finger width {finger:g} um under 0.3 um must be a multiple of 10 nm")
-    return table
+    """{device: {model, w, l, ng}} from the sizes file, checked against the kit's grid and device limits."""
+    found = flugmid.sizes.load(path).devices
+    return {name: {"model": item.model, "w": item.w, "l": item.l, "ng": item.ng} for name, item in found.items()}
 
 
 # terminals of each device as the template connects them: D G S for a MOS, A B for a resistor,
@@ -82,10 +56,10 @@ LOADS = ["RB1", "RB2", "RB3", "RB4", "RL1", "RL2"]
 REFERENCE = ["RR", "RS1", "RS2", "RS3", "RS4", "RLR"]
 CAPACITORS = ["C1", "C2", "C3", "C4"]
 
-WIDE = {"INP": 2.5, "INN": 2.5, "OUTP": 0.6, "OUTN": 0.6, "VDD": 2.0, "VSS": 1.0,
+TRACK_WIDTHS = {"INP": 2.5, "INN": 2.5, "OUTP": 0.6, "OUTN": 0.6, "VDD": 2.0, "VSS": 1.0,
         "G1": 1.0, "G2": 1.0, "G3": 1.0, "G4": 1.0}
 # Output and gate nets keep their neighbours further off, because the output pole is set by a few tens of fF.
-APART = {"INP": 1.0, "INN": 1.0, **{net: 2.0 for net in ("OUTP", "OUTN", "G1", "G2", "G3", "G4")}}
+TRACK_SPACES = {"INP": 1.0, "INN": 1.0, **{net: 2.0 for net in ("OUTP", "OUTN", "G1", "G2", "G3", "G4")}}
 # source tracks nearest the rows, and the two inputs alternate between the bands
 NEAR_INPUT = {0: ["INP", "INN"], 2: ["INN", "INP"]}
 NEAR_SUPPLY = {0: ["VDD"], 2: ["VDD"]}
@@ -102,7 +76,15 @@ PIN_HEIGHT = 4.0
 ROW_WIDTH = 45.0      # a bias row is filled up to about this width
 MAX_FINGERS = 12      # a longer device is split into parallel units
 GROUP_GAP = 3.0
+CHANNEL_RIGHT = -1.8  # first column, left of the groups
+
+# capacitor plates: the bottom plate's Metal5 tab, the top plate's island and their Metal4 wires
 MIM_GAP = 2.0
+PLATE_REACH = 3.0     # plate edge to the channel
+TAB_OVERLAP = 0.1
+TAB_FROM, TAB_TO, TAB_OUT = 1.0, 2.6, 1.2
+ISLAND_FROM, ISLAND_SIZE = 0.6, 2.2
+PLATE_WIRE = 0.8
 
 
 def kind_of(size):
@@ -156,7 +138,7 @@ def pair(canvas, table, first, second, bulk, tap):
     upper = row([(second, parts_b[2], nets_b), (first, parts_a[2], nets_a),
                  (first, parts_a[3], nets_a), (second, parts_b[3], nets_b)], True)
     near = NEAR_INPUT if bulk == "VSS" else NEAR_SUPPLY
-    return Group(canvas, f"{first}{second}", [lower, upper], tap=tap, tap_net=bulk, widths=WIDE, spaces=APART,
+    return Group(canvas, f"{first}{second}", [lower, upper], tap=tap, tap_net=bulk, widths=TRACK_WIDTHS, spaces=TRACK_SPACES,
                  near=near)
 
 
@@ -199,8 +181,7 @@ def capacitor_column(canvas, channel, table, right, bottom):
         shapes = canvas.footprint("cmim", {"w": um(size["w"]), "l": um(size["l"])})
         plate = shapes["Metal5"][0]
         top_plate = shapes["TopMetal1"][0]
-        reach = 3.0
-        x = snap(right - reach - plate.x2)
+        x = snap(right - PLATE_REACH - plate.x2)
         y0 = snap(y - plate.y1)
         canvas.pcell("cmim", {"w": um(size["w"]), "l": um(size["l"])}, x, y0)
         plate = plate.moved(x, y0)
@@ -208,20 +189,21 @@ def capacitor_column(canvas, channel, table, right, bottom):
         top_net, bottom_net = NETS[name]
 
         # bottom plate: a Metal5 tab, down to Metal4
-        tab = Box(plate.x2 - 0.1, plate.y1 + 1.0, plate.x2 + 1.2, plate.y1 + 2.6)
+        tab = Box(plate.x2 - TAB_OVERLAP, plate.y1 + TAB_FROM, plate.x2 + TAB_OUT, plate.y1 + TAB_TO)
         canvas.box("Metal5", tab)
-        landing = Box(plate.x2 + 0.1, tab.y1, tab.x2, tab.y2)
+        landing = Box(plate.x2 + TAB_OVERLAP, tab.y1, tab.x2, tab.y2)
         canvas.via(landing, "Metal4", "Metal5")
-        wire = Box(landing.x1, landing.cy - 0.4, channel.column(bottom_net)[1], landing.cy + 0.4)
+        wire = Box(landing.x1, landing.cy - PLATE_WIRE / 2, channel.column(bottom_net)[1], landing.cy + PLATE_WIRE / 2)
         canvas.box("Metal4", wire)
         channel.attach(bottom_net, wire, "Metal4")
 
         # top plate: TopMetal1 out past the bottom plate to a Metal5 island
-        island = Box(plate.x2 + 0.6, top_plate.y2 - 2.2, plate.x2 + 2.8, top_plate.y2)
-        canvas.box("TopMetal1", Box(top_plate.x2 - 1.0, island.y1, island.x2, island.y2))
+        island = Box(plate.x2 + ISLAND_FROM, top_plate.y2 - ISLAND_SIZE, plate.x2 + ISLAND_FROM + ISLAND_SIZE,
+                     top_plate.y2)
+        canvas.box("TopMetal1", Box(top_plate.x2 - TAB_FROM, island.y1, island.x2, island.y2))
         canvas.via(island, "Metal5", "TopMetal1")
         canvas.via(island, "Metal4", "Metal5")
-        wire = Box(island.x1, island.cy - 0.4, channel.column(top_net)[1], island.cy + 0.4)
+        wire = Box(island.x1, island.cy - PLATE_WIRE / 2, channel.column(top_net)[1], island.cy + PLATE_WIRE / 2)
         canvas.box("Metal4", wire)
         channel.attach(top_net, wire, "Metal4")
         left = min(left, x + bounding(shapes).x1)
@@ -240,7 +222,7 @@ def build(table):
     if missing or extra:
         raise LayoutError(f"the sizes and the layout's device list differ: missing {missing}, unknown {extra}")
 
-    rails = {"widths": WIDE, "spaces": APART}
+    rails = {"widths": TRACK_WIDTHS, "spaces": TRACK_SPACES}
     groups = [
         pair(canvas, table, "M1", "M2", "VSS", "ptap"),
         pair(canvas, table, "M3", "M4", "VDD", "ntap"),
@@ -274,7 +256,7 @@ def build(table):
     plated = {net for name in CAPACITORS for net in NETS[name]} | {"VSS"}
     trunked = set(OUTPUT_TRUNKS + INPUT_TRUNKS + SUPPLY_TRUNKS)
     channel = Channel(canvas, [net for net in joined if (count[net] > 1 or net in PINS)
-                               and (net not in trunked or net in plated)], -1.8, WIDE, APART)
+                               and (net not in trunked or net in plated)], CHANNEL_RIGHT, TRACK_WIDTHS, TRACK_SPACES)
     no_vss = set(channel.nets) - {"VSS"}
     core = groups[:3]
     outputs = Trunk(canvas, OUTPUT_TRUNKS, max(group.reach for group in core) + TRUNK_GAP, *OUTPUT_TRUNK,
@@ -338,9 +320,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         main(globals()["sizes"], globals()["out"])
-    except Exception as problem:
-        # flugmid's errors are already one line per problem
-        if type(problem).__name__ == "FlugmidError" or isinstance(problem, (LayoutError, OSError)):
-            print(f"osi_lna.py: {problem}", file=sys.stderr)
-            sys.exit(1)
-        raise
+    except (FlugmidError, LayoutError, OSError) as problem:
+        print(f"osi_lna.py: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -15,7 +15,7 @@ def klayout(folder, script, **values):
     command = ["klayout", "-zz", "-r", str(script)]
     for key, value in values.items():
         command += ["-rd", f"{key}={value}"]
-    environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT), PYTHONPATH=str(folder))
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
     return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
 
