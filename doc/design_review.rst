@@ -120,10 +120,9 @@ M4, wiring resistance
    and lowers M1's current. Sign-off now extracts R and C (``parasitics = "rc"`` on the cell), and the RF
    and supply nets are redrawn on the thick top metals with via arrays, under 2 ohm from each input pin to
    its sources. ``make wiring`` (the ``flugmid wiring`` check on the extracted netlist, run by
-   ``make test``) and ``tests/test_wiring.py`` cover it, with a hand estimate of the worst finger. At commit
-   54f7cc1 INP measures 1.602 ohm (1.424 ohm by hand) and INN 1.716 ohm, against 15.3 and 12.0 ohm on the
-   first layout (``doc/layout.rst``, Extracted wiring). Gain, flatness, current and current_mismatch hold
-   at all their points after R and C extraction (``doc/hand_sizing.rst``, Results after extraction).
+   ``make test``) and ``tests/test_wiring.py`` cover it, with a hand estimate of the worst finger. Both inputs
+   are under 2 ohm (``doc/layout.rst``, Extracted wiring), and gain, flatness, current and current_mismatch
+   hold at all their points after R and C extraction (``doc/hand_sizing.rst``, Results after extraction).
 
 M5, simulation cost
    Magic extracts every finger as its own device, so the R and C netlist of the first layout made a

@@ -11,7 +11,7 @@ Core
 M1 and M2 are 24 fingers of 2.0 um at 0.13 um, 0.91 mA each at tt. M3 and M4 are 24 fingers of 0.6 um, so
 the replica can be one finger of each (1/24). Each load is a 700 ohm rppd. The first sizes had 48 fingers of
 1.0 um and 0.3 um, and halving the fingers halved the model instances of the core in the extracted netlist
-(``doc/layout.rst``). The output common mode then sits near
+(``doc/design_review.rst``, M5). The output common mode then sits near
 0.71 V at 1.2 V, which keeps M3 in saturation (the first attempt at 0.17 V across M3 put it in triode and
 lost 6 dB of gain).
 
