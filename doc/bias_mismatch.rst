@@ -17,11 +17,15 @@ MP2     10 / 2.0 um, 10     20 / 4.0 um, 20
 MPX     2.6 / 0.5 um, 2     1.38 / 0.18 um, 3     corner and temperature spread, trim coverage
 ======  ==================  ====================  =============================================
 
-The reference keeps 1 um fingers. The same W and L drawn in 4 um fingers (ng of 5, 20, 5 and 5) was tried
-for a shorter layout, but it lowered the supply current at tt, 27 C, 1.2 V from 1.88 mA to 1.65 mA, so the
-narrow fingers are part of the sizing.
+The resize kept the reference in 1 um fingers. The same W and L drawn in 4 um fingers (ng of 5, 20, 5 and
+5) was tried for a shorter layout, but it lowered the supply current at tt, 27 C, 1.2 V from 1.88 mA to
+1.65 mA. Every other device, the core included, was as it was. The study below describes those sizes.
 
-Every other device, the core included, is as it was.
+Later, to halve the model instances of the extracted netlist, the reference NMOS were drawn in 2 um fingers
+and the PMOS in 10 um fingers, with the reference resistors lengthened to bring the current back, and the
+core and replica in 2 um and 0.6 um fingers (``doc/hand_sizing.rst``, Core and Bias and trim). The
+``current_mismatch`` row still holds after R and C extraction (``doc/hand_sizing.rst``, Results after
+extraction), but the study has not been run again on these sizes.
 
 How the study works
 -------------------

@@ -107,8 +107,8 @@ M2, sign of the current row
 
 M3, calibration over mismatch
    Calibrated sample by sample, the first extracted layout found no code that reached the target on many
-   samples. The replica is one 1/48 finger whose current is the NMOS current less the PMOS current, so its
-   spread is wider than the whole trim range. The replica, its load, the bias diodes and the trim range are
+   samples. The replica was one 1/48 finger (1/24 now) whose current is the NMOS current less the PMOS
+   current, so its spread is wider than the whole trim range. The replica, its load, the bias diodes and the trim range are
    sized together for span and tracking (R11), and four locked rows judge the calibrated chip over
    mismatch. This waits for ``osi_lna:spec:calibration_mismatch``, ``osi_lna:spec:s11_mismatch`` and
    ``osi_lna:spec:nf_mismatch``. The ``gain_mismatch`` row already holds with the code held at 8, worst
