@@ -130,7 +130,7 @@ M5, simulation cost
    code in every run. The bias devices get fewer, wider fingers and the core as few as its RF figures
    allow, the calibration search becomes a successive approximation over the four bits, and the tone
    settings are checked against a long reference run. The redrawn layout's extracted netlist holds 208
-   model instances and 1451 wire resistors, against 416 and 2273 before. On one core, at tt, 27 C and
+   model instances and 1439 wire resistors (sign-off's pex item), against 416 and 2261 before. On one core, at tt, 27 C and
    1.2 V, the op bench takes 0.16 s of analysis (0.32 s before) and 0.9 to 1.3 s in all with the netlist's
    loading (2.2 s before), and the ac bench 1.65 s of analysis (3.32 s before) and 2.4 to 2.5 s in all
    (5.0 to 5.3 s before), by ngspice's own ``rusage`` on the op and ac benches with the tt models, the

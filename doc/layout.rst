@@ -89,7 +89,8 @@ The figures below come from the layout of commit 54f7cc1, extracted by ``make wi
 ``signoff extract signoff/osi_lna.toml osi_lna``, which writes ``build/extracted/osi_lna.spice`` with the
 cell's R and C setting. The block is 147.6 um by 201.9 um (29806 um2, against the 20000 um2 of the stretch
 row ``area`` and 38436 um2 before the redraw). Its model instances and run times are in
-``doc/design_review.rst`` (M5).
+``doc/design_review.rst`` (M5). Sign-off's own extraction, which its pex item names, holds 1209 fF and
+1439 resistors of wiring (``make test`` at commit 54f7cc1).
 
 ``make wiring`` runs ``flugmid wiring`` on that netlist: one operating point at tt, 27 C and 1.2 V with
 both inputs held at 0 V, and the largest voltage at a source finger over the pin's current. It fails above
