@@ -130,13 +130,14 @@ M5, simulation cost
    code in every run. The bias devices get fewer, wider fingers and the core as few as its RF figures
    allow, the calibration search becomes a successive approximation over the four bits, and the tone
    settings are checked against a long reference run. The redrawn layout's extracted netlist holds 208
-   model instances and 1439 wire resistors (sign-off's pex item), against 416 and 2261 before. On one core, at tt, 27 C and
-   1.2 V, the op bench takes 0.16 s of analysis (0.32 s before) and 0.9 to 1.3 s in all with the netlist's
-   loading (2.2 s before), and the ac bench 1.65 s of analysis (3.32 s before) and 2.4 to 2.5 s in all
-   (5.0 to 5.3 s before), by ngspice's own ``rusage`` on the op and ac benches with the tt models, the
-   extracted netlists of commits 1596c73 (before) and 54f7cc1 (after). A whole ``signoff run`` took 29
-   minutes of processor time on the redrawn layout and 48 on the first one, on this machine's 8 cores. The
-   calibration search and the tone-run part wait for ``flugmid:review:R1`` and ``flugmid:review:R10``.
+   model instances and 1439 wire resistors (sign-off's pex item), against 416 and 2261 before. On one
+   core, at tt, 27 C and 1.2 V, the op bench takes 0.16 s of analysis (0.32 s before) and 0.9 to 1.3 s in
+   all with the netlist's loading (2.2 s before), and the ac bench 1.65 s of analysis (3.32 s before) and
+   2.4 to 2.5 s in all (5.0 to 5.3 s before). These are ngspice's own ``rusage`` figures on the op and ac
+   benches with the tt models and the extracted netlists of commits 1596c73 (before) and 54f7cc1 (after).
+   A whole ``signoff run`` took 29 minutes of processor time on the redrawn layout and 48 on the first
+   one, and ``.ci/run`` took 17 minutes on two cores at commit 54f7cc1. The calibration search and the
+   tone-run part wait for ``flugmid:review:R1`` and ``flugmid:review:R10``.
 
 Calibration and extraction changes
 ----------------------------------
