@@ -3,7 +3,8 @@
 A group is a stack of bands and rows, band 0 at the bottom. A row that is not flipped takes its sources and drains
 (or a resistor's lower end) from the band below it and its gates (or the upper end) from the band above; a
 flipped row is mirrored in y. Each band packs its nets onto as few tracks as their extents allow. A net that
-appears in two bands, in two groups or at a pin gets one Metal3 column in the channel left of every group.
+appears in two bands, in two groups or at a pin gets one Metal3 column in a channel, or a trunk on the top
+metals, and its tracks run out to it.
 """
 
 from layout.draw import Box, LayoutError, snap, um, ring
@@ -420,8 +421,7 @@ class Trunk:
             raise LayoutError(f"a trunk takes Metal2 tracks, not {layer}")
         self.attached[net].append(box)
 
-    def draw(self, spans=None):
-        """Draws every bus over its tracks, or over spans[net] = (y1, y2) where that reaches further."""
+    def draw(self):
         for net in self.nets:
             found = self.attached[net]
             if not found:
@@ -429,8 +429,6 @@ class Trunk:
             x1, x2 = self.columns[net]
             low = min(box.y1 for box in found) - self.pad
             high = max(box.y2 for box in found) + self.pad
-            if spans and net in spans:
-                low, high = min(low, spans[net][0]), max(high, spans[net][1])
             self.boxes[net] = Box(x1, low, x2, high)
             self.canvas.via(self.boxes[net], self.bus[0], self.bus[-1])
             for box in found:
