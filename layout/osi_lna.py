@@ -46,7 +46,7 @@ NETS = {
 }
 PINS = ["INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "IREP", "VDD", "VSS"]
 
-# groups of the floorplan, bottom to top, with the devices of each in placement order
+# groups of the floorplan with the devices of each in placement order
 N_BIAS = ["MN1", "MN2", "MS1", "MS3", "MND", "MR1", "MTB", "MWB", "MT0", "MW0", "MT1", "MW1", "MT2", "MW2",
           "MT3", "MW3"]
 P_BIAS = ["MP1", "MP2", "MS2", "MPD", "MPX", "MR3"]
@@ -57,7 +57,7 @@ REFERENCE = ["RR", "RS1", "RS2", "RS3", "RS4", "RLR"]
 CAPACITORS = ["C1", "C2", "C3", "C4"]
 
 TRACK_WIDTHS = {"INP": 2.5, "INN": 2.5, "OUTP": 0.6, "OUTN": 0.6, "VDD": 2.0, "VSS": 1.0,
-        "G1": 1.0, "G2": 1.0, "G3": 1.0, "G4": 1.0}
+                "G1": 1.0, "G2": 1.0, "G3": 1.0, "G4": 1.0}
 # Output and gate nets keep their neighbours further off, because the output pole is set by a few tens of fF.
 TRACK_SPACES = {"INP": 1.0, "INN": 1.0, **{net: 2.0 for net in ("OUTP", "OUTN", "G1", "G2", "G3", "G4")}}
 # source tracks nearest the rows, and the two inputs alternate between the bands
@@ -222,6 +222,8 @@ def build(table):
     if missing or extra:
         raise LayoutError(f"the sizes and the layout's device list differ: missing {missing}, unknown {extra}")
 
+    # Stacked from the bottom up. nbias goes last, above the reference group's upper band, because its NR and
+    # VSS tracks end on columns that the reference group's tracks pass at their own height.
     rails = {"widths": TRACK_WIDTHS, "spaces": TRACK_SPACES}
     groups = [
         pair(canvas, table, "M1", "M2", "VSS", "ptap"),
