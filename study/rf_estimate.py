@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flugmid import FlugmidError, ngspice, spec  # noqa: E402
+from flugmid import FlugmidError, ngspice, read_lines, spec  # noqa: E402
 from flugmid.blocks.osi_lna import equations  # noqa: E402
 
 SPEC = Path("specs/osi_lna.yaml")
@@ -93,19 +93,19 @@ def trim_levels(code, bits, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(bits)]
 
 
+def _lines(path, missing):
+    try:
+        return read_lines(path, missing)
+    except FlugmidError as error:
+        raise EstimateError(*error.lines) from None
+
+
 def read_netlist(path, expected):
     """The netlist's absolute path, once it holds osi_lna with the expected ports in order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise EstimateError(f"{path}: no such netlist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise EstimateError(f"{path}: cannot be read ({error})") from None
-
     # join continuation lines
     lines = []
-    for line in text.splitlines():
+    for line in _lines(path, "no such netlist"):
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
@@ -184,12 +184,7 @@ def deck(netlist, block_spec, point):
 def read_sweep(path, band_ghz):
     """Frequencies and complex input impedances of a wrdata file covering exactly the band's sweep."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise EstimateError(f"{path}: ngspice wrote no input impedance") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise EstimateError(f"{path}: cannot be read ({error})") from None
+    lines = _lines(path, "ngspice wrote no input impedance")
     if not lines or lines[0].split() != SWEEP_HEADER:
         raise EstimateError(f"{path}: the first line is not '{' '.join(SWEEP_HEADER)}'")
 
