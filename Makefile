@@ -9,6 +9,8 @@ export PDK_ROOT
 
 NETLIST := $(BUILD)/netlist/osi_lna.spice
 GDS := $(BUILD)/gds/osi_lna.gds
+BENCHES := $(BUILD)/benches
+BENCH_DECKS := $(addprefix $(BENCHES)/,$(addsuffix .sp,op ac drift sp tone slope))
 PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/blocks/*/*.py flugmid/blocks/*/*.j2)
 KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
 LAYOUT_SOURCES := layout/osi_lna.py layout/rows.py layout/draw.py
@@ -28,15 +30,17 @@ PYTHON_READY := $(VENV)/.stamp
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout ring tables wiring test venv clean FORCE
+.PHONY: all netlist layout ring benches tables wiring test venv clean FORCE
 
-all: netlist layout ring tables
+all: netlist layout ring benches tables
 
 netlist: $(NETLIST)
 
 layout: $(GDS)
 
 ring: $(RING)
+
+benches: $(BENCH_DECKS)
 
 tables: $(TABLES)
 
@@ -63,6 +67,9 @@ $(RING): $(GDS) layout/ring_check.py
 	@mv $@.tmp $@
 	@cat $@
 
+$(BENCH_DECKS) &: $(SPEC) $(wildcard benches/*.j2) flugmid/benches.py flugmid/spec.py $(INPUTS) | $(PYTHON_READY)
+	$(PYTHON) -m flugmid benches --spec $(SPEC) --out $(BENCHES)
+
 # The tables take their lengths from the sizes file, so naming another one rebuilds them.
 $(GMID)/sizes.txt: FORCE
 	@mkdir -p $(@D)
@@ -84,7 +91,7 @@ wiring: $(NETLIST) $(GDS) | $(PYTHON_READY)
 test: $(PYTHON_READY) $(TABLES)
 	@status=0; \
 	FLUGMID_TABLES=$(GMID) $(PYTHON) -m pytest -q tests || status=1; \
-	if $(MAKE) --no-print-directory netlist layout ring; then \
+	if $(MAKE) --no-print-directory netlist layout ring benches; then \
 		signoff run signoff/osi_lna.toml || status=1; \
 		$(MAKE) --no-print-directory wiring || status=1; \
 		echo "figures of every row: build/signoff/osi_lna/spec/table.md"; \

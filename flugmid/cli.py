@@ -5,7 +5,7 @@ import importlib
 import math
 import sys
 
-from flugmid import FlugmidError, budget, buffer, gmid, netlist, sizes, spec, verify
+from flugmid import FlugmidError, benches, budget, buffer, gmid, netlist, sizes, spec, verify
 from flugmid.blocks import load_block
 
 DEFAULT_SPEC = "specs/osi_lna.yaml"
@@ -14,6 +14,7 @@ DEFAULT_NETLIST = "build/netlist/osi_lna.spice"
 DEFAULT_WORK = "build/predict"
 DEFAULT_EXTRACTED = "build/extracted/osi_lna.spice"
 DEFAULT_WIRING_WORK = "build/wiring"
+DEFAULT_BENCHES = "build/benches"
 
 
 def _parser():
@@ -83,6 +84,12 @@ def _parser():
     wires.add_argument("--corner", default="tt", help="a corner of the spec, default tt")
     wires.add_argument("--work", default=DEFAULT_WIRING_WORK,
                         help=f"ngspice runs in WORK/CORNER, default {DEFAULT_WIRING_WORK}")
+
+    decks = commands.add_parser(
+        "benches", help="write the testbench decks",
+        description="Every deck of benches/ with the supply, trim word, balun and loads of the spec, as OUT/NAME.sp.")
+    decks.add_argument("--spec", default=DEFAULT_SPEC, help=f"default {DEFAULT_SPEC}")
+    decks.add_argument("--out", default=DEFAULT_BENCHES, help=f"default {DEFAULT_BENCHES}")
     return parser
 
 
@@ -129,6 +136,10 @@ def run(arguments):
         return
     if arguments.command == "wiring":
         return wiring(arguments)
+    if arguments.command == "benches":
+        for path in benches.build(spec.load(arguments.spec), arguments.out):
+            print(f"{path}: written")
+        return
 
     block_spec = spec.load(arguments.spec)
     block_sizes = sizes.load(arguments.sizes)

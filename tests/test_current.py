@@ -4,10 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from flugmid import ngspice, spec
+from flugmid import benches, ngspice, spec
 
 ROOT = Path(__file__).resolve().parents[1]
-OP_BENCH = ROOT / "benches/op.sp"
 BRANCHES = ROOT / "tests/cases/osi_lna_branches.sp"
 SUPPLY_PINS = ("VDD", "IREP")
 
@@ -52,11 +51,8 @@ def with_ammeters(text, pins=SUPPLY_PINS):
     return "\n".join(lines) + "\n", ammeters
 
 
-def deck(path, corner, temp, vdd, netlist):
-    title, body = path.read_text().split("\n", 1)
-    header = ngspice.models(corner.mos, corner.res, corner.cap) + [
-        f".temp {temp}", f".param vdd={vdd}", f".include {netlist}"]
-    return title + "\n" + "\n".join(header) + "\n" + body
+def deck(text, corner, temp, vdd, netlist):
+    return benches.standalone(text, netlist, temp, vdd, ngspice.models(corner.mos, corner.res, corner.cap))
 
 
 def test_with_ammeters_breaks_every_supply_terminal():
@@ -85,7 +81,7 @@ def test_op_current_counts_the_replica_once(block_spec, netlist, tmp_path):
     corner = next(corner for corner in block_spec.corners if corner.name == "ss_bcs")
     temp, vdd = min(block_spec.temperatures_c), block_spec.supply_v[1]
 
-    op = ngspice.run(deck(OP_BENCH, corner, temp, vdd, netlist), tmp_path / "op",
+    op = ngspice.run(deck(benches.render("op", block_spec), corner, temp, vdd, netlist), tmp_path / "op",
                      want=("idd_ma", "replica_ua"))
 
     text, ammeters = with_ammeters(netlist.read_text())
@@ -94,7 +90,7 @@ def test_op_current_counts_the_replica_once(block_spec, netlist, tmp_path):
     metered.write_text(text)
     total = " + ".join(f"i(v.xdut.{name})" for name in ammeters)
     control = f"let branches_ma = ({total}) * 1e3\nprint branches_ma\n.endc"
-    branch_deck = re.sub(r"^\.endc$", lambda _: control, deck(BRANCHES, corner, temp, vdd, metered),
+    branch_deck = re.sub(r"^\.endc$", lambda _: control, deck(BRANCHES.read_text(), corner, temp, vdd, metered),
                          count=1, flags=re.M | re.I)
     branches = ngspice.run(branch_deck, tmp_path / "branches", want=("branches_ma",))["branches_ma"]
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import assert_rejected
-from flugmid import FlugmidError, ngspice, sizes, spec
+from flugmid import FlugmidError, benches, ngspice, sizes, spec
 from flugmid.blocks.osi_lna import equations, predict
 from flugmid.kit import load_kit
 from flugmid.verify import Comparison, Tolerance, misses, report, worst
@@ -165,7 +165,7 @@ def test_garbled_comparisons_are_refused(make, message):
 def test_deck_keeps_the_bench_circuit_and_drops_its_control():
     design = spec_and_sizes()[0]
     corner = design.corners[0]
-    text = predict.deck((ROOT / predict.BENCH).read_text(), corner, 27, 1.2, "net.spice", 50.0)
+    text = predict.deck(benches.render("ac", design), corner, 27, 1.2, "net.spice", 50.0)
     assert text.startswith("* osi_lna small-signal gain")
     assert text.count(".control") == 1 and "meas ac gain_2g7" not in text
     assert "vsensp inpx inp 0" in text and ".param vdd=1.2" in text and ".temp 27" in text

@@ -6,11 +6,11 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from flugmid import FlugmidError, gmid, ngspice
+from flugmid import FlugmidError, benches, gmid, ngspice
 from flugmid.blocks.osi_lna import equations
 from flugmid.verify import Comparison, Tolerance
 
-BENCH = Path("benches/ac.sp")
+BENCH = "the ac bench"
 FREQUENCY = 2e9
 TOLERANCES = {
     "rin_ohm": Tolerance("relative", 0.05),
@@ -161,16 +161,19 @@ def run_corner(block_spec, block_sizes, corner, netlist, tables, folder, bench_t
 
 
 def predict(block_spec, block_sizes, netlist, tables=gmid.DEFAULT_FOLDER, work="build/predict", jobs=None,
-            bench=BENCH):
+            bench=None):
     """Comparisons at every corner of the spec, at the test temperature and supply, in corner order, and a
     line for each corner with the noise sources' shares."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FlugmidError(f"{netlist}: no such netlist; run make")
-    try:
-        bench_text = Path(bench).read_text()
-    except OSError as error:
-        raise FlugmidError(f"{bench}: cannot be read ({error.strerror})") from None
+    if bench is None:
+        bench_text = benches.render("ac", block_spec)
+    else:
+        try:
+            bench_text = Path(bench).read_text()
+        except OSError as error:
+            raise FlugmidError(f"{bench}: cannot be read ({error.strerror})") from None
     corners = block_spec.corners
     if jobs is None:
         jobs = len(os.sched_getaffinity(0))

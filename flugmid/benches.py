@@ -1,0 +1,131 @@
+"""Testbench decks of a block, rendered from benches/ with the supply, balun and loads of its spec."""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from flugmid import FlugmidError
+from flugmid.netlist import write
+
+FOLDER = Path(__file__).resolve().parent.parent / "benches"
+SOURCE = "source.j2"
+
+
+@dataclass(frozen=True)
+class Sweep:
+    start: float = 0.5e9
+    stop: float = 6e9
+    step: float = 10e6
+    noise_hz: float = 2e9
+
+    @property
+    def points(self):
+        return round((self.stop - self.start) / self.step) + 1
+
+    def index(self, hz):
+        """Index of a frequency of the sweep, which must lie on one of its points."""
+        position = (hz - self.start) / self.step
+        if not 0 <= round(position) < self.points or abs(position - round(position)) > 1e-6:
+            raise FlugmidError(f"{hz:g} Hz is not a point of the sweep from {self.start:g} to {self.stop:g} Hz"
+                               f" in steps of {self.step:g} Hz")
+        return round(position)
+
+
+@dataclass(frozen=True)
+class TonePlan:
+    """Two tones on a 10 MHz grid, fitted over one period of the 20 MHz product spacing after settling."""
+    tones_hz: tuple = (1.99e9, 2.01e9)
+    levels_dbm: tuple = (-25.0,)
+    ramp_s: float = 5e-9
+    settle_s: float = 20e-9
+    window_s: float = 50e-9
+    step_s: float = 24.4e-12
+
+    @property
+    def start_s(self):
+        return self.settle_s
+
+    @property
+    def stop_s(self):
+        return self.settle_s + self.window_s
+
+    @staticmethod
+    def peak_v(level_dbm, source_ohm):
+        """Open-circuit peak voltage of a source whose available power is level_dbm."""
+        return f"{math.sqrt(8 * float(source_ohm) * 1e-3 * 10 ** (level_dbm / 10)):.10g}"
+
+
+# deck name: template and the settings that it is rendered with
+DECKS = {
+    "op": ("op.sp.j2", {}),
+    "ac": ("ac.sp.j2", {}),
+    "drift": ("drift.sp.j2", {}),
+    "sp": ("sp.sp.j2", {"sp": Sweep()}),
+    "tone": ("tone.sp.j2", {"tone": TonePlan()}),
+    "slope": ("tone.sp.j2", {"tone": TonePlan(levels_dbm=(-25.0, -35.0))}),
+}
+
+
+def _environment(folder):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, autoescape=False)
+    environment.filters["g"] = lambda value: f"{value:.10g}"
+    return environment
+
+
+def context(block_spec):
+    """The values of the spec that the bench source and the decks use."""
+    ratio = math.sqrt(block_spec.differential_ohm / block_spec.source_ohm) / 2
+    return {
+        "cell": block_spec.cell,
+        "source_ohm": f"{block_spec.source_ohm:g}",
+        "differential_ohm": f"{block_spec.differential_ohm:g}",
+        "ratio": f"{ratio:.10g}",
+        "load_ff": f"{block_spec.load_ff:g}",
+        "trim_bits": block_spec.trim_bits,
+        "trim_code": 2 ** (block_spec.trim_bits - 1),
+        "test_vdd": f"{block_spec.test_vdd_v:g}",
+        "test_temp": f"{block_spec.test_temp_c:g}",
+        "supply": [f"{value:g}" for value in block_spec.supply_v],
+        "temperatures": [f"{value:g}" for value in block_spec.temperatures_c],
+        "band": [value * 1e9 for value in block_spec.band_ghz],
+    }
+
+
+def source(block_spec, folder=FOLDER):
+    """The bench source's macros (supply, trim, port, balun, dut), for decks written in Python."""
+    return _environment(folder).get_template(SOURCE).make_module(context(block_spec))
+
+
+def render(name, block_spec, folder=FOLDER, **settings):
+    """The text of one deck; settings replace the deck's own (such as tone=TonePlan(...))."""
+    if name not in DECKS:
+        raise FlugmidError(f"no bench named {name!r} (known: {', '.join(DECKS)})")
+    template, own = DECKS[name]
+    values = context(block_spec) | own | settings
+    try:
+        return _environment(folder).get_template(template).render(values)
+    except jinja2.TemplateNotFound as missing:
+        raise FlugmidError(f"{Path(folder) / missing.name}: no such file") from None
+    except jinja2.TemplateError as error:
+        line = f"line {error.lineno}: " if getattr(error, "lineno", None) else ""
+        raise FlugmidError(f"{Path(folder) / template}: {line}{error.message}") from None
+
+
+def build(block_spec, out, folder=FOLDER):
+    """Every deck as OUT/NAME.sp; returns the paths written."""
+    paths = []
+    for name in DECKS:
+        path = Path(out) / f"{name}.sp"
+        write(render(name, block_spec, folder), path)
+        paths.append(path)
+    return paths
+
+
+def standalone(text, netlist, temp, vdd, models=()):
+    """A rendered deck made runnable without sign-off: the models, the netlist, the temperature and {vdd}."""
+    title, _, rest = text.partition("\n")
+    head = [*models, f".include {Path(netlist).resolve()}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join([title, *head, rest])
