@@ -1,0 +1,7 @@
+* osi_lna known answer: ideal amplifier of gain 7.3
+.subckt osi_lna INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 IREP VDD VSS
+* 100 ohm input termination
+rin INP INN 100
+eoutp OUTP VSS INP INN 3.65
+eoutn OUTN VSS INP INN -3.65
+.ends osi_lna

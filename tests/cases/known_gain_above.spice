@@ -1,0 +1,7 @@
+* osi_lna known answer: ideal amplifier of gain 5.63, just over 15 dB
+.subckt osi_lna INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 IREP VDD VSS
+* 100 ohm input termination
+rin INP INN 100
+eoutp OUTP VSS INP INN 2.815
+eoutn OUTN VSS INP INN -2.815
+.ends osi_lna
