@@ -33,8 +33,12 @@ fbalp {{ node }} 0 vsensp {{ ratio }}
 fbaln {{ node }} 0 vsensn -{{ ratio }}
 {%- endmacro %}
 
-{% macro dut() -%}
+{% macro dut(nodes=none) -%}
+{% if nodes is none -%}
 xdut inp inn outp outn {% for bit in range(trim_bits) %}trim{{ bit }} {% endfor %}irep vdd 0 {{ cell }}
+{% else -%}
+xdut {{ nodes | join(" ") }} {{ cell }}
+{% endif -%}
 cload1 outp 0 {{ load_ff }}f
 cload2 outn 0 {{ load_ff }}f
 {%- endmacro %}

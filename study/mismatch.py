@@ -12,21 +12,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flugmid import ngspice, spec  # noqa: E402
+from flugmid import benches, ngspice, spec  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 
-def _corners():
-    # the corner list of the default spec, read from the project's root
+
+def load_spec():
+    # the spec names its corner and limit files from the project's root
     here = Path.cwd()
     os.chdir(ROOT)
     try:
-        return {corner.name: (corner.mos, corner.res, corner.cap) for corner in spec.load("specs/osi_lna.yaml").corners}
+        return spec.load("specs/osi_lna.yaml")
     finally:
         os.chdir(here)
 
 
-CORNERS = _corners()
+SPEC = load_spec()
+CORNERS = {corner.name: (corner.mos, corner.res, corner.cap) for corner in SPEC.corners}
 
 # Resistors go with the group whose current they set; the capacitors carry no DC current.
 GROUPS = {
@@ -84,6 +86,7 @@ def bits(code, vdd):
 def deck(netlist, corner, temp, vdd, seed, codes):
     """One operating point per trim code, printed as idd_ma_cN, m1_ua_cN, m3_ua_cN and replica_ua_cN."""
     mos, res, cap = CORNERS[corner]
+    source = benches.source(SPEC)
     suffix = "_mismatch" if seed else ""
     # The same sections and seed option as the sign-off decks, so seed N here draws as sample N there.
     lines = [
@@ -99,22 +102,11 @@ def deck(netlist, corner, temp, vdd, seed, codes):
         f".temp {temp}",
         f".param vdd={vdd}",
         netlist,
-        "vdd vdd 0 {vdd}",
-        "virep vdd irep 0",
-    ]
-    lines += [f"vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(bits(codes[0], vdd))]
-    lines += [
-        "vsrc src 0 dc 0",
-        "rsrc src port 50",
-        "ebalp inpx 0 port 0 0.70710678",
-        "ebaln innx 0 port 0 -0.70710678",
-        "vsensp inpx inp 0",
-        "vsensn innx inn 0",
-        "fbalp port 0 vsensp 0.70710678",
-        "fbaln port 0 vsensn -0.70710678",
-        "xdut inp inn outp outn trim0 trim1 trim2 trim3 irep vdd 0 osi_lna",
-        "cload1 outp 0 20f",
-        "cload2 outn 0 20f",
+        source.supply(),
+        source.trim(codes[0], vdd),
+        source.port(),
+        source.balun(),
+        source.dut(),
         ".control",
     ]
     for code in codes:

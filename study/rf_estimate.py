@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flugmid import FlugmidError, ngspice, read_lines, spec  # noqa: E402
+from flugmid import FlugmidError, benches, ngspice, read_lines, spec  # noqa: E402
 from flugmid.blocks.osi_lna import equations  # noqa: E402
 
 SPEC = Path("specs/osi_lna.yaml")
@@ -87,12 +87,6 @@ def points(block_spec):
             for temp in block_spec.temperatures_c for vdd in block_spec.supply_v]
 
 
-def trim_levels(code, bits, vdd):
-    if not 0 <= code < 2 ** bits:
-        raise EstimateError(f"trim code {code} does not fit in {bits} bits")
-    return [vdd if code >> bit & 1 else 0.0 for bit in range(bits)]
-
-
 def _lines(path, missing):
     try:
         return read_lines(path, missing)
@@ -130,10 +124,11 @@ def sweep(band_ghz):
 
 
 def deck(netlist, block_spec, point):
+    if not 0 <= CODE < 2 ** block_spec.trim_bits:
+        raise EstimateError(f"trim code {CODE} does not fit in {block_spec.trim_bits} bits")
     low, high, count = sweep(block_spec.band_ghz)
-    ratio = math.sqrt(block_spec.differential_ohm / block_spec.source_ohm) / 2
-    trims = trim_levels(CODE, block_spec.trim_bits, point.vdd)
-    trim_nodes = " ".join(f"trim{bit}" for bit in range(len(trims)))
+    source = benches.source(block_spec)
+    level = f"{point.vdd:g}"
     corner = point.corner
     lines = [
         f"* {CELL} S11 and NF at {point.label}, trim code {CODE}",
@@ -141,23 +136,13 @@ def deck(netlist, block_spec, point):
         f".temp {point.temp:g}",
         f'.include "{netlist}"',
         "",
-        f"vdd vdd 0 {point.vdd:g}",
-        "virep vdd irep 0",
-        *(f"vtrim{bit} trim{bit} 0 {level:g}" for bit, level in enumerate(trims)),
+        source.supply(level),
+        source.trim(CODE, level),
+        source.port("dc 0 ac 1"),
+        "* the balun's controlled sources add no noise",
+        source.balun(),
         "",
-        "* off-chip balun, centre tap on ground, noiseless",
-        "vsrc src 0 dc 0 ac 1",
-        f"rsrc src port {block_spec.source_ohm:g}",
-        f"ebalp inpx 0 port 0 {ratio:.10g}",
-        f"ebaln innx 0 port 0 {-ratio:.10g}",
-        "vsensp inpx inp 0",
-        "vsensn innx inn 0",
-        f"fbalp port 0 vsensp {ratio:.10g}",
-        f"fbaln port 0 vsensn {-ratio:.10g}",
-        "",
-        f"xdut inp inn outp outn {trim_nodes} irep vdd 0 {CELL}",
-        f"cload1 outp 0 {block_spec.load_ff:g}f",
-        f"cload2 outn 0 {block_spec.load_ff:g}f",
+        source.dut(),
         "",
         ".control",
         "set wr_singlescale",

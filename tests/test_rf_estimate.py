@@ -4,11 +4,13 @@ import math
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from flugmid import spec
 from flugmid.spec import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -253,15 +255,20 @@ def test_missing_netlist_refused(tmp_path, block_spec):
         rf.read_netlist(tmp_path / "osi_lna.spice", rf.ports(block_spec))
 
 
-@pytest.mark.parametrize("code, levels", [(8, [0, 0, 0, 1.2]), (15, [1.2] * 4), (0, [0] * 4)])
-def test_trim_levels(code, levels):
-    assert rf.trim_levels(code, 4, 1.2) == levels
+@pytest.mark.parametrize("code, levels", [(8, ["0", "0", "0", "1.2"]), (15, ["1.2"] * 4), (0, ["0"] * 4)])
+def test_trim_levels_in_the_deck(monkeypatch, block_spec, code, levels):
+    monkeypatch.setattr(rf, "CODE", code)
+    point = rf.Point(block_spec.corners[0], 27, 1.2)
+    lines = rf.deck(Path("/netlists/osi_lna.spice"), block_spec, point).splitlines()
+    assert [line.split()[-1] for line in lines if line.startswith("vtrim")] == levels
 
 
-@pytest.mark.parametrize("code", [16, -1])
-def test_trim_code_past_the_bits(code):
-    with pytest.raises(EstimateError, match="does not fit in 4 bits"):
-        rf.trim_levels(code, 4, 1.2)
+@pytest.mark.parametrize("code, bits", [(16, 4), (-1, 4), (8, 3)])
+def test_trim_code_past_the_bits(monkeypatch, block_spec, code, bits):
+    monkeypatch.setattr(rf, "CODE", code)
+    narrow = replace(block_spec, trim_bits=bits)
+    with pytest.raises(EstimateError, match=f"does not fit in {bits} bits"):
+        rf.deck(Path("/netlists/osi_lna.spice"), narrow, rf.points(narrow)[0])
 
 
 def test_deck_holds_the_bench(block_spec):
@@ -278,6 +285,15 @@ def test_deck_holds_the_bench(block_spec):
                   if not line.startswith("*") and {"outp", "outn"} & set(line.split())]
     assert on_outputs == ["xdut", "cload1", "cload2"]
     assert "cload1 outp 0 20f" in lines and "cload2 outn 0 20f" in lines
+
+
+def test_deck_follows_the_spec(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    other = spec.load(CASES / "spec_other_source.yaml")
+    lines = rf.deck(Path("/netlists/osi_lna.spice"), other, rf.points(other)[0]).splitlines()
+    for line in ("rsrc src port 75", "ebalp inpx 0 port 0 0.5773502692", "fbaln port 0 vsensn -0.5773502692",
+                 "cload1 outp 0 30f", "cload2 outn 0 30f"):
+        assert line in lines
 
 
 def test_limits_from_the_spec(block_spec):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from flugmid import spec
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
@@ -210,6 +212,31 @@ def test_deck_draws_mismatch_only_with_a_seed(seed, suffix, option):
     assert f"cornerMOSlv.lib mos_ss{suffix}\n" in text
     assert f"cornerRES.lib res_bcs{suffix}\n" in text
     assert f".option seed={option}\n" in text
+
+
+def test_deck_takes_the_bench_source():
+    lines = mismatch.deck("", "tt", 27, 1.32, 0, [8]).splitlines()
+    for line in ("vdd vdd 0 {vdd}", "virep vdd irep 0", "vtrim0 trim0 0 0", "vtrim3 trim3 0 1.32",
+                 "vsrc src 0 dc 0", "rsrc src port 50", "ebalp inpx 0 port 0 0.7071067812",
+                 "fbaln port 0 vsensn -0.7071067812",
+                 "xdut inp inn outp outn trim0 trim1 trim2 trim3 irep vdd 0 osi_lna",
+                 "cload1 outp 0 20f", "cload2 outn 0 20f"):
+        assert line in lines
+
+
+def test_deck_follows_the_spec(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(mismatch, "SPEC", spec.load(CASES / "spec_other_source.yaml"))
+    lines = mismatch.deck("", "tt", 27, 1.2, 0, [8]).splitlines()
+    for line in ("rsrc src port 75", "ebalp inpx 0 port 0 0.5773502692", "fbaln port 0 vsensn -0.5773502692",
+                 "cload1 outp 0 30f", "cload2 outn 0 30f"):
+        assert line in lines
+
+
+@pytest.mark.parametrize("codes", [[16], [8, -1]])
+def test_deck_refuses_a_code_outside_the_trim(codes):
+    with pytest.raises(StudyError, match="outside 0 to 15"):
+        mismatch.deck("", "tt", 27, 1.2, 0, codes)
 
 
 def test_subckt_reads_the_netlist(netlist_path, netlist):

@@ -2,6 +2,7 @@
 import math
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -28,7 +29,7 @@ def measure(block_spec, tmp_path):
 
     def run(case):
         results = wiring.measure(CASES / case, typical, block_spec.test_temp_c, block_spec.test_vdd_v,
-                                 block_spec.load_ff, tmp_path)
+                                 block_spec.load_ff, tmp_path, block_spec)
         return {result.pin: result for result in results}
     return run
 
@@ -86,7 +87,7 @@ def test_each_pin_has_its_own_figure(measure, case, inp, inn):
 def test_deck_holds_the_test_condition(block_spec):
     cell = wiring.read_netlist(CASES / "wiring_inp_worse.spice")
     typical = next(corner for corner in block_spec.corners if corner.name == "tt")
-    text, names = wiring.deck(CASES / "wiring_inp_worse.spice", cell, typical, 27, 1.2, 20)
+    text, names = wiring.deck(CASES / "wiring_inp_worse.spice", cell, typical, 27, 1.2, block_spec)
     lines = text.splitlines()
     for line in ("vdd vdd 0 1.2", "virep vdd irep 0", "vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0",
                  "vtrim3 trim3 0 1.2", "vinp inp 0 0", "vinn inn 0 0", "cload1 outp 0 20f", "cload2 outn 0 20f",
@@ -95,6 +96,33 @@ def test_deck_holds_the_test_condition(block_spec):
     # the idle INN finger sits on the pin itself, which is probed outside the instance
     assert "let probe_inn_1 = v(inn)" in lines
     assert names == ("current_inp", "probe_inp_0", "current_inn", "probe_inn_0", "probe_inn_1")
+
+
+def test_deck_follows_the_spec(monkeypatch, block_spec):
+    monkeypatch.chdir(ROOT)
+    other = spec.load(CASES / "spec_other_source.yaml")
+    cell = wiring.read_netlist(CASES / "wiring_port_order.spice")
+    text, _ = wiring.deck(CASES / "wiring_port_order.spice", cell, block_spec.corners[0], 27, 1.2, other)
+    lines = text.splitlines()
+    assert "cload1 outp 0 30f" in lines and "cload2 outn 0 30f" in lines
+    assert "xdut 0 vdd irep trim3 trim2 trim1 trim0 outn outp inn inp osi_lna" in lines
+
+
+# the load that measure is given wins over the spec's own
+@pytest.mark.parametrize("load_ff", [20, 30])
+def test_measure_takes_its_load(block_spec, tmp_path, load_ff):
+    typical = next(corner for corner in block_spec.corners if corner.name == "tt")
+    wiring.measure(CASES / "wiring_limit_pass.spice", typical, 27, 1.2, load_ff, tmp_path, block_spec)
+    assert f"cload1 outp 0 {load_ff}f" in (tmp_path / "tt" / "deck.sp").read_text().splitlines()
+
+
+@pytest.mark.parametrize("change", [{"trim_bits": 3}, {"trim_bits": 5}, {"cell": "osi_lna_copy"}],
+                         ids=["fewer_bits", "more_bits", "other_cell"])
+def test_deck_refuses_a_spec_of_another_cell(block_spec, change):
+    cell = wiring.read_netlist(CASES / "wiring_limit_pass.spice")
+    with pytest.raises(FlugmidError, match="the wiring check needs cell osi_lna with 4 trim bits"):
+        wiring.deck(CASES / "wiring_limit_pass.spice", cell, block_spec.corners[0], 27, 1.2,
+                    replace(block_spec, **change))
 
 
 @pytest.mark.parametrize("case, expected", [
@@ -185,7 +213,7 @@ def test_hand_estimate_of_the_drawn_layout(make, block_spec, tmp_path):
     assert extracted.returncode == 0, extracted.stdout + extracted.stderr
     typical = next(corner for corner in block_spec.corners if corner.name == "tt")
     results = wiring.measure(ROOT / "build/extracted/osi_lna.spice", typical, block_spec.test_temp_c,
-                             block_spec.test_vdd_v, block_spec.load_ff, tmp_path)
+                             block_spec.test_vdd_v, block_spec.load_ff, tmp_path, block_spec)
     measured = {result.pin: result.ohm for result in results}["INP"]
     estimate = hand_estimate(kit.wire_values())
     print(f"\nINP wiring: {measured:.3f} ohm measured, {estimate:.3f} ohm by hand")

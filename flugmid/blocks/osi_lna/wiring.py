@@ -2,10 +2,10 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from flugmid import FlugmidError, ngspice, read_lines
+from flugmid import FlugmidError, benches, ngspice, read_lines, spec
 from flugmid.blocks.osi_lna import PORTS
 from flugmid.kit import ihp_sg13g2 as kit
 
@@ -13,8 +13,7 @@ CELL = "osi_lna"
 PINS = ("INP", "INN")
 LIMIT_OHM = 2.0
 
-# trim word 1000
-TRIM_AT_VDD = ("TRIM3",)
+SPEC = "specs/osi_lna.yaml"
 
 # The input pair carries milliamps. Below a microamp the pin is not carrying
 # it, and the ratio of two tiny numbers would pass for a resistance.
@@ -167,30 +166,29 @@ def probe(node):
     return f"v(xdut.{node.lower()})"
 
 
-def deck(netlist, cell, corner, temp, vdd, load_ff):
+def deck(netlist, cell, corner, temp, vdd, block_spec):
     """The deck and the names it prints: pin currents as current_PIN, finger voltages as probe_PIN_INDEX."""
+    trims = sum(port.startswith("TRIM") for port in PORTS)
+    if block_spec.cell != CELL or block_spec.trim_bits != trims:
+        raise FlugmidError(f"{block_spec.path}: the wiring check needs cell {CELL} with {trims} trim bits,"
+                           f" not {block_spec.cell} with {block_spec.trim_bits}")
+    source = benches.source(block_spec)
+    level = f"{vdd:g}"
     lines = [f"* {CELL} input wiring, operating point at {corner.name}",
              *ngspice.models(corner.mos, corner.res, corner.cap),
              f".temp {temp:g}",
              f".include {Path(netlist).resolve()}",
              "",
-             "* supply, and IREP through its ammeter",
-             f"vdd vdd 0 {vdd:g}",
-             "virep vdd irep 0",
+             source.supply(level),
              "",
-             "* trim word 1000"]
-    lines += [f"v{port.lower()} {port.lower()} 0 {vdd if port in TRIM_AT_VDD else 0:g}"
-              for port in PORTS if port.startswith("TRIM")]
-    lines += ["",
-              "* each input held at ground through its own ammeter",
-              *(f"v{pin.lower()} {pin.lower()} 0 0" for pin in PINS),
-              "",
-              f"xdut {' '.join(_outside(port) for port in cell.ports)} {CELL}",
-              f"cload1 outp 0 {load_ff:g}f",
-              f"cload2 outn 0 {load_ff:g}f",
-              "",
-              ".control",
-              "op"]
+             source.trim(level=level),
+             "* each input held at ground through its own ammeter",
+             *(f"v{pin.lower()} {pin.lower()} 0 0" for pin in PINS),
+             "",
+             source.dut([_outside(port) for port in cell.ports]),
+             "",
+             ".control",
+             "op"]
 
     names = []
     for pin in PINS:
@@ -229,10 +227,15 @@ def evaluate(cell, figures):
     return results
 
 
-def measure(netlist, corner, temp, vdd, load_ff, work):
-    """One result for each pin, in PINS order; ngspice runs in WORK/CORNER."""
+def measure(netlist, corner, temp, vdd, load_ff, work, block_spec=None):
+    """One result for each pin, in PINS order; ngspice runs in WORK/CORNER.
+
+    The bench source is that of block_spec, by default the spec at specs/osi_lna.yaml, with load_ff on the outputs.
+    """
+    if block_spec is None:
+        block_spec = spec.load(SPEC)
     cell = read_netlist(netlist)
-    text, names = deck(netlist, cell, corner, temp, vdd, load_ff)
+    text, names = deck(netlist, cell, corner, temp, vdd, replace(block_spec, load_ff=load_ff))
     try:
         figures = ngspice.run(text, Path(work) / corner.name, want=names)
     except ngspice.SimulationError as error:
