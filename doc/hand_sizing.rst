@@ -129,15 +129,19 @@ bench.
 Results after extraction
 ------------------------
 
-These figures come from ``make test`` at commit 54f7cc1, which ran ``signoff run signoff/osi_lna.toml`` on
-the netlist extracted from the redrawn layout with R and C (code 8, all 28 points, and 40 samples for the
-mismatch rows). The schematic figures of the first sizes are in ``doc/bias_mismatch.rst``.
+These figures come from ``signoff run signoff/osi_lna.toml`` at commit 7a70971, on the netlist extracted
+from the redrawn layout with R and C (code 8, all 28 points, and 40 samples for the mismatch rows). Gain,
+flatness and the current rows read the same as in ``make test`` at commit 54f7cc1. The schematic figures of
+the first sizes are in ``doc/bias_mismatch.rst``, and the benches are described in ``doc/benches.rst``.
 
 ================  ==========================  ===============================  =====================
 Row               worst                       point                            first layout, C only
 ================  ==========================  ===============================  =====================
 gain              16.49 dB (limit 15)         sf, 85 C, 1.08 V                 16.69 dB
 flatness          1.344 dB (limit 3)          ss, -40 C, 1.08 V                1.362 dB
+s11               -11.08 dB (limit -10)       ff_wcs, 85 C, 1.08 V             not run
+nf                4.115 dB (limit 4.5)        sf, 85 C, 1.08 V                 not run
+iip3              +2.63 dBm (limit -5)        ff, 85 C, 1.08 V                 not run
 current           2.421 mA (limit 3)          ff, 85 C, 1.32 V                 2.514 mA
 current_mismatch  2.721 mA (limit 3)          ff, 85 C, 1.32 V, sample 31      2.870 mA
 gain_mismatch     15.41 dB (limit 15)         ss, 85 C, 1.08 V, sample 35      not run
@@ -146,8 +150,6 @@ flatness_wide     4.47 dB (stretch, limit 3)  ss, -40 C, 1.08 V                4
 
 The first layout's figures come from ``make test`` at commit 416fbbc. With R and C extracted that layout
 gave 14.66 dB of gain at sf, 85 C, 1.08 V, because of the wiring in series with the inputs
-(``doc/layout.rst``). S11, NF and IIP3 have no bench yet, and their rows wait for ``osi_lna:spec:s11``,
-``osi_lna:spec:nf`` and ``osi_lna:spec:iip3``. Until then ``study/rf_estimate.py`` estimates S11 and NF of
-the extracted netlist at the 28 points: at commit 54f7cc1 the worst S11 is -11.08 dB (ff_wcs, 85 C,
-1.08 V, at 0.9 GHz) and the worst NF 4.12 dB (sf, 85 C, 1.08 V), against -9.30 dB and 4.80 dB on the first
-layout with R and C.
+(``doc/layout.rst``), and the S11 and NF estimate of ``study/rf_estimate.py`` read -9.30 dB and 4.80 dB at
+its worst points. On the redrawn layout that estimate (commit 54f7cc1) gives -11.08 dB and 4.12 dB at the
+same points as the sp bench.

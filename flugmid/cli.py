@@ -173,7 +173,7 @@ def wiring(arguments):
                            f" (known: {', '.join(corners)})")
     module = _block_module(block_spec.cell, "wiring", "wiring check")
     results = module.measure(arguments.netlist, corners[arguments.corner], block_spec.test_temp_c,
-                             block_spec.test_vdd_v, block_spec.load_ff, work=arguments.work)
+                             block_spec.test_vdd_v, block_spec.load_ff, arguments.work, block_spec)
     print(f"{block_spec.cell} input wiring at {arguments.corner}, {block_spec.test_temp_c:g} C and"
           f" {block_spec.test_vdd_v:g} V, extracted {arguments.netlist}")
     for line in module.lines(results):

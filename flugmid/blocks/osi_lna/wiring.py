@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from flugmid import FlugmidError, benches, ngspice, read_lines, spec
+from flugmid import FlugmidError, benches, ngspice, read_lines
 from flugmid.blocks.osi_lna import PORTS
 from flugmid.kit import ihp_sg13g2 as kit
 
@@ -13,7 +13,6 @@ CELL = "osi_lna"
 PINS = ("INP", "INN")
 LIMIT_OHM = 2.0
 
-SPEC = "specs/osi_lna.yaml"
 
 # The input pair carries milliamps. Below a microamp the pin is not carrying
 # it, and the ratio of two tiny numbers would pass for a resistance.
@@ -227,13 +226,8 @@ def evaluate(cell, figures):
     return results
 
 
-def measure(netlist, corner, temp, vdd, load_ff, work, block_spec=None):
-    """One result for each pin, in PINS order; ngspice runs in WORK/CORNER.
-
-    The bench source is that of block_spec, by default the spec at specs/osi_lna.yaml, with load_ff on the outputs.
-    """
-    if block_spec is None:
-        block_spec = spec.load(SPEC)
+def measure(netlist, corner, temp, vdd, load_ff, work, block_spec):
+    """One result for each pin, in PINS order; ngspice runs in WORK/CORNER with block_spec's bench source and load_ff."""
     cell = read_netlist(netlist)
     text, names = deck(netlist, cell, corner, temp, vdd, replace(block_spec, load_ff=load_ff))
     try:

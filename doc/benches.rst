@@ -1,0 +1,132 @@
+Testbenches
+===========
+
+Every bench is a plain ngspice deck with a title line that instantiates ``osi_lna``, takes its supply from
+``{vdd}`` and prints each figure as ``name = number``. Sign-off supplies the models, the temperature, the
+seed and the extracted netlist. The decks are Jinja2 templates in ``benches/``, and ``make benches``
+(``flugmid benches``) renders them with the values of ``specs/osi_lna.yaml`` into ``build/benches/``, where
+sign-off reads them. A rendered deck can be run by hand with ``signoff sim signoff/osi_lna.toml BENCH``, or
+with ngspice after adding the model lines, ``.include`` of a netlist, ``.temp`` and ``.param vdd``
+(``flugmid.benches.standalone`` does exactly that for the tests).
+
+Bench source
+------------
+
+``benches/source.j2`` holds the parts that every bench shares, as macros:
+
+==========  ================================================================================
+Macro       Lines
+==========  ================================================================================
+supply      ``vdd`` from ``{vdd}``, and IREP tied to it through the ammeter ``virep``
+trim        one source a trim bit, the set bits at the supply (code 8, word 1000, for now)
+port        the 50 ohm port: a source and its series resistor ``rsrc``
+balun       the off-chip centre-tapped balun, ideal controlled sources from the port to INP and INN
+dut         the ``osi_lna`` instance and the 20 fF load from each output to ground
+==========  ================================================================================
+
+The balun turns the 50 ohm single-ended port into 100 ohm differential at the pins, with the centre tap on
+ground, so each pin carries the port voltage times 0.7071 with opposite signs. The source impedance, the
+differential impedance, the load and the number of trim bits come from the spec, so a change there reaches
+every bench, ``study/rf_estimate.py``, ``study/mismatch.py`` and ``flugmid wiring``. The balun and the sp
+bench's second port are the only ideal elements, and they are part of the bench, not of the block.
+
+=======  ==================================  =======================================================
+Bench    Analysis                            Figures
+=======  ==================================  =======================================================
+op       ``.op``                             ``idd_ma``, ``replica_ua``, ``vout_v``
+ac       ``.ac``, 0.5 to 6 GHz, 10 MHz steps ``gain_db``, ``flat_db``, ``flat_wide_db``
+drift    three ``.op`` with the code held    ``hot_factor``, ``cold_factor``
+sp       ``.sp`` with noise, 0.5 to 6 GHz    ``s11_db``, ``nf_db``
+tone     two-tone ``.tran``, 70 ns           ``iip3_dbm``, ``iip2_dbm``, ``pin_dbm``
+slope    the tone run at two levels          ``im3_slope``, ``im2_slope``
+=======  ==================================  =======================================================
+
+S-parameters and noise
+----------------------
+
+Port 1 is a port source of 50 ohm on the balun's input. A second port on the outputs would load them with its
+50 ohm and make S11 read about 10 dB too good, so port 2 is driven by a voltage-controlled source that
+senses v(OUTP, OUTN) through a noiseless 50 ohm resistor (``noisy=0``). Each output then sees only its 20 fF.
+``s11_db`` is the largest S11 over the sweep points from 0.9 to 2.7 GHz.
+
+ngspice takes the port's noise temperature from the circuit temperature and prints ``NF`` in dB. The bench
+reads the circuit temperature from a B source of ``temper`` in an operating point before the sweep and refers
+the figure to a 290 K source with F = 1 + (F_sim - 1) T/290. At 85 C a matched 6 dB pad reads 6.00 dB in
+ngspice and 6.70 dB after the referral. The bench prints both (``nf_sim_db`` and ``nf_db``), and only
+``nf_db`` is judged.
+
+Two tones
+---------
+
+The tone bench drives two tones at 1.99 and 2.01 GHz, -25 dBm of available power each at the 50 ohm port.
+Every product of the two lies on a 10 MHz grid (IM3 at 1.97 and 2.03 GHz, IM2 at 20 MHz). Each tone is
+ramped up over the first 5 ns, because a tone switched on at full amplitude leaves an offset on the gate
+bias networks that decays with RB times C and lands at the low frequencies of IM2. The run is 70 ns at a
+fixed maximum step of 24.4 ps, and ``wrdata`` writes v(OUTP, OUTN) on ngspice's own time points together
+with a small plan file (tones, window, step, level).
+
+After the run, sign-off calls ``python -m flugmid.tone`` in the run folder. It fits sines and cosines at DC
+and every product up to the fourth order to the points of the window from 20 to 70 ns, by least squares
+with each point weighted by its share of the window. 50 ns is one period of the 20 MHz spacing between
+neighbouring products. We fit rather than resample and FFT, because linear interpolation between ngspice's
+time points puts an error into the IM3 bins whenever the steps drift off the resampling grid. The fit
+refuses a waveform that stops before the window's end, starts it late, has a gap longer than the step or
+fewer points than the step allows, so a run that ngspice cut short fails instead of being fitted.
+
+IIP3 follows formula (43) of the thesis (section 4.2.1), IIP3 = Pin + (Vout - VIM3)/2, with Pin the
+available power of one tone. Each IM3 sideband is taken against its neighbouring tone, and the worse of the
+two is printed. IIP2 follows formula (8) of the thesis (section 2.1.2.1), the lower tone against IM2 at
+20 MHz. The slope bench runs the same plan at -25 and -35 dBm and prints the rise of the worse IM3 sideband
+and of IM2 in dB for each dB of input. Its rows ``im3_slope`` and ``im2_slope`` (3 and 2 dB/dB, within
+0.2) run at the test condition and at the worst point of the iip3 row, because each level is a whole run.
+
+Settings
+~~~~~~~~
+
+TONE_SETTINGS
+
+Known-answer tests
+------------------
+
+Every measurement of the benches is run on circuits of ideal elements in ``tests/cases/``, each a
+subcircuit ``osi_lna`` whose answer is known by hand. ``tests/test_bench_known.py`` holds the sp and ac
+benches, and ``tests/test_tone.py`` the tone and slope benches and the fit.
+
+The sp and ac cases, run at 27 C unless stated (``tests/test_bench_known.py`` at commit 4968f9a):
+
+===============================================  ===============  ================  ================
+Case                                             Figure           Bench             Hand
+===============================================  ===============  ================  ================
+62 ohm across the inputs                         ``s11_db``       -12.5946 dB       -12.5946 dB
+100 ohm with 0.5 pF across (worst at 2.7 GHz)    ``s11_db``       -8.1687 dB        -8.1687 dB
+100 ohm with 10 nH across (worst at 0.9 GHz)     ``s11_db``       -3.5776 dB        -3.5776 dB
+100 ohm with a tank, bad only outside the band   ``s11_db``       -19.8843 dB       -19.8843 dB
+192 ohm and 193 ohm, either side of -10 dB       ``s11_db``       -10.032, -9.968   -10.032, -9.968
+matched 6 dB pad at 85 C                         ``nf_db``        6.7039 dB         6.7040 dB
+the same, as ngspice prints it                   ``nf_sim_db``    6.0000 dB         6.0000 dB
+matched 6 dB pad at 27 C                         ``nf_db``        6.1123 dB         6.1124 dB
+100 ohm and 1 pF in series (NF rises with f)     ``nf_db``        2.1317 dB         2.1317 dB
+ideal gain of 7.3                                ``gain_db``      17.2665 dB        17.2665 dB
+gains of 5.63 and 5.617, either side of 15 dB    ``gain_db``      15.010, 14.990    15.010, 14.990
+pole at 3.18 GHz                                 ``flat_db``      0.9089 dB         0.9089 dB
+zero at 1.99 GHz (gain rising)                   ``flat_db``      1.5027 dB         1.5027 dB
+===============================================  ===============  ================  ================
+
+The pad's noise figure is the inverse of its available gain, which the loads and the sensing of port 2
+cannot change, because they are noiseless. S11 of the resistor and of the shunt capacitor is also read from
+the input impedance of an ``.ac`` run and agrees within 1e-3 dB. A case with no ``osi_lna``, one with a
+floating output and one with a shorted output must make both benches fail. On the schematic at tt, 27 C and
+1.2 V, the sp bench and ``study/rf_estimate.py`` (S11 from the ``.ac`` input impedance, NF from ``.noise``)
+read -12.1211 dB and 3.0528 dB alike, within the test's 0.01 dB.
+
+KNOWN_ANSWERS
+
+Results
+-------
+
+RESULTS
+
+Run time
+--------
+
+RUN_TIME
