@@ -64,7 +64,9 @@ DECKS = {
     "drift": ("drift.sp.j2", {}),
     "sp": ("sp.sp.j2", {"sp": Sweep()}),
     "tone": ("tone.sp.j2", {"tone": TonePlan()}),
-    "slope": ("tone.sp.j2", {"tone": TonePlan(levels_dbm=(-25.0, -35.0))}),
+    # At 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and a
+    # known cubic behind one read an IM2 slope of 1.90, so the slope deck runs at half the step.
+    "slope": ("tone.sp.j2", {"tone": TonePlan(levels_dbm=(-25.0, -35.0), step_s=12.2e-12)}),
 }
 
 

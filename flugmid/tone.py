@@ -18,6 +18,7 @@ from flugmid import FlugmidError, read_lines
 PLAN = "tone_plan.txt"
 ORDER = 4
 KEYS = ("f1_hz", "f2_hz", "source_ohm", "start_s", "stop_s", "step_s")
+HEADER = ["time", "vout"]
 
 # ngspice's time points may land this far from the nominal times
 TIME_SLACK = 1e-3
@@ -65,7 +66,9 @@ def read_plan(path):
             continue
         if words[0] == "level" and len(words) == 3:
             levels.append((_number(words[1], where), words[2]))
-        elif words[0] in KEYS and len(words) == 2 and words[0] not in values:
+        elif words[0] in values:
+            raise FlugmidError(f"{where}: {words[0]} is given twice")
+        elif words[0] in KEYS and len(words) == 2:
             values[words[0]] = _number(words[1], where)
         else:
             raise FlugmidError(f"{where}: {line.strip()!r} is not a plan line")
@@ -92,7 +95,7 @@ def read_waveform(path, plan):
     rows = []
     for number, line in enumerate(lines, 1):
         words = line.split()
-        if number == 1 and words and not _is_number(words[0]):
+        if number == 1 and words == HEADER:
             continue
         try:
             row = [float(word) for word in words]
@@ -116,6 +119,8 @@ def read_waveform(path, plan):
     if window.size < 2 or window[0] > plan.start_s + plan.step_s * (1 + TIME_SLACK):
         raise FlugmidError(f"{path}: the window starts late, at {window[0] if window.size else math.nan:.6g} s"
                            f" against {plan.start_s:.6g} s")
+    if window[-1] < plan.stop_s - plan.step_s * (1 + TIME_SLACK):
+        raise FlugmidError(f"{path}: the window ends early, at {window[-1]:.6g} s against {plan.stop_s:.6g} s")
     gaps = np.diff(window)
     if gaps.max() > plan.step_s * (1 + TIME_SLACK):
         where = window[np.argmax(gaps)]
@@ -126,14 +131,6 @@ def read_waveform(path, plan):
         raise FlugmidError(f"{path}: {window.size} points in the window, fewer than the {needed} that the step"
                            " allows")
     return window, values[inside]
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def products(f1, f2, order=ORDER):
@@ -197,7 +194,7 @@ def measure(times, values, plan, pin_dbm):
         sides[side] = pin_dbm + (_db(tone, f"tone of the {side} side") - _db(product, f"{side} IM3")) / 2
     side = min(sides, key=sides.get)
 
-    # formula (8), the lower tone against IM2 at the difference frequency
+    # formula (8), the weaker tone against IM2 at the difference frequency
     iip2 = pin_dbm + _db(min(fundamental), "tone") - _db(im2, "IM2")
     return Reading(pin_dbm, fundamental, im3, im2, sides[side], side, iip2)
 
