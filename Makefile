@@ -7,6 +7,9 @@ BUILD ?= build
 
 export PDK_ROOT
 
+# numpy would otherwise start a BLAS thread a core in every test and every tone fit beside the ngspice runs
+export OPENBLAS_NUM_THREADS := 1
+
 NETLIST := $(BUILD)/netlist/osi_lna.spice
 GDS := $(BUILD)/gds/osi_lna.gds
 BENCHES := $(BUILD)/benches

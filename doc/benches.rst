@@ -62,7 +62,7 @@ The tone bench drives two tones at 1.99 and 2.01 GHz, -25 dBm of available power
 Every product of the two lies on a 10 MHz grid (IM3 at 1.97 and 2.03 GHz, IM2 at 20 MHz). Each tone is
 ramped up over the first 5 ns, because a tone switched on at full amplitude leaves an offset on the gate
 bias networks that decays with RB times C and lands at the low frequencies of IM2. The run is 70 ns at a
-fixed maximum step of 24.4 ps, and ``wrdata`` writes v(OUTP, OUTN) on ngspice's own time points together
+fixed maximum step of 24.4 ps (12.2 ps in the slope bench), and ``wrdata`` writes v(OUTP, OUTN) on ngspice's own time points together
 with a small plan file (tones, window, step, level).
 
 After the run, sign-off calls ``python -m flugmid.tone`` in the run folder. It fits sines and cosines at DC
@@ -83,7 +83,34 @@ and of IM2 in dB for each dB of input. Its rows ``im3_slope`` and ``im2_slope`` 
 Settings
 ~~~~~~~~
 
-TONE_SETTINGS
+The step, the settling and the window were chosen by one test: a setting is kept only if it moves IIP3 by
+less than 0.1 dB against a long reference run. ``test_bench_settings_against_a_long_run`` in
+``tests/test_tone_bench.py`` runs both on the extracted netlist at tt, 27 C and 1.2 V. The reference settles
+for 100 ns and steps at 12.2 ps (a 150 ns run). In the run of the merge at commit 1bf5824 the bench read
++4.280 dBm and the reference +4.257 dBm, 0.023 dB apart. Earlier runs of the same netlist gave these
+readings, which led to the settings:
+
+====================================================  ===========
+Run (tt, 27 C, 1.2 V, -25 dBm a tone)                 IIP3
+====================================================  ===========
+70 ns at 12.2 ps, fit from 20 to 70 ns                +4.241 dBm
+70 ns at 24.4 ps, fit from 20 to 70 ns (the bench)    +4.280 dBm
+200 ns at 12.2 ps, fit from 10 to 60 ns               +4.359 dBm
+200 ns at 12.2 ps, fit from 15 to 65 ns               +4.275 dBm
+200 ns at 12.2 ps, fit from 150 to 200 ns             +4.253 dBm
+200 ns at 12.2 ps, resampled to 8192 points, FFT      +4.178 dBm (high side +5.10)
+====================================================  ===========
+
+10 ns of settling would move IIP3 by 0.1 dB, so 20 ns stay. The resampled FFT of the last line, with its
+grid of 12.207 ps against a step of 12.2 ps, reads the two sidebands 0.9 dB apart, which the fit of the same
+run does not.
+
+IIP2 is less settled. With the bench's settings it read 65.07 dBm at ngspice's default ``reltol`` and
+62.81 dBm at 1e-5, while at 12.2 ps and 100 ns of settling both gave 64.6 dBm. The ``iip2`` row is a stretch
+row with more than 10 dB of margin over its samples, so the bench keeps its settings, and the figure
+carries about 2 dB of uncertainty. The slope bench steps at 12.2 ps, because at 24.4 ps the integration
+error of a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and the cubic behind a high-pass read
+an IM2 slope of 1.90 instead of 2.
 
 Known-answer tests
 ------------------
@@ -119,12 +146,54 @@ floating output and one with a shorted output must make both benches fail. On th
 1.2 V, the sp bench and ``study/rf_estimate.py`` (S11 from the ``.ac`` input impedance, NF from ``.noise``)
 read -12.1211 dB and 3.0528 dB alike, within the test's 0.01 dB.
 
-KNOWN_ANSWERS
+The tone cases, run at tt, 27 C and 1.2 V, -25 dBm a tone (``tests/test_tone_bench.py`` at commit
+1bf5824). The circuit is a 100 ohm termination and a B source giving 4x + 0.01x^2 - 8x^3 of x = v(INP, INN),
+once bare and once behind a 15 ns high-pass. Formula (10) of the thesis (section 2.1.2.1) gives the intercepts
+as the power of x into 1 ohm. The balun is matched, so x is the port's open-circuit voltage over sqrt(2),
+and the available power at the 50 ohm port is that power divided by 100.
+
+===============================================  ===================  ====================
+Case                                             Bench                Hand, formula (10)
+===============================================  ===================  ====================
+bare, IIP3                                       5.216 dBm            5.229 dBm
+bare, IIP2                                       59.006 dBm           59.031 dBm
+high-pass, IIP3                                  5.216 dBm            5.229 dBm
+high-pass, IIP2                                  59.075 dBm           59.031 dBm
+bare, slope bench                                3.000 and 2.000      3 and 2 dB/dB
+high-pass, slope bench                           3.000 and 1.999      3 and 2 dB/dB
+high-pass, ramp of 1 ps instead of 5 ns          IIP2 36.77 dBm       moves by more than 20 dB
+===============================================  ===================  ====================
+
+The bare readings lie 0.01 to 0.03 dB below the hand values, because the cubic term also compresses the
+tones at -25 dBm. The tests allow 0.1 dB. ``tests/test_tone.py`` holds the fit on synthetic waveforms:
+every product up to the fourth order read back, the worse sideband and the weaker tone taken in either
+order, and the refusal of a run cut short, a late or early window, a gap, too few points, falling times, a
+garbled line and a missing file, each with a case just inside and just past its limit.
 
 Results
 -------
 
-RESULTS
+``signoff run signoff/osi_lna.toml`` at commit 7a70971 judged the extracted netlist at code 8:
+
+=========  ===================  ============================  ===================  =============================
+Row        worst                point                         best                 limit
+=========  ===================  ============================  ===================  =============================
+s11        -11.075 dB           ff_wcs, 85 C, 1.08 V          -13.18 dB            -10 dB or less
+nf         4.115 dB             sf, 85 C, 1.08 V              2.692 dB             4.5 dB or less
+iip3       +2.634 dBm           ff, 85 C, 1.08 V              +5.085 dBm           -5 dBm or more
+iip2       +38.9 dBm            tt, sample 18                 +77.5 dBm            +25 dBm or more (stretch)
+nf_low     4.115 dB             sf, 85 C, 1.08 V                                   3 dB or less (stretch)
+=========  ===================  ============================  ===================  =============================
+
+The worst S11 and NF equal the estimate of ``study/rf_estimate.py`` on the same layout (-11.08 dB and
+4.12 dB at the same points, ``doc/hand_sizing.rst``). S11 is worst at 0.9 GHz. The slopes read 3.053 and
+2.052 dB/dB at tt, 27 C and 1.2 V in that run (24.4 ps), and ``signoff sim signoff/osi_lna.toml slope
+--corner ff --at vdd=1.08`` at commit bc1cf79 read 3.092 and 2.096 at ff, 85 C and 1.08 V.
+
+The rows over mismatch run 40 samples at ss, ff, ss_bcs and ff_wcs, 85 C and 1.08 V. The samples are not
+calibrated yet and hold code 8, so they do not judge the chip as it leaves test. In that run S11 reached
+-9.759 dB (ss, sample 35) and NF 4.505 dB (ff_wcs, sample 14). Both rows stay open until the calibration
+search is built.
 
 Run time
 --------

@@ -4,13 +4,14 @@ Design review cases
 The LNA is a differential common-gate stage with cross-coupled gates, biased from a constant-gm reference
 through a 4-bit trim mirror, with a 1/24 replica of one output branch that the calibration reads. Sign-off
 extracts the layout with R and C. The layout brings the inputs, outputs and supplies out on trunks of the
-top metals, so that the input wiring adds little resistance in series with the source. The benches still
-hold the trim code at 8, because the calibration search is not built yet.
+top metals, so that the input wiring adds little resistance in series with the source. The benches
+(``doc/benches.rst``) still hold the trim code at 8, because the calibration search is not built yet.
 
 Each case gives the fix that the design carries and the test or run that covers it, or the row of
 ``signoff/pending`` that waits for the part that will cover it. The ids follow the Design review of the
-architecture (its sections R1 to R10, Measured at the first landing, Measured at the third review, and
-Review of the calibration and extraction changes).
+architecture (its sections R1 to R10, Measured at the first landing, Measured at the third review, Review
+of the calibration and extraction changes, Measured at the fourth review, and Review of the tone and budget
+changes).
 
 Architecture
 ------------
@@ -22,9 +23,13 @@ R1, in-deck calibration (serious)
    then the benches hold code 8, so nothing is recalibrated.
 
 R2, two-tone frequency plan (serious)
-   Tones and products that fall between FFT bins make IIP3 read far too low. The tone bench uses a 100 ns
-   window with the tones on bins 199 and 201 and a rectangular FFT on 2^k points. This waits for
-   ``flugmid:review:R2``.
+   Tones and products that fall between FFT bins make IIP3 read far too low. The tones sit at 1.99 and
+   2.01 GHz, so every product lies on a 10 MHz grid, and the tone bench fits sines and cosines at the known
+   product frequencies over one 50 ns period of their 20 MHz spacing (M6 replaced the resampled FFT).
+   ``test_intercepts_by_formula_10`` and ``test_slopes_of_the_cubic`` in ``tests/test_tone_bench.py`` run
+   the real deck at the real tone frequencies on a cubic with known coefficients, and the rows
+   ``im3_slope`` and ``im2_slope`` of ``signoff/osi_lna.toml`` judge the slopes at the test condition and
+   at the worst IIP3 point (``doc/benches.rst``).
 
 R3, replica tracking (serious)
    A replica with its drain at VDD tracks the core poorly. The replica is a 1/24 copy of one output branch
@@ -49,12 +54,17 @@ R5, start-up of the reference (serious)
 
 R6, noise figure reference temperature (serious)
    ngspice's .sp refers NF to the circuit temperature. The sp bench converts with
-   F = 1 + (F_sim - 1) T/290 and is checked on a matched 6 dB pad at 85 C. This waits for
-   ``flugmid:review:R6``.
+   F = 1 + (F_sim - 1) T/290, reading T from a B source of ``temper``. ``test_pad_noise_figure_at_85_c``
+   in ``tests/test_bench_known.py`` reads 6.704 dB on a matched 6 dB pad at 85 C (6.00 dB before the
+   referral), and ``test_pad_noise_figure_at_27_c`` 6.112 dB.
 
 R7, output loading in .sp (serious)
-   The second .sp port loads the outputs and makes S11 look better than it is. A unilateral controlled
-   source senses the output in its place. This waits for ``flugmid:review:R7``.
+   The second .sp port loads the outputs and makes S11 look better than it is. A controlled source senses
+   v(OUTP, OUTN) through a noiseless resistor in its place, so each output sees only its 20 fF.
+   ``test_s11_agrees_with_the_input_impedance_from_ac`` in ``tests/test_bench_known.py`` holds S11 to the
+   input impedance from ``.ac`` on known circuits, and ``test_schematic_against_the_rf_estimate`` holds the
+   sp bench's S11 and NF on the schematic to ``study/rf_estimate.py``, whose .ac and .noise runs have only
+   the loads on the outputs (within 0.01 dB).
 
 R8, equations and coupling capacitors (serious)
    The thesis forms ignore Cgd times the gain, gds and gmb. The half circuit is solved in nodal form with
@@ -70,9 +80,10 @@ R9, planted NF fault (serious)
    ``flugmid:review:R9``.
 
 R10, CI time of the tone runs (minor)
-   The two-tone runs dominate CI time. The tone bench gets a fixed maximum step and a budget for one run on
-   the extracted netlist on one core, which R14 and M5 raised to 25 s. This waits for
-   ``flugmid:review:R10``.
+   The two-tone runs dominate CI time. The tone run is 70 ns at a fixed maximum step of 24.4 ps, chosen by
+   ``test_bench_settings_against_a_long_run`` in ``tests/test_tone_bench.py`` (within 0.1 dB of a 150 ns
+   run at 12.2 ps). ``study/bench_times.py`` measured 23.3 s for one tone run on the extracted netlist on
+   one core, against the budget of 25 s (``doc/benches.rst``, Run time).
 
 Second reading
 --------------
@@ -136,8 +147,8 @@ M5, simulation cost
    2.4 to 2.5 s in all (5.0 to 5.3 s before). These are ngspice's own ``rusage`` figures on the op and ac
    benches with the tt models and the extracted netlists of commits 1596c73 (before) and 54f7cc1 (after).
    A whole ``signoff run`` took 29 minutes of processor time on the redrawn layout and 48 on the first
-   one, and ``.ci/run`` took 17 minutes on two cores at commit 54f7cc1. The calibration search and the
-   tone-run part wait for ``flugmid:review:R1`` and ``flugmid:review:R10``.
+   one, and ``.ci/run`` took 17 minutes on two cores at commit 54f7cc1. A tone run takes 23.3 s on one
+   core (R10). The calibration search waits for ``flugmid:review:R1``.
 
 Calibration and extraction changes
 ----------------------------------
@@ -164,4 +175,41 @@ R13, binding point of the budget line (minor)
 R14, run count and tone run time (minor)
    The mismatch rows add 840 op runs, and the settling of the gate bias (seven time constants of RB times
    C1) plus the window make a tone run 22.5 to 24.3 s on the extracted netlist. The budget is 25 s a tone
-   run, and a shorter RB times C is the way to cut it. This waits for ``flugmid:review:R14``.
+   run, and a shorter RB times C is the way to cut it. The tone run meets it without that (R10). The op
+   runs wait for ``flugmid:review:R14``.
+
+Tone and budget changes
+-----------------------
+
+M6, tone reading
+   Resampling a run whose steps drift off the resampling grid puts interpolation error into the IM3 bins.
+   The tone bench fits the products on ngspice's own time points (R2 above).
+
+M7, set-up cost of a run
+   ngspice spends most of a second expanding the kit's device subcircuits before any analysis, and about
+   1500 runs pay it. The run times of the benches are in ``doc/benches.rst`` (Run time), and the
+   successive-approximation search of the calibration waits for ``flugmid:review:R1``.
+
+R15, CI time of the runs still to come (serious)
+   The spec stage must fit 50 minutes on two cores with every run of steps 4 to 6. The run times of each
+   bench on one core and the whole ``.ci/run`` time are measured at each step (``doc/benches.rst``, Run
+   time).
+
+R16, corners of the iip2 row (not a fault)
+   A sampled row without corners runs at the typical corner, so ``iip2`` is 40 tone runs at tt, as the
+   sign-off run of ``doc/benches.rst`` shows.
+
+R17, switch-on offset in IIP2 (serious)
+   A tone switched on at full amplitude leaves an offset on the gate bias networks that reads as IM2. Each
+   tone is ramped up over 5 ns. ``test_ramp_keeps_the_switch_on_out_of_iip2`` in
+   ``tests/test_tone_bench.py`` runs the cubic behind a 15 ns high-pass: with a 1 ps ramp IIP2 drops by more
+   than 20 dB, with the bench's ramp it reads the hand value within 0.1 dB.
+
+R18, the long reference itself (minor)
+   The long reference of the settings test is a fit too, over a window that starts after 100 ns at a
+   12.2 ps step, so no resampling error enters it.
+
+R19, a run cut short (minor)
+   ``flugmid.tone`` refuses a waveform that stops before its window ends, starts it late, has a gap or has
+   fewer points than the step allows. ``tests/test_tone.py`` holds each refusal with a case just inside and
+   just past its limit.

@@ -1,9 +1,10 @@
 # flugmid
 
-flugmid sizes inductorless wideband receiver blocks on IHP SG13G2 and carries them to a signed-off layout. The first
-block is the OSI DCCC CG LNA (`osi_lna`): a hand-sized schematic with its constant-gm reference, 4-bit trim
-and replica, rendered from `specs/osi_lna_sizes.yaml` through a Jinja2 template, with ngspice benches in
-`benches/`. The layout script `layout/osi_lna.py` draws the same sizes with the kit's PCells in KLayout.
+flugmid sizes inductorless wideband receiver blocks on IHP SG13G2 and carries them to a signed-off layout. The
+first block is the OSI DCCC CG LNA (`osi_lna`): a hand-sized schematic with its constant-gm reference, 4-bit
+trim and replica, rendered from `specs/osi_lna_sizes.yaml` through a Jinja2 template, with ngspice testbenches
+rendered from `benches/` and the spec. The layout script `layout/osi_lna.py` draws the same sizes with the kit's
+PCells in KLayout.
 
 ## Required tools
 
@@ -20,15 +21,16 @@ report names what was extracted, as wiring capacitance and a count of wire resis
 prints it, and `build/signoff/osi_lna/report.json` holds it).
 
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row for each open item,
-for example `osi_lna:spec:s11` for the S11 row, which waits for the sp bench. `.ci/run` prints that list
+for example `osi_lna:spec:trim_dnl` for the trim row, which waits for the trim bench. `.ci/run` prints that list
 after `make test` and then repeats the verdict as its own last line.
 
 ## Commands
 
-    make         # netlist, layout and guard ring rule on the default spec in specs/
+    make         # netlist, layout, guard ring rule, testbenches and gm/ID tables on the default spec in specs/
     make test    # the unit tests and `signoff run signoff/osi_lna.toml`
     make layout  # only the GDS in build/gds/
     make ring    # only the guard ring rule on that GDS, report in build/reports/
+    make benches # only the testbench decks in build/benches/, which sign-off runs (doc/benches.rst)
     make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup` (doc/gmid.rst)
     make wiring  # extract the layout and check the input wiring resistance (make test runs it after sign-off)
     make venv    # only the project's venv in .venv
@@ -55,9 +57,15 @@ quick estimate, for example `path_resistance([("Metal3", 150, 0.8), ("Via2", 4)]
 
 Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the block, link budget and buffer equations
 (`doc/equations.rst`), the gm/ID tables (`doc/gmid.rst`), the bias network over mismatch
-(`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`) and the design review cases with the test or pending
-row of each (`doc/design_review.rst`). The mismatch study that sized the bias network is `study/mismatch.py`,
-which runs outside CI. Until the sp bench exists, `study/rf_estimate.py` estimates S11 and NF of an extracted
-netlist at every process corner, both temperatures and both supply ends (trim code 8):
+(`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`), the testbenches (`doc/benches.rst`) and the design
+review cases with the test or pending row of each (`doc/design_review.rst`). The mismatch study that sized the
+bias network is `study/mismatch.py`, which runs outside CI. `study/rf_estimate.py` estimates S11 and NF of an
+extracted netlist at every process corner, both temperatures and both supply ends (trim code 8) from `.ac` and
+`.noise`, a second simulation beside the sp bench:
 
     .venv/bin/python study/rf_estimate.py --netlist build/extracted/osi_lna.spice --jobs 2
+
+`study/bench_times.py` runs each testbench once on the extracted netlist at tt, 27 C and 1.2 V, one after
+the other on one core, and prints the wall time, ngspice's own time and the post script's time of each:
+
+    .venv/bin/python study/bench_times.py --cpu 1
