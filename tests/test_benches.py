@@ -1,0 +1,106 @@
+"""Rendering of the testbench decks from benches/ and the spec."""
+import dataclasses
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import assert_rejected
+from flugmid import FlugmidError, benches, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def block_spec():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        return spec.load("specs/osi_lna.yaml")
+
+
+def lines_of(text, prefix):
+    return [line for line in text.splitlines() if line.startswith(prefix)]
+
+
+def test_every_deck_shares_the_source(block_spec):
+    for name in benches.DECKS:
+        text = benches.render(name, block_spec)
+        assert text.startswith(f"* {block_spec.cell} "), name
+        assert lines_of(text, "cload") == ["cload1 outp 0 20f", "cload2 outn 0 20f"], name
+        assert lines_of(text, "ebal") == ["ebalp inpx 0 port 0 0.7071067812", "ebaln innx 0 port 0 -0.7071067812"]
+        assert lines_of(text, "vdd ") == ["vdd vdd 0 {vdd}"], name
+
+
+def test_source_and_load_follow_the_spec(block_spec):
+    other = dataclasses.replace(block_spec, source_ohm=75.0, load_ff=30.0)
+    for name in ("op", "sp", "tone"):
+        text = benches.render(name, other)
+        assert "cload1 outp 0 30f" in text
+        assert "ebalp inpx 0 port 0 0.5773502692" in text
+    assert "rsrc src port 75" in benches.render("tone", other)
+    assert "portnum 1 z0 75" in benches.render("sp", other)
+
+
+@pytest.mark.parametrize("code, levels", [(8, ["0", "0", "0", "{vdd}"]), (1, ["{vdd}", "0", "0", "0"]),
+                                          (6, ["0", "{vdd}", "{vdd}", "0"])])
+def test_trim_word(block_spec, code, levels):
+    text = benches.source(block_spec).trim(code)
+    assert [line.split()[3] for line in lines_of(text, "vtrim")] == levels
+    assert f"* trim word {code:04b}" in text
+
+
+def test_drift_alters_every_set_bit(block_spec):
+    text = benches.render("drift", block_spec)
+    assert lines_of(text, "alter vtrim") == ["alter vtrim3 dc=1.32"]
+
+
+def test_peak_of_a_tone():
+    # -25 dBm available from 50 ohm: V = sqrt(8 R P)
+    assert float(benches.TonePlan.peak_v(-25, "50")) == pytest.approx(math.sqrt(8 * 50 * 10 ** -5.5))
+
+
+def test_sweep_points():
+    sweep = benches.Sweep()
+    assert sweep.points == 551
+    assert (sweep.index(0.5e9), sweep.index(0.9e9), sweep.index(2e9), sweep.index(6e9)) == (0, 40, 150, 550)
+
+
+@pytest.mark.parametrize("hz", [0.905e9, 0.49e9, 6.01e9])
+def test_frequency_off_the_sweep_is_refused(hz):
+    with pytest.raises(FlugmidError, match="is not a point of the sweep"):
+        benches.Sweep().index(hz)
+
+
+def test_band_off_the_sweep_is_refused(block_spec):
+    other = dataclasses.replace(block_spec, band_ghz=(0.905, 2.7))
+    with pytest.raises(FlugmidError, match=r"9.05e\+08 Hz is not a point"):
+        benches.render("sp", other)
+
+
+def test_unknown_bench_is_refused(block_spec):
+    with pytest.raises(FlugmidError, match="no bench named 'noise'"):
+        benches.render("noise", block_spec)
+
+
+def test_missing_and_garbled_templates_are_refused(block_spec, tmp_path):
+    folder = tmp_path / "benches"
+    shutil.copytree(ROOT / "benches", folder)
+    (folder / "source.j2").unlink()
+    with pytest.raises(FlugmidError, match="source.j2: no such file"):
+        benches.render("op", block_spec, folder)
+
+    shutil.copy(ROOT / "benches/source.j2", folder)
+    (folder / "ac.sp.j2").write_text("* title\n{% if %}\n")
+    with pytest.raises(FlugmidError, match=r"ac.sp.j2: line 2"):
+        benches.render("ac", block_spec, folder)
+
+
+def test_command_writes_every_deck(flugmid, tmp_path):
+    result = flugmid("benches", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(f"{name}.sp" for name in benches.DECKS)
+
+
+def test_command_refuses_a_garbled_spec(flugmid, tmp_path):
+    assert_rejected(flugmid("benches", "--spec", "tests/cases/spec_garbled.yaml", "--out", tmp_path))
