@@ -62,7 +62,10 @@ $(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(LAYOUT_SOURCES) $(INPUTS) | $(PYTHON_R
 	$(PYTHON) -m flugmid check --spec $(SPEC) --sizes $(SIZES)
 	@rm -f $@
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r layout/osi_lna.py -rd sizes=$(SIZES) -rd out=$@
+	@# The kit's PCell library writes a module to a fixed name in the temporary folder and deletes it, so two
+	@# layouts at once (the fault builds of sign-off) each get a folder of their own.
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/osi_lna.py -rd sizes=$(SIZES) -rd out=$@; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 $(RING): $(GDS) layout/ring_check.py
 	@mkdir -p $(@D)
