@@ -201,13 +201,13 @@ Planted faults
 Three faults of ``signoff/osi_lna.toml`` must fail rows of these benches. Each is a patch in
 ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds and extracts the copy.
 
-====================  ========================================  ========  ===================================
-Fault                 Patch                                     Must fail Worst figure of the faulty copy
-====================  ========================================  ========  ===================================
-input_pair_halved     M1 and M2 at 24 um in 12 fingers          s11       -7.03 dB, ss, 85 C, 1.08 V
-cross_cap_open_gain   C1's top plate cut from INN in layout     gain      12.65 dB, sf, 85 C, 1.08 V
-cross_cap_open_nf     the same                                  nf        5.29 dB, sf, 85 C, 1.08 V
-====================  ========================================  ========  ===================================
+====================  ========================================  =========  ===================================
+Fault                 Patch                                     Must fail  Worst figure of the faulty copy
+====================  ========================================  =========  ===================================
+input_pair_halved     M1 and M2 at 24 um in 12 fingers          s11        -7.03 dB, ss, 85 C, 1.08 V
+cross_cap_open_gain   C1's top plate cut from INN in layout     gain       12.65 dB, sf, 85 C, 1.08 V
+cross_cap_open_nf     the same                                  nf         5.29 dB, sf, 85 C, 1.08 V
+====================  ========================================  =========  ===================================
 
 The figures come from ``signoff run signoff/osi_lna.toml --only faults`` at commit 3c1e46f, where all
 three were caught. Halving the input pair fails S11 at 26 of the 28 points. The opened capacitor fails the
