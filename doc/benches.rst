@@ -30,16 +30,16 @@ differential impedance, the load and the number of trim bits come from the spec,
 every bench, ``study/rf_estimate.py``, ``study/mismatch.py`` and ``flugmid wiring``. The balun and the sp
 bench's second port are the only ideal elements, and they are part of the bench, not of the block.
 
-=======  ==================================  =======================================================
-Bench    Analysis                            Figures
-=======  ==================================  =======================================================
-op       ``.op``                             ``idd_ma``, ``replica_ua``, ``vout_v``
-ac       ``.ac``, 0.5 to 6 GHz, 10 MHz steps ``gain_db``, ``flat_db``, ``flat_wide_db``
-drift    three ``.op`` with the code held    ``hot_factor``, ``cold_factor``
-sp       ``.sp`` with noise, 0.5 to 6 GHz    ``s11_db``, ``nf_db``
-tone     two-tone ``.tran``, 70 ns           ``iip3_dbm``, ``iip2_dbm``, ``pin_dbm``
-slope    the tone run at two levels          ``im3_slope``, ``im2_slope``
-=======  ==================================  =======================================================
+=======  ====================================  =======================================================
+Bench    Analysis                              Figures
+=======  ====================================  =======================================================
+op       ``.op``                               ``idd_ma``, ``replica_ua``, ``vout_v``
+ac       ``.ac``, 0.5 to 6 GHz, 10 MHz steps   ``gain_db``, ``flat_db``, ``flat_wide_db``
+drift    three ``.op`` with the code held      ``hot_factor``, ``cold_factor``
+sp       ``.sp`` with noise, 0.5 to 6 GHz      ``s11_db``, ``nf_db``
+tone     two-tone ``.tran``, 70 ns             ``iip3_dbm``, ``iip2_dbm``, ``pin_dbm``
+slope    the tone run at two levels            ``im3_slope``, ``im2_slope``
+=======  ====================================  =======================================================
 
 S-parameters and noise
 ----------------------
