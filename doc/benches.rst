@@ -59,11 +59,11 @@ Two tones
 ---------
 
 The tone bench drives two tones at 1.99 and 2.01 GHz, -25 dBm of available power each at the 50 ohm port.
-Every product of the two lies on a 10 MHz grid (IM3 at 1.97 and 2.03 GHz, IM2 at 20 MHz). Each tone is
-ramped up over the first 5 ns, because a tone switched on at full amplitude leaves an offset on the gate
-bias networks that decays with RB times C and lands at the low frequencies of IM2. The run is 70 ns at a
-fixed maximum step of 24.4 ps (12.2 ps in the slope bench), and ``wrdata`` writes v(OUTP, OUTN) on ngspice's own time points together
-with a small plan file (tones, window, step, level).
+Every product of the two lies on a 10 MHz grid (IM3 at 1.97 and 2.03 GHz, IM2 at 20 MHz). Each tone is ramped
+up over the first 5 ns, because a tone switched on at full amplitude leaves an offset on the gate bias
+networks that decays with RB times C and lands at the low frequencies of IM2. The run is 70 ns at a fixed
+maximum step of 24.4 ps (12.2 ps in the slope bench), and ``wrdata`` writes v(OUTP, OUTN) on ngspice's own
+time points together with a small plan file (tones, window, step, level).
 
 After the run, sign-off calls ``python -m flugmid.tone`` in the run folder. It fits sines and cosines at DC
 and every product up to the fourth order to the points of the window from 20 to 70 ns, by least squares
