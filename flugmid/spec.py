@@ -101,9 +101,9 @@ def _check(data, schema, prefix, problems):
                 problems.append(f"{where}: {value!r} is not a list of numbers")
 
 
-def _read_referenced(reader, spec_path, key, reference):
+def _read_referenced(reader, spec_path, key, reference, root):
     try:
-        return reader(reference)
+        return reader(root / reference)
     except FlugmidError as error:
         raise FlugmidError(*(f"{spec_path}: {key}: {line}" for line in error.lines)) from None
 
@@ -197,9 +197,11 @@ def _compare_corners(corners_path, corners, limits_path, locked):
     return sorted(problems)
 
 
-def load(path):
+def load(path, root=None):
+    """The spec at path; path and the files that the spec names are taken from root when it is given."""
+    root = Path(root) if root is not None else Path()
     path = Path(path)
-    data = read_yaml(path)
+    data = read_yaml(root / path)
 
     problems = []
     _check(data, SCHEMA, "", problems)
@@ -230,9 +232,9 @@ def load(path):
 
     # corners and locked limits
     corners = _read_referenced(lambda corners_path: load_corners(corners_path, kit),
-                               path, "corners", data["corners"])
+                               path, "corners", data["corners"], root)
     limits_path = data["limits"]
-    limits = _read_referenced(_read_toml, path, "limits", limits_path)
+    limits = _read_referenced(_read_toml, path, "limits", limits_path, root)
     if limits.get("kit") != kit.NAME:
         raise FlugmidError(f"{path}: limits: {limits_path} is for kit {limits.get('kit')!r}, not {kit.NAME!r}")
     problems = _compare_corners(data["corners"], corners, limits_path,

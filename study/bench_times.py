@@ -26,13 +26,7 @@ class TimingError(RuntimeError):
 
 
 def load_spec():
-    # the spec names its corner and limit files from the project's root
-    here = Path.cwd()
-    os.chdir(ROOT)
-    try:
-        return spec.load(SPEC)
-    finally:
-        os.chdir(here)
+    return spec.load(SPEC, root=ROOT)
 
 
 def with_rusage(deck):

@@ -18,13 +18,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngsp
 
 
 def load_spec():
-    # the spec names its corner and limit files from the project's root
-    here = Path.cwd()
-    os.chdir(ROOT)
-    try:
-        return spec.load("specs/osi_lna.yaml")
-    finally:
-        os.chdir(here)
+    return spec.load("specs/osi_lna.yaml", root=ROOT)
 
 
 SPEC = load_spec()

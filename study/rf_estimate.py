@@ -61,13 +61,7 @@ class Result:
 
 
 def load_spec():
-    # the spec names its corner and limit files from the project's root
-    here = Path.cwd()
-    os.chdir(ROOT)
-    try:
-        return spec.load(SPEC)
-    finally:
-        os.chdir(here)
+    return spec.load(SPEC, root=ROOT)
 
 
 def upper_limit(block_spec, name):

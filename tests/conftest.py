@@ -4,7 +4,15 @@ from pathlib import Path
 
 import pytest
 
+from flugmid import spec
+
 ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="session")
+def block_spec():
+    """The default spec, read from the project's root."""
+    return spec.load("specs/osi_lna.yaml", root=ROOT)
 
 
 def _run(command):

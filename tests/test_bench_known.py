@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flugmid import benches, ngspice, spec
+from flugmid import benches, ngspice
 from flugmid.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,13 +30,6 @@ print s11_ac_db
 .endc
 .end
 """
-
-
-@pytest.fixture(scope="module")
-def block_spec():
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(ROOT)
-        return spec.load("specs/osi_lna.yaml")
 
 
 @pytest.fixture(scope="module")

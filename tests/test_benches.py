@@ -7,16 +7,9 @@ from pathlib import Path
 import pytest
 
 from conftest import assert_rejected
-from flugmid import FlugmidError, benches, spec
+from flugmid import FlugmidError, benches
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="module")
-def block_spec():
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(ROOT)
-        return spec.load("specs/osi_lna.yaml")
 
 
 def lines_of(text, prefix):

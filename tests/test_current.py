@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from flugmid import benches, ngspice, spec
+from flugmid import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BRANCHES = ROOT / "tests/cases/osi_lna_branches.sp"
@@ -13,13 +13,6 @@ SUPPLY_PINS = ("VDD", "IREP")
 # The old sum of op.sp took the replica away again and read 0.8 % low at this
 # point, so the two decks must agree far more closely than that.
 TOLERANCE = 1e-4
-
-
-@pytest.fixture(scope="module")
-def block_spec():
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(ROOT)
-        return spec.load("specs/osi_lna.yaml")
 
 
 def with_ammeters(text, pins=SUPPLY_PINS):

@@ -1,7 +1,12 @@
 """Bad specs, sizes files, corner lists and templates are refused, and nothing is written."""
+from pathlib import Path
+
 import pytest
 
 from conftest import assert_rejected
+from flugmid import FlugmidError, spec
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = "tests/cases"
 SPEC = "specs/osi_lna.yaml"
@@ -114,3 +119,10 @@ def test_make_stops_on_bad_input(option, expected, make, tmp_path):
     assert expected in result.stderr, result.stderr
     assert "Traceback" not in result.stderr
     assert_nothing_written(tmp_path / "netlist")
+
+
+def test_spec_from_another_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert spec.load("specs/osi_lna.yaml", root=ROOT).corners == spec.load(ROOT / "specs/osi_lna.yaml", root=ROOT).corners
+    with pytest.raises(FlugmidError, match="no such file"):
+        spec.load("specs/osi_lna.yaml", root=tmp_path)

@@ -27,11 +27,6 @@ PORTS = "INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 IREP VDD VSS"
 
 
 @pytest.fixture(scope="module")
-def block_spec():
-    return rf.load_spec()
-
-
-@pytest.fixture(scope="module")
 def estimate(block_spec, tmp_path_factory):
     """Results of every point on one stand-in circuit of tests/cases, run once a module."""
     done = {}

@@ -11,20 +11,13 @@ from pathlib import Path
 import pytest
 
 from conftest import run_make
-from flugmid import benches, ngspice, spec
+from flugmid import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 CUBIC = CASES / "tone_cubic.spice"
 HIGHPASS = CASES / "tone_cubic_highpass.spice"
 EXTRACTED = ROOT / "build/extracted/osi_lna.spice"
-
-
-@pytest.fixture(scope="module")
-def block_spec():
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(ROOT)
-        return spec.load("specs/osi_lna.yaml")
 
 
 def coefficients(case):

@@ -16,13 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
 
-@pytest.fixture(scope="module")
-def block_spec():
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(ROOT)
-        return spec.load("specs/osi_lna.yaml")
-
-
 @pytest.fixture
 def measure(block_spec, tmp_path):
     typical = next(corner for corner in block_spec.corners if corner.name == "tt")
