@@ -57,3 +57,13 @@ def assert_rejected(result, *expected):
     assert lines and all(line.startswith("flugmid: ") for line in lines), result.stderr
     for text in expected:
         assert text in result.stderr, f"{text!r} not in {result.stderr!r}"
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    """The layout of the default sizes, extracted with R and C as sign-off extracts it."""
+    built = run_make("netlist", "layout")
+    assert built.returncode == 0, built.stdout + built.stderr
+    done = _run(["signoff", "extract", "signoff/osi_lna.toml", "osi_lna"])
+    assert done.returncode == 0, done.stdout + done.stderr
+    return ROOT / "build/extracted/osi_lna.spice"

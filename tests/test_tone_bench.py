@@ -10,14 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import run_make
 from flugmid import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 CUBIC = CASES / "tone_cubic.spice"
 HIGHPASS = CASES / "tone_cubic_highpass.spice"
-EXTRACTED = ROOT / "build/extracted/osi_lna.spice"
 
 
 def coefficients(case):
@@ -85,12 +83,7 @@ def test_ramp_keeps_the_switch_on_out_of_iip2(block_spec, tmp_path, case, least,
     assert switched["iip3_dbm"] == pytest.approx(ramped["iip3_dbm"], abs=0.1)
 
 
-def test_bench_settings_against_a_long_run(block_spec, tmp_path):
-    built = run_make("netlist", "layout")
-    assert built.returncode == 0, built.stdout + built.stderr
-    extracted = subprocess.run(["signoff", "extract", "signoff/osi_lna.toml", "osi_lna"], cwd=ROOT,
-                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+def test_bench_settings_against_a_long_run(block_spec, extracted, tmp_path):
     typical = next(corner for corner in block_spec.corners if corner.name == "tt")
     models = ngspice.models(typical.mos, typical.res, typical.cap)
 
@@ -98,8 +91,8 @@ def test_bench_settings_against_a_long_run(block_spec, tmp_path):
     # moved by 0.002 dB when reltol went from 1e-3 to 1e-5, where the same run at 24.4 ps moved by 0.06 dB.
     reference = benches.TonePlan(settle_s=100e-9, step_s=12.2e-12)
     with ThreadPoolExecutor(2) as pool:
-        own = pool.submit(run, block_spec, EXTRACTED, "tone", tmp_path / "own", models)
-        long = pool.submit(run, block_spec, EXTRACTED, "tone", tmp_path / "reference", models, reference)
+        own = pool.submit(run, block_spec, extracted, "tone", tmp_path / "own", models)
+        long = pool.submit(run, block_spec, extracted, "tone", tmp_path / "reference", models, reference)
         (own, own_seconds), (long, long_seconds) = own.result(), long.result()
     print(f"\nIIP3 {own['iip3_dbm']:.3f} dBm in {own_seconds:.1f} s, reference {long['iip3_dbm']:.3f} dBm"
           f" in {long_seconds:.1f} s")

@@ -1,7 +1,6 @@
 """flugmid wiring on small netlists whose wire resistors set V/I exactly."""
 import math
 import re
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -198,14 +197,9 @@ def hand_estimate(values):
     return worst
 
 
-def test_hand_estimate_of_the_drawn_layout(make, block_spec, tmp_path):
-    built = make("netlist", "layout")
-    assert built.returncode == 0, built.stdout + built.stderr
-    extracted = subprocess.run(["signoff", "extract", "signoff/osi_lna.toml", "osi_lna"], cwd=ROOT,
-                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+def test_hand_estimate_of_the_drawn_layout(block_spec, extracted, tmp_path):
     typical = next(corner for corner in block_spec.corners if corner.name == "tt")
-    results = wiring.measure(ROOT / "build/extracted/osi_lna.spice", typical, block_spec.test_temp_c,
+    results = wiring.measure(extracted, typical, block_spec.test_temp_c,
                              block_spec.test_vdd_v, block_spec.load_ff, tmp_path, block_spec)
     measured = {result.pin: result.ohm for result in results}["INP"]
     estimate = hand_estimate(kit.wire_values())
