@@ -218,4 +218,21 @@ could make that fault escape, which the faults check of sign-off would then repo
 Run time
 --------
 
-RUN_TIME
+``study/bench_times.py --cpu 5`` ran each bench once on the extracted netlist at tt, 27 C and 1.2 V on one
+core, at commit 92f7303, with the other cores busy:
+
+=======  ==========  ====================  =====================  =========================================
+Bench    wall time   of it ngspice's own   of it the analysis     runs in the spec stage of sign-off
+=======  ==========  ====================  =====================  =========================================
+op       0.54 s      0.54 s                0.10 s                 875 (current, the mismatch and calibration rows)
+ac       1.60 s      1.59 s                1.15 s                 188 (gain and flatness, gain_mismatch)
+drift    0.77 s      0.76 s                0.32 s                 7
+sp       2.03 s      2.02 s                1.57 s                 188 (s11 and nf, their mismatch rows)
+tone     23.29 s     23.27 s               22.83 s                68 (iip3 at 28 points, iip2 over 40 samples)
+slope    84.20 s     84.18 s               83.72 s                2
+=======  ==========  ====================  =====================  =========================================
+
+A tone run is within the 25 s of its budget. The runs add up to about 2910 s of one core, of which the tone
+runs take 1580 s. The fit itself takes 0.14 s of a run.
+
+CI_TIME
