@@ -186,9 +186,9 @@ nf_low     4.115 dB             sf, 85 C, 1.08 V                                
 =========  ===================  ============================  ===================  =============================
 
 The worst S11 and NF equal the estimate of ``study/rf_estimate.py`` on the same layout (-11.08 dB and
-4.12 dB at the same points, ``doc/hand_sizing.rst``). S11 is worst at 0.9 GHz. The slopes read 3.053 and
-2.052 dB/dB at tt, 27 C and 1.2 V in that run (24.4 ps), and ``signoff sim signoff/osi_lna.toml slope
---corner ff --at vdd=1.08`` at commit bc1cf79 read 3.092 and 2.096 at ff, 85 C and 1.08 V.
+4.12 dB at the same points, ``doc/hand_sizing.rst``). S11 is worst at 0.9 GHz. ``.ci/run`` at commit
+92f7303 gave the same figures for every row, and with the slope bench at 12.2 ps its slopes read 3.057 and
+2.004 dB/dB at tt, 27 C and 1.2 V, and 3.088 and 2.075 dB/dB at ff, 85 C and 1.08 V.
 
 The rows over mismatch run 40 samples at ss, ff, ss_bcs and ff_wcs, 85 C and 1.08 V. The samples are not
 calibrated yet and hold code 8, so they do not judge the chip as it leaves test. In that run S11 reached
@@ -210,7 +210,7 @@ cross_cap_open_nf     the same                                  nf         5.29 
 ====================  ========================================  =========  ===================================
 
 The figures come from ``signoff run signoff/osi_lna.toml --only faults`` at commit 3c1e46f, where all
-three were caught. Halving the input pair fails S11 at 26 of the 28 points. The opened capacitor fails the
+three were caught, and ``.ci/run`` at commit 92f7303 caught them with the same figures. Halving the input pair fails S11 at 26 of the 28 points. The opened capacitor fails the
 gain at every point but NF only at the 14 points at 85 C, so the NF fault has a margin of 0.79 dB at its worst
 point and 0.27 dB at its closest (fs, 85 C, 1.32 V). A design change that lowers NF by a few tenths of a dB
 could make that fault escape, which the faults check of sign-off would then report.
@@ -235,4 +235,6 @@ slope    84.20 s     84.18 s               83.72 s                2
 A tone run is within the 25 s of its budget. The runs add up to about 2910 s of one core, of which the tone
 runs take 1580 s. The fit itself takes 0.14 s of a run.
 
-CI_TIME
+``.ci/run`` on a clean clone at commit 92f7303, pinned to two cores with an empty HOME, took 32 min 13 s.
+The unit tests took 183 s and sign-off 1710 s of it (the spec stage 1529 s and the faults 166 s). The spec
+stage took about 1.05 times the sum of the table above spread over two cores.
