@@ -185,10 +185,10 @@ iip2       +38.9 dBm            tt, sample 18                 +77.5 dBm         
 nf_low     4.115 dB             sf, 85 C, 1.08 V                                   3 dB or less (stretch)
 =========  ===================  ============================  ===================  =============================
 
-The worst S11 and NF equal the estimate of ``study/rf_estimate.py`` on the same layout (-11.08 dB and
-4.12 dB at the same points, ``doc/hand_sizing.rst``). S11 is worst at 0.9 GHz. ``.ci/run`` at commit
-92f7303 gave the same figures for every row, and with the slope bench at 12.2 ps its slopes read 3.057 and
-2.004 dB/dB at tt, 27 C and 1.2 V, and 3.088 and 2.075 dB/dB at ff, 85 C and 1.08 V.
+The worst S11 and NF equal the estimate of ``study/rf_estimate.py`` on the same layout (-11.08 dB and 4.12 dB
+at the same points, ``doc/hand_sizing.rst``), and the estimate finds the worst S11 at 0.9 GHz. ``.ci/run`` at
+commit 92f7303 gave the same figures for every row, and with the slope bench at 12.2 ps its slopes read 3.057
+and 2.004 dB/dB at tt, 27 C and 1.2 V, and 3.088 and 2.075 dB/dB at ff, 85 C and 1.08 V.
 
 The rows over mismatch run 40 samples at ss, ff, ss_bcs and ff_wcs, 85 C and 1.08 V. The samples are not
 calibrated yet and hold code 8, so they do not judge the chip as it leaves test. In that run S11 reached
