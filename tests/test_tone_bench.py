@@ -37,11 +37,13 @@ def by_formula_10(case):
     return 10 * math.log10(iip3 / 1e-3), 10 * math.log10(iip2 / 1e-3)
 
 
-def run(block_spec, netlist, name, folder, models=(), plan=None):
+def run(block_spec, netlist, name, folder, models=(), plan=None, temp=None, vdd=None):
     """Figures of one rendered deck through ngspice and the bench's own post script, and the run's seconds."""
     settings = {"tone": plan} if plan else {}
     text = benches.render(name, block_spec, **settings)
-    deck = benches.standalone(text, netlist, block_spec.test_temp_c, block_spec.test_vdd_v, models)
+    temp = block_spec.test_temp_c if temp is None else temp
+    vdd = block_spec.test_vdd_v if vdd is None else vdd
+    deck = benches.standalone(text, netlist, temp, vdd, models)
     begun = time.monotonic()
     ngspice.run(deck, folder)
     seconds = time.monotonic() - begun
@@ -83,16 +85,18 @@ def test_ramp_keeps_the_switch_on_out_of_iip2(block_spec, tmp_path, case, least,
     assert switched["iip3_dbm"] == pytest.approx(ramped["iip3_dbm"], abs=0.1)
 
 
-def test_bench_settings_against_a_long_run(block_spec, extracted, tmp_path):
-    typical = next(corner for corner in block_spec.corners if corner.name == "tt")
-    models = ngspice.models(typical.mos, typical.res, typical.cap)
+# the test condition, and the worst point of the iip3 row in .ci/run at commit 92f7303
+@pytest.mark.parametrize("corner_name, temp, vdd", [("tt", 27, 1.2), ("ff", 85, 1.08)], ids=["tt", "ff_hot"])
+def test_bench_settings_against_a_long_run(block_spec, extracted, tmp_path, corner_name, temp, vdd):
+    corner = next(corner for corner in block_spec.corners if corner.name == corner_name)
+    models = ngspice.models(corner.mos, corner.res, corner.cap)
 
     # 100 ns is about seven time constants of the gate bias networks (RB times C1). At 12.2 ps this reference
     # moved by 0.002 dB when reltol went from 1e-3 to 1e-5, where the same run at 24.4 ps moved by 0.06 dB.
     reference = benches.TonePlan(settle_s=100e-9, step_s=12.2e-12)
     with ThreadPoolExecutor(2) as pool:
-        own = pool.submit(run, block_spec, extracted, "tone", tmp_path / "own", models)
-        long = pool.submit(run, block_spec, extracted, "tone", tmp_path / "reference", models, reference)
+        own = pool.submit(run, block_spec, extracted, "tone", tmp_path / "own", models, None, temp, vdd)
+        long = pool.submit(run, block_spec, extracted, "tone", tmp_path / "reference", models, reference, temp, vdd)
         (own, own_seconds), (long, long_seconds) = own.result(), long.result()
     print(f"\nIIP3 {own['iip3_dbm']:.3f} dBm in {own_seconds:.1f} s, reference {long['iip3_dbm']:.3f} dBm"
           f" in {long_seconds:.1f} s")
