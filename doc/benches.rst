@@ -85,10 +85,11 @@ Settings
 
 The step, the settling and the window were chosen by one test: a setting is kept only if it moves IIP3 by
 less than 0.1 dB against a long reference run. ``test_bench_settings_against_a_long_run`` in
-``tests/test_tone_bench.py`` runs both on the extracted netlist at tt, 27 C and 1.2 V. The reference settles
-for 100 ns and steps at 12.2 ps (a 150 ns run). In the run of the merge at commit 1bf5824 the bench read
-+4.280 dBm and the reference +4.257 dBm, 0.023 dB apart. Earlier runs of the same netlist gave these
-readings, which led to the settings:
+``tests/test_tone_bench.py`` runs both on the extracted netlist at tt, 27 C and 1.2 V, and at the worst point
+of the iip3 row (ff, 85 C, 1.08 V). The reference settles for 100 ns and steps at 12.2 ps (a 150 ns run). At
+commit 1bf5824 the bench read +4.280 dBm at tt and the reference +4.257 dBm, 0.023 dB apart, and at commit
+edcce9c +2.634 dBm at ff against +2.605 dBm. Decks written for the purpose, run on the same extracted
+netlist (the layout has not changed since commit 93397f5), gave these readings, which led to the settings:
 
 ====================================================  ===========
 Run (tt, 27 C, 1.2 V, -25 dBm a tone)                 IIP3
@@ -101,16 +102,19 @@ Run (tt, 27 C, 1.2 V, -25 dBm a tone)                 IIP3
 200 ns at 12.2 ps, resampled to 8192 points, FFT      +4.178 dBm (high side +5.10)
 ====================================================  ===========
 
-10 ns of settling would move IIP3 by 0.1 dB, so 20 ns stay. The resampled FFT of the last line, with its
-grid of 12.207 ps against a step of 12.2 ps, reads the two sidebands 0.9 dB apart, which the fit of the same
-run does not.
+10 ns of settling would move IIP3 by 0.1 dB, so 20 ns stay. The 50 ns window holds 99.5 cycles of the lower
+tone, so the products are not on whole bins of the window. The fit does not need them there. In the review's
+runs at ff (``doc/design_review.rst``, T12) a fit over 100 to 200 ns, whole cycles, read the same +2.604 dBm
+as fits over 50 ns windows. The resampled FFT of the last line, with its grid of 12.207 ps against a step of
+12.2 ps, reads the two sidebands 0.9 dB apart, which the fit of the same run does not.
 
-IIP2 is less settled. With the bench's settings it read 65.07 dBm at ngspice's default ``reltol`` and
-62.81 dBm at 1e-5, while at 12.2 ps and 100 ns of settling both gave 64.6 dBm. The ``iip2`` row is a stretch
-row with more than 10 dB of margin over its samples, so the bench keeps its settings, and the figure
-carries about 2 dB of uncertainty. The slope bench steps at 12.2 ps, because at 24.4 ps the integration
-error of a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and the cubic behind a high-pass read
-an IM2 slope of 1.90 instead of 2.
+IIP2 is less settled on the nominal netlist, whose IM2 lies near the floor of the fit. In the runs that chose
+the settings (commit 1bf5824) the bench read
+65.07 dBm at ngspice's default ``reltol`` and 62.81 dBm at 1e-5, while at 12.2 ps and 100 ns of settling both
+gave 64.6 dBm. In the review's runs (T2), at tt, sample 18, the sample that the ``iip2`` row reports, the
+bench read +38.90 dBm and a 200 ns reference at 12.2 ps +39.05 dBm, so the bench keeps its settings. The slope
+bench steps at 12.2 ps, because at 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35
+dBm by about 1 dB, and the cubic behind a high-pass read an IM2 slope of 1.90 instead of 2.
 
 Known-answer tests
 ------------------

@@ -217,3 +217,53 @@ R19, a run cut short (minor)
    ``flugmid.tone`` refuses a waveform that stops before its window ends, starts it late, has a gap or has
    fewer points than the step allows. ``tests/test_tone.py`` holds each refusal with a case just inside and
    just past its limit.
+
+Review of the testbench changes
+-------------------------------
+
+One reviewer who had no part in the benches got the requirements of the sp and tone benches, the plan and
+``doc/benches.rst``, and ran decks of its own on the extracted netlist (commit b2466df). The cases are
+numbered T1 to T12 in its order, and those that are no fault are given in one line.
+
+T1, the 24.4 ps step at the worst IIP3 point (not a fault)
+   At ff, 85 C, 1.08 V the bench read +2.634 dBm against +2.604 to +2.605 dBm from a 200 ns reference at
+   12.2 ps. ``test_bench_settings_against_a_long_run`` now runs at that point as well as at tt.
+
+T2, IIP2 at a sample (not a fault)
+   At tt, sample 18, the sample that the ``iip2`` row reports, the bench read +38.90 dBm against +39.05 dBm
+   from the reference. The uncertainty of ``doc/benches.rst`` (Settings) applies to the nominal run, whose
+   IM2 lies near the fit's floor.
+
+T4, slopes that pass while an intercept is wrong (minor)
+   The slopes do not depend on Pin, and the slope bench steps at 12.2 ps, so it does not exercise the tone
+   bench's own step. Pin is held by ``test_intercepts_by_formula_10`` and the step by the settings test at
+   its two points.
+
+T5, the worst point of the slope rows is written in the configuration (minor)
+   ``im3_slope_worst`` and ``im2_slope_worst`` name ff, 85 C, 1.08 V. A change that moves the worst point of
+   the iip3 row leaves them behind, and no check compares the two yet. This waits for
+   ``flugmid:review:T5``.
+
+T6, temperature of the NF referral (not a fault)
+   ``temper`` follows ``.temp`` and ``option temp``, and the pad read 5.3105, 6.1123 and 6.7039 dB at -40,
+   27 and 85 C against 5.3105, 6.1124 and 6.7040 dB by hand.
+
+T7, a linear circuit (not a fault)
+   A linear stand-in reads absurd intercepts (+86 dBm IIP3), and only the slope rows fail it. On the LNA the
+   IM3 at ff is 336 uV against an rms residual of the fit of 8.8 uV.
+
+T8, figures of the slope bench under the tone bench's names (minor)
+   The slope bench also prints ``iip3_dbm``, ``iip2_dbm`` and ``pin_dbm`` of its first level at 12.2 ps.
+   Sign-off keeps them as ``slope.iip3_dbm`` and so on, apart from the tone bench's, and no row reads them.
+   They are left as they are.
+
+T9, evidence for the 25 s of a tone run (serious)
+   One run of 23.29 s is thin evidence, and the same deck took 22.7 to 30.5 s on a machine loaded by other
+   runs. The run time is now the median of repeated runs on an otherwise idle machine, with its spread
+   (``doc/benches.rst``, Run time).
+
+T12, the 10 MHz bins (not a fault)
+   The 50 ns window holds 99.5 cycles of the lower tone, which the fit does not need. A fit over 100 to
+   200 ns, whole cycles, read +2.604 dBm at ff, as the 50 ns windows did.
+
+T3, T10 and T11 found the formulas, the CI budget on paper and the age of old run folders sound.

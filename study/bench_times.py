@@ -1,4 +1,4 @@
-"""Time of one run of each bench on one core, on the extracted netlist at tt and the test condition."""
+"""Time of runs of each bench on one core, on the extracted netlist, by default at tt and the test condition."""
 
 import argparse
 import math
@@ -63,9 +63,18 @@ def times(log):
     return analysis, elapsed
 
 
-def time_bench(name, block_spec, models, netlist, folder):
-    deck = benches.standalone(with_rusage(benches.render(name, block_spec)), netlist, block_spec.test_temp_c,
-                              block_spec.test_vdd_v, models)
+def median(values):
+    ordered = sorted(values)
+    if not ordered:
+        raise TimingError("no runs to take a median of")
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def time_bench(name, block_spec, models, netlist, folder, temp=None, vdd=None):
+    temp = block_spec.test_temp_c if temp is None else temp
+    vdd = block_spec.test_vdd_v if vdd is None else vdd
+    deck = benches.standalone(with_rusage(benches.render(name, block_spec)), netlist, temp, vdd, models)
     begun = time.monotonic()
     ngspice.run(deck, folder)
     wall = time.monotonic() - begun
@@ -88,6 +97,10 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=ROOT / "build/extracted/osi_lna.spice")
     parser.add_argument("--work", type=Path, default=ROOT / "build/bench_times")
     parser.add_argument("--cpu", type=int, help="the one core that every run is pinned to")
+    parser.add_argument("--corner", default=CORNER, help=f"a corner of the spec, default {CORNER}")
+    parser.add_argument("--temp", type=float, help="C, default the test temperature")
+    parser.add_argument("--vdd", type=float, help="V, default the test supply")
+    parser.add_argument("--repeat", type=int, default=1, help="runs of each bench, with their median, default 1")
     parser.add_argument("names", nargs="*", default=list(benches.DECKS), help="benches to time, default all")
     arguments = parser.parse_args(argv)
 
@@ -102,14 +115,25 @@ def main(argv=None):
         if arguments.cpu is not None:
             # ngspice and the post script inherit the mask
             os.sched_setaffinity(0, {arguments.cpu})
+        if arguments.repeat < 1:
+            raise TimingError(f"--repeat {arguments.repeat} is not a count of 1 or more")
         block_spec = load_spec()
-        corner = next(corner for corner in block_spec.corners if corner.name == CORNER)
+        corners = {corner.name: corner for corner in block_spec.corners}
+        if arguments.corner not in corners:
+            raise TimingError(f"no corner named {arguments.corner} (known: {', '.join(corners)})")
+        corner = corners[arguments.corner]
         models = ngspice.models(corner.mos, corner.res, corner.cap)
         print(f"{'bench':6s} {'wall s':>7s} {'ngspice s':>9s} {'analysis s':>10s} {'post s':>6s}", flush=True)
         for name in arguments.names:
-            wall, analysis, elapsed, post = time_bench(name, block_spec, models, arguments.netlist.resolve(),
-                                                       arguments.work / name)
-            print(f"{name:6s} {wall:7.2f} {elapsed:9.2f} {analysis:10.2f} {post:6.2f}", flush=True)
+            elapsed_runs = []
+            for _ in range(arguments.repeat):
+                wall, analysis, elapsed, post = time_bench(name, block_spec, models, arguments.netlist.resolve(),
+                                                           arguments.work / name, arguments.temp, arguments.vdd)
+                elapsed_runs.append(elapsed)
+                print(f"{name:6s} {wall:7.2f} {elapsed:9.2f} {analysis:10.2f} {post:6.2f}", flush=True)
+            if arguments.repeat > 1:
+                print(f"{name}: ngspice median {median(elapsed_runs):.2f} s, {min(elapsed_runs):.2f} to"
+                      f" {max(elapsed_runs):.2f} s over {arguments.repeat} runs", flush=True)
     except (TimingError, ngspice.SimulationError, OSError) as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1

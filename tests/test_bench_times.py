@@ -79,3 +79,23 @@ def test_missing_netlist_is_refused(tmp_path, capsys):
 def test_unknown_bench_is_refused(tmp_path, capsys):
     assert bench_times.main(["--work", str(tmp_path), "nobench"]) == 1
     assert "no bench named nobench" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values, expected", [([3.0], 3.0), ([5.0, 1.0, 3.0], 3.0), ([1.0, 5.0, 3.0], 3.0),
+                                              ([4.0, 1.0, 2.0, 3.0], 2.5)])
+def test_median(values, expected):
+    assert bench_times.median(values) == expected
+
+
+def test_median_of_nothing_is_refused():
+    with pytest.raises(TimingError, match="no runs"):
+        bench_times.median([])
+
+
+def test_unknown_corner_and_count_are_refused(tmp_path, capsys):
+    netlist = tmp_path / "osi_lna.spice"
+    netlist.write_text("* empty\n")
+    assert bench_times.main(["--netlist", str(netlist), "--work", str(tmp_path), "--corner", "nocorner", "op"]) == 1
+    assert "no corner named nocorner" in capsys.readouterr().err
+    assert bench_times.main(["--netlist", str(netlist), "--work", str(tmp_path), "--repeat", "0", "op"]) == 1
+    assert "--repeat 0 is not a count" in capsys.readouterr().err
