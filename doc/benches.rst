@@ -109,12 +109,12 @@ as fits over 50 ns windows. The resampled FFT of the last line, with its grid of
 12.2 ps, reads the two sidebands 0.9 dB apart, which the fit of the same run does not.
 
 IIP2 is less settled on the nominal netlist, whose IM2 lies near the floor of the fit. In the runs that chose
-the settings (commit 1bf5824) the bench read
-65.07 dBm at ngspice's default ``reltol`` and 62.81 dBm at 1e-5, while at 12.2 ps and 100 ns of settling both
-gave 64.6 dBm. In the review's runs (T2), at tt, sample 18, the sample that the ``iip2`` row reports, the
-bench read +38.90 dBm and a 200 ns reference at 12.2 ps +39.05 dBm, so the bench keeps its settings. The slope
-bench steps at 12.2 ps, because at 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35
-dBm by about 1 dB, and the cubic behind a high-pass read an IM2 slope of 1.90 instead of 2.
+the settings (commit 1bf5824) the bench read 65.07 dBm at ngspice's default ``reltol`` and 62.81 dBm at 1e-5,
+while at 12.2 ps and 100 ns of settling both gave 64.6 dBm. In the review's runs (T2), at tt, sample 18, the
+sample that the ``iip2`` row reports, the bench read +38.90 dBm and a 200 ns reference at 12.2 ps +39.05 dBm,
+so the bench keeps its settings. The slope bench steps at 12.2 ps, because at 24.4 ps the integration error of
+a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and the cubic behind a high-pass read an IM2
+slope of 1.90 instead of 2.
 
 Known-answer tests
 ------------------
@@ -236,8 +236,29 @@ tone     23.29 s     23.27 s               22.83 s                68 (iip3 at 28
 slope    84.20 s     84.18 s               83.72 s                2
 =======  ==========  ====================  =====================  =========================================
 
-A tone run is within the 25 s of its budget. The runs add up to about 2910 s of one core, of which the tone
-runs take 1580 s. The fit itself takes 0.14 s of a run.
+The runs add up to about 2910 s of one core, of which the tone runs take 1580 s. The fit itself takes
+0.14 s of a run.
+
+The speed of the machine itself moves by about a quarter from one hour to the next, so one run is no proof
+of the 25 s budget of a tone run. ``study/bench_times.py --cpu 5 --repeat 5 tone`` at commit 0acae21, with
+the rest of the machine idle, ran the same deck five times:
+
+==========================  ==================  =================
+Point                       median (ngspice)    range
+==========================  ==================  =================
+tt, 27 C, 1.2 V             28.68 s             28.02 to 30.49 s
+ff_wcs, -40 C, 1.08 V       26.94 s             23.25 to 29.81 s
+==========================  ==================  =================
+
+The work does not change from run to run: a tt run with ngspice's ``rusage`` counted 2877 time points and 8435
+Newton iterations both at 23.65 s (the exploratory run before commit 7a70971) and at 26.72 s (after the
+repeats), and the table above gave 23.29 s. The tone run therefore does not hold its 25 s with margin, and
+``flugmid:review:R10`` stays open. Two levers are known. A 40 ns window (20 to 60 ns) cuts a run by a seventh
+and read IIP3 0.04 dB above the reference at tt, but it resolves IM2 at 20 MHz over less than one period, so
+it was not taken. The matrix factor takes half of a run (13.2 of 26.7 s at tt) and the device load 40 %, and
+both shrink with the model instances and wire resistors of the extracted netlist (208 and 1439). In decks run
+for the purpose after the repeats, KLU made a run eight times slower, with 432 rejected time points, and Gear
+integration was no faster than the trapezoidal rule.
 
 ``.ci/run`` on a clean clone at commit 92f7303, pinned to two cores with an empty HOME, took 32 min 13 s.
 The unit tests took 183 s and sign-off 1710 s of it (the spec stage 1529 s and the faults 166 s). The spec

@@ -86,8 +86,9 @@ R9, planted NF fault (serious)
 R10, CI time of the tone runs (minor)
    The two-tone runs dominate CI time. The tone run is 70 ns at a fixed maximum step of 24.4 ps, chosen by
    ``test_bench_settings_against_a_long_run`` in ``tests/test_tone_bench.py`` (within 0.1 dB of a 150 ns
-   run at 12.2 ps). ``study/bench_times.py`` measured 23.3 s for one tone run on the extracted netlist on
-   one core, against the budget of 25 s (``doc/benches.rst``, Run time).
+   run at 12.2 ps, at tt and at ff, 85 C, 1.08 V). One run took 23.3 s on one core, but five repeats an
+   hour later took 28.0 to 30.5 s on the idle machine (``doc/benches.rst``, Run time), so the budget of
+   25 s is not held with margin. This waits for ``flugmid:review:R10``.
 
 Second reading
 --------------
@@ -151,7 +152,7 @@ M5, simulation cost
    2.4 to 2.5 s in all (5.0 to 5.3 s before). These are ngspice's own ``rusage`` figures on the op and ac
    benches with the tt models and the extracted netlists of commits 1596c73 (before) and 54f7cc1 (after).
    A whole ``signoff run`` took 29 minutes of processor time on the redrawn layout and 48 on the first
-   one, and ``.ci/run`` took 17 minutes on two cores at commit 54f7cc1. A tone run takes 23.3 s on one
+   one, and ``.ci/run`` took 17 minutes on two cores at commit 54f7cc1. A tone run takes 23 to 30 s on one
    core (R10). The calibration search waits for ``flugmid:review:R1``.
 
 Calibration and extraction changes
@@ -179,8 +180,8 @@ R13, binding point of the budget line (minor)
 R14, run count and tone run time (minor)
    The mismatch rows add 840 op runs, and the settling of the gate bias (seven time constants of RB times
    C1) plus the window make a tone run 22.5 to 24.3 s on the extracted netlist. The budget is 25 s a tone
-   run, and a shorter RB times C is the way to cut it. The tone run meets it without that (R10). The op
-   runs wait for ``flugmid:review:R14``.
+   run, and a shorter RB times C is the way to cut it. The tone run is not within it yet (R10). This waits
+   for ``flugmid:review:R14``.
 
 Tone and budget changes
 -----------------------
@@ -259,8 +260,9 @@ T8, figures of the slope bench under the tone bench's names (minor)
 
 T9, evidence for the 25 s of a tone run (serious)
    One run of 23.29 s is thin evidence, and the same deck took 22.7 to 30.5 s on a machine loaded by other
-   runs. The run time is now the median of repeated runs on an otherwise idle machine, with its spread
-   (``doc/benches.rst``, Run time).
+   runs. ``study/bench_times.py`` now repeats a run and gives the median. On the idle machine the median was
+   28.7 s at tt and 26.9 s at ff_wcs, -40 C, 1.08 V (``doc/benches.rst``, Run time), so the budget is not
+   met, and R10 stays open.
 
 T12, the 10 MHz bins (not a fault)
    The 50 ns window holds 99.5 cycles of the lower tone, which the fit does not need. A fit over 100 to
