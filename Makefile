@@ -13,7 +13,8 @@ export OPENBLAS_NUM_THREADS := 1
 NETLIST := $(BUILD)/netlist/osi_lna.spice
 GDS := $(BUILD)/gds/osi_lna.gds
 BENCHES := $(BUILD)/benches
-BENCH_DECKS := $(addprefix $(BENCHES)/,$(addsuffix .sp,op ac drift sp tone slope))
+# flugmid.benches names the decks, so make follows them through one stamp
+BENCH_STAMP := $(BENCHES)/.written
 PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/blocks/*/*.py flugmid/blocks/*/*.j2)
 KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
 LAYOUT_SOURCES := layout/osi_lna.py layout/rows.py layout/draw.py
@@ -43,7 +44,7 @@ layout: $(GDS)
 
 ring: $(RING)
 
-benches: $(BENCH_DECKS)
+benches: $(BENCH_STAMP)
 
 tables: $(TABLES)
 
@@ -73,8 +74,9 @@ $(RING): $(GDS) layout/ring_check.py
 	@mv $@.tmp $@
 	@cat $@
 
-$(BENCH_DECKS) &: $(SPEC) $(wildcard benches/*.j2) flugmid/benches.py flugmid/spec.py $(INPUTS) | $(PYTHON_READY)
+$(BENCH_STAMP): $(SPEC) $(wildcard benches/*.j2) flugmid/benches.py flugmid/spec.py $(INPUTS) | $(PYTHON_READY)
 	$(PYTHON) -m flugmid benches --spec $(SPEC) --out $(BENCHES)
+	@touch $@
 
 # The tables take their lengths from the sizes file, so naming another one rebuilds them.
 $(GMID)/sizes.txt: FORCE
