@@ -1,15 +1,17 @@
 {% import "source.j2" as source with context -%}
-* {{ cell }} small-signal gain at mid-scale trim (code {{ trim_code }})
+* {{ cell }} small-signal gain at the calibrated trim code
 
 {{ source.supply() }}
 
-{{ source.trim() }}
+{{ source.trim(0, calibrated=true) }}
 {{ source.port("dc 0 ac 1") }}
 {{ source.balun() }}
 
 {{ source.dut() }}
 
 .control
+{{ source.calibrate() }}
+
 ac lin 551 0.5g 6g
 let gain = db(v(outp, outn) / v(inp, inn))
 meas ac gain_db find gain at=2g

@@ -1,37 +1,40 @@
 {% import "source.j2" as source with context -%}
-* {{ cell }} supply current drift from the test condition, trim code {{ trim_code }} held
+* {{ cell }} supply current drift from the test condition, the calibrated trim code held
 
 * The deck runs at the test condition ({{ test_temp }} C, {{ test_vdd }} V), and the control block moves supply and temperature.
 {{ source.supply() }}
 
-{{ source.trim() }}
+{{ source.trim(0, calibrated=true) }}
 {{ source.port() }}
 {{ source.balun() }}
 
 {{ source.dut() }}
 
 .control
-op
-let idd_test = -i(vdd)
+{{ source.calibrate() }}
 
-* hot, high supply
+op
+let idd = -i(vdd)
+set idd_test = $&idd
+
+* hot, high supply, the set bits at the high supply too
 option temp={{ temperatures[1] }}
 alter vdd dc={{ supply[1] }}
-{% for bit in source.set_bits().split() -%}
-alter vtrim{{ bit }} dc={{ supply[1] }}
+{% for bit in range(trim_bits) -%}
+let level = $trim_bit{{ bit }} * {{ supply[1] }}
+alter vtrim{{ bit }} dc=$&level
 {% endfor -%}
 op
-let idd_hot = -i(vdd)
+let idd = -i(vdd)
+set idd_hot = $&idd
 
 * cold, high supply
 option temp={{ temperatures[0] }}
 op
-let idd_cold = -i(vdd)
-
-* each op is a plot of its own: op1 the test condition, op2 hot, op3 cold
-let hot_factor = op2.idd_hot / op1.idd_test
-let cold_factor = idd_cold / op1.idd_test
-let idd_test_ma = op1.idd_test * 1e3
+let idd = -i(vdd)
+let hot_factor = $idd_hot / $idd_test
+let cold_factor = idd / $idd_test
+let idd_test_ma = $idd_test * 1e3
 print idd_test_ma hot_factor cold_factor
 .endc
 .end

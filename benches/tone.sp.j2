@@ -1,9 +1,9 @@
 {% import "source.j2" as source with context -%}
-* {{ cell }} two-tone intermodulation at {{ tone.levels_dbm | join(" and ") }} dBm a tone, trim code {{ trim_code }}
+* {{ cell }} two-tone intermodulation at {{ tone.levels_dbm | join(" and ") }} dBm a tone, at the calibrated trim code
 
 {{ source.supply() }}
 
-{{ source.trim() }}
+{{ source.trim(0, calibrated=true) }}
 * Two tones at the {{ source_ohm }} ohm port, each ramped up over {{ (tone.ramp_s * 1e9) | g }} ns, so that switching on
 * leaves no offset on the gate bias networks. vlevel holds the open-circuit peak of one tone.
 vlevel level 0 dc {{ tone.peak_v(tone.levels_dbm[0], source_ohm) }}
@@ -14,6 +14,8 @@ rsrc src port {{ source_ohm }}
 {{ source.dut() }}
 
 .control
+{{ source.calibrate() }}
+
 set wr_singlescale
 set wr_vecnames
 echo "f1_hz {{ tone.tones_hz[0] | g }}" > tone_plan.txt

@@ -62,6 +62,7 @@ DECKS = {
     "op": ("op.sp.j2", {}),
     "ac": ("ac.sp.j2", {}),
     "drift": ("drift.sp.j2", {}),
+    "trim": ("trim.sp.j2", {}),
     "sp": ("sp.sp.j2", {"sp": Sweep()}),
     "tone": ("tone.sp.j2", {"tone": TonePlan()}),
     # At 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and a
@@ -90,6 +91,8 @@ def context(block_spec):
         "trim_code": 2 ** (block_spec.trim_bits - 1),
         "test_vdd": f"{block_spec.test_vdd_v:g}",
         "test_temp": f"{block_spec.test_temp_c:g}",
+        "target_ua": f"{block_spec.replica_target_ua:g}",
+        "target_a": f"{block_spec.replica_target_ua * 1e-6:.6g}",
         "supply": [f"{value:g}" for value in block_spec.supply_v],
         "temperatures": [f"{value:g}" for value in block_spec.temperatures_c],
         "band": [value * 1e9 for value in block_spec.band_ghz],

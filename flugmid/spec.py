@@ -39,6 +39,7 @@ class Spec:
     supply_v: tuple
     test_vdd_v: float
     test_temp_c: float
+    replica_target_ua: float
     temperatures_c: tuple
     trim_bits: int
     corners: tuple
@@ -56,7 +57,7 @@ SCHEMA = {
     "band_ghz": "range",
     "load_ff": float,
     "supply_v": "range",
-    "test": {"vdd_v": float, "temp_c": float},
+    "test": {"vdd_v": float, "temp_c": float, "replica_target_ua": float},
     "temperatures_c": "list",
     "trim_bits": int,
 }
@@ -225,6 +226,8 @@ def load(path, root=None):
         problems.append(f"supply_v: {data['supply_v']!r} must lie above 0 V")
     if not supply[0] <= test["vdd_v"] <= supply[1]:
         problems.append(f"test.vdd_v: {test['vdd_v']!r} lies outside supply_v {list(supply)!r}")
+    if test["replica_target_ua"] <= 0:
+        problems.append(f"test.replica_target_ua: {test['replica_target_ua']!r} is not a current above 0 uA")
     if not min(temperatures) <= test["temp_c"] <= max(temperatures):
         problems.append(f"test.temp_c: {test['temp_c']!r} lies outside temperatures_c {list(temperatures)!r}")
     if problems:
@@ -253,6 +256,7 @@ def load(path, root=None):
         supply_v=supply,
         test_vdd_v=test["vdd_v"],
         test_temp_c=test["temp_c"],
+        replica_target_ua=test["replica_target_ua"],
         temperatures_c=temperatures,
         trim_bits=data["trim_bits"],
         corners=corners,

@@ -43,9 +43,45 @@ def test_trim_word(block_spec, code, levels):
     assert f"* trim word {code:04b}" in text
 
 
-def test_drift_alters_every_set_bit(block_spec):
-    text = benches.render("drift", block_spec)
-    assert lines_of(text, "alter vtrim") == ["alter vtrim3 dc=1.32"]
+CALIBRATED = ("op", "ac", "drift", "sp", "tone", "slope")
+
+
+@pytest.mark.parametrize("name", CALIBRATED)
+def test_every_bench_but_trim_calibrates_before_its_analysis(block_spec, name):
+    text = benches.render(name, block_spec)
+    control = text.partition(".control")[2]
+    search, _, analysis = control.partition("* the code held at the deck's own temperature and supply")
+    assert analysis, name
+    # four bit trials at the test condition against the spec's target, then the deck's own point restored
+    assert search.count("\nop\n") == (6 if name == "op" else 4), name
+    assert lines_of(search, "if i(virep) <") == ["if i(virep) < 2.88e-05"] * 4, name
+    assert lines_of(search, "option temp=") == ["option temp=27"]
+    assert "alter vdd dc=1.2" in search
+    assert lines_of(analysis, "option temp=")[0] == "option temp=$deck_temp"
+    assert lines_of(analysis, "alter vtrim")[:4] == [f"alter vtrim{bit} dc=$&level" for bit in range(4)]
+    assert "reset" not in control.split()
+
+
+def test_target_follows_the_spec(block_spec):
+    text = benches.render("op", dataclasses.replace(block_spec, replica_target_ua=31.25))
+    assert lines_of(text, "if i(virep) <") == ["if i(virep) < 3.125e-05"] * 4
+    assert "let bias_err_lsb = (replica_ua - 31.25) / step_ua" in text
+
+
+def test_drift_moves_the_held_bits_to_the_high_supply(block_spec):
+    text = benches.render("drift", block_spec).partition("* hot, high supply")[2]
+    assert lines_of(text, "let level") == [f"let level = $trim_bit{bit} * 1.32" for bit in range(4)]
+
+
+def test_trim_bench_steps_through_every_code(block_spec):
+    text = benches.render("trim", block_spec)
+    assert "* calibration" not in text.lower()
+    codes = text.partition(".control")[2].split("\nop\n")[:-1]
+    assert len(codes) == 16
+    for code, block in enumerate(codes):
+        levels = ["$deck_vdd" if code >> bit & 1 else "0" for bit in range(4)]
+        assert lines_of(block.rpartition("* code")[2], "alter vtrim") == [
+            f"alter vtrim{bit} dc={level}" for bit, level in enumerate(levels)], code
 
 
 def test_peak_of_a_tone():

@@ -26,6 +26,8 @@ SPEC_AND_SIZES = {
         f"{CASES}/spec_short_corners.yaml: corners: {CASES}/corners_short.yaml: corners.ff_wcs:"]),
     "spec_test_outside": (f"{CASES}/spec_test_outside.yaml", SIZES, [
         f"{CASES}/spec_test_outside.yaml: test.vdd_v: 1.325 lies outside supply_v [1.08, 1.32]"]),
+    "spec_target_zero": (f"{CASES}/spec_target_zero.yaml", SIZES, [
+        f"{CASES}/spec_target_zero.yaml: test.replica_target_ua: 0 is not a current above 0 uA"]),
     "spec_unknown_key": (f"{CASES}/spec_unknown_key.yaml", SIZES, [
         f"{CASES}/spec_unknown_key.yaml: trim_width: unknown key"]),
     "corners_short": (f"{CASES}/spec_short_corners.yaml", SIZES, [

@@ -17,6 +17,7 @@ supply_v: [1.08, 1.32]
 test:
   vdd_v: 1.2
   temp_c: 27
+  replica_target_ua: 28.8
 temperatures_c: [-40, 85]
 trim_bits: 4
 trim_width: 4
