@@ -19,6 +19,8 @@ PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/
 KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
 LAYOUT_SOURCES := layout/osi_lna.py layout/rows.py layout/draw.py
 RING := $(BUILD)/reports/ring.txt
+EXTRACTED := build/extracted/osi_lna.spice
+CALIBRATION := $(BUILD)/report/calibration.txt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 INPUTS := $(BUILD)/inputs.txt
 GMID := $(BUILD)/gmid
@@ -34,7 +36,7 @@ PYTHON_READY := $(VENV)/.stamp
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout ring benches tables wiring test venv clean FORCE
+.PHONY: all netlist layout ring benches tables extracted wiring calibration test venv clean FORCE
 
 all: netlist layout ring benches tables
 
@@ -89,19 +91,27 @@ $(TABLES) &: $(GMID_SOURCES) $(SIZES) $(GMID)/sizes.txt $(MOS_MODEL_FILES) | $(P
 
 # signoff extract writes build/extracted/ from the GDS that the sign-off file
 # names, whatever BUILD is set to.
-wiring: $(NETLIST) $(GDS) | $(PYTHON_READY)
+extracted: $(NETLIST) $(GDS)
 	signoff extract signoff/osi_lna.toml osi_lna
-	$(PYTHON) -m flugmid wiring --spec $(SPEC) --netlist build/extracted/osi_lna.spice --work $(BUILD)/wiring
 
-# Sign-off and the input wiring check run even after a failed unit test, so CI
-# shows all three. A failed build skips both, because they would only judge
-# stale or missing files.
+wiring: extracted | $(PYTHON_READY)
+	$(PYTHON) -m flugmid wiring --spec $(SPEC) --netlist $(EXTRACTED) --work $(BUILD)/wiring
+
+# the trim code of every corner at the test condition, on the R and C netlist
+calibration: extracted | $(PYTHON_READY)
+	$(PYTHON) -m flugmid calibrate --spec $(SPEC) --netlist $(EXTRACTED) --work $(BUILD)/calibrate \
+		--out $(CALIBRATION)
+
+# Sign-off, its run table, the input wiring check and the calibration table run even
+# after a failed unit test, so CI shows them all. A failed build skips them, because
+# they would only judge stale or missing files.
 test: $(PYTHON_READY) $(TABLES)
 	@status=0; \
 	FLUGMID_TABLES=$(GMID) $(PYTHON) -m pytest -q tests || status=1; \
 	if $(MAKE) --no-print-directory netlist layout ring benches; then \
 		signoff run signoff/osi_lna.toml || status=1; \
-		$(MAKE) --no-print-directory wiring || status=1; \
+		$(PYTHON) study/run_table.py build/signoff/osi_lna || status=1; \
+		$(MAKE) --no-print-directory wiring calibration || status=1; \
 		echo "figures of every row: build/signoff/osi_lna/spec/table.md"; \
 	else \
 		status=1; \

@@ -18,10 +18,11 @@ Bench source
 Macro       Lines
 ==========  ================================================================================
 supply      ``vdd`` from ``{vdd}``, and IREP tied to it through the ammeter ``virep``
-trim        one source a trim bit, the set bits at the supply (code 8, word 1000, for now)
+trim        one source a trim bit, the set bits at the supply
 port        the 50 ohm port: a source and its series resistor ``rsrc``
 balun       the off-chip centre-tapped balun, ideal controlled sources from the port to INP and INN
 dut         the ``osi_lna`` instance and the 20 fF load from each output to ground
+calibrate   the control lines of the calibration search, which every bench but trim runs first
 ==========  ================================================================================
 
 The balun turns the 50 ohm single-ended port into 100 ohm differential at the pins, with the centre tap on
@@ -33,13 +34,56 @@ bench's second port are the only ideal elements, and they are part of the bench,
 =======  ====================================  =======================================================
 Bench    Analysis                              Figures
 =======  ====================================  =======================================================
-op       ``.op``                               ``idd_ma``, ``replica_ua``, ``vout_v``
+op       ``.op`` after the calibration         ``idd_ma``, ``trim_code``, ``replica_ua``, ``bias_err_lsb``
 ac       ``.ac``, 0.5 to 6 GHz, 10 MHz steps   ``gain_db``, ``flat_db``, ``flat_wide_db``
 drift    three ``.op`` with the code held      ``hot_factor``, ``cold_factor``
+trim     ``.op`` at each of the 16 codes       ``dnl_lsb``, ``step_ua``, ``span``, ``replica_ua_0`` to ``_15``
 sp       ``.sp`` with noise, 0.5 to 6 GHz      ``s11_db``, ``nf_db``
 tone     two-tone ``.tran``, 70 ns             ``iip3_dbm``, ``iip2_dbm``, ``pin_dbm``
 slope    the tone run at two levels            ``im3_slope``, ``im2_slope``
 =======  ====================================  =======================================================
+
+Calibration
+-----------
+
+The chip is calibrated once, at wafer test, at 27 C and 1.2 V. The tester picks the smallest trim code
+whose replica current (the current into IREP) reaches the target of the spec, 28.8 uA, and the code is then
+held over the whole supply and temperature range. Every bench except trim does the same in its control block
+before its own analysis, so each row is judged at the code that the chip would carry. The ``calibrate``
+macro of the bench source holds these lines:
+
+#. It saves the deck's temperature (the control variable ``temp``, which the deck's ``.temp`` sets) and
+   supply (``@vdd[dc]``), then sets ``option temp=27`` and 1.2 V on ``vdd`` and on every trim source.
+#. It searches by successive approximation from code 15 down. Each bit, the most significant first, is
+   cleared and one operating point is run. The bit stays cleared if the replica current still reaches the
+   target, and is set again if not. Four operating points find the code, which is exact while the replica
+   current rises with the code. ``tests/test_trim.py`` holds the search equal to the full search over the
+   16 codes at the seven corners on the extracted netlist.
+#. It restores the deck's temperature and supply, and drives the set bits at the deck's supply.
+
+The trim sources are changed with ``alter``, which needs no ``reset``. A reset would restore the deck's
+temperature and supply and so calibrate again at every point, which would hide the drift of a chip that
+keeps its test-time code (R1 of ``doc/design_review.rst``).
+
+The op bench also runs codes 15 and 0, so that it can print the error of the calibration in LSB, with the
+LSB taken from the end points of the range, (I(15) - I(0))/15. ``bias_err_lsb`` is the replica current at
+the code found less the target, in those LSB, and the ``calibration`` row asks for 0 to 1 LSB. When no code
+reaches the target the code stays at 15 and the error is negative, and when code 0 lies more than one LSB
+above the target the error is above 1, so both fail the row. ``replica_ua`` is the replica current at the
+code found, at the test condition.
+
+The trim bench runs an operating point at each of the 16 codes at its own temperature and supply (the
+``trim_dnl`` row runs it at 27 C and 1.2 V). It prints the replica current at every code, the LSB from the
+end points (``step_ua``), the span I(15)/I(0) and ``dnl_lsb``, the largest step error, the greatest of
+abs((I(k) - I(k-1))/LSB - 1) over the 15 steps.
+
+``tests/test_calibration.py`` runs both benches on a stand-in whose replica current is 20 uA + 0.6 uA a code
+at 27 C and 1.2 V, rises by 1 % a kelvin and in proportion to the supply. Targets just below and just above
+code 7's 24.2 uA give codes 7 and 8, a target above code 15 leaves a negative error, and one below code 0
+gives code 0 with an error of 1.17 LSB. Run at 85 C and 1.32 V the op bench still finds code 7, where a
+search at that point would have found code 0, and its supply current is that of code 7 at 85 C and 1.32 V.
+With the weight of the top bit raised from 8 to 9, 8.56 and 8.55, the trim bench reads a step error of
+0.875, 0.5039 and 0.4952 LSB, the hand values.
 
 S-parameters and noise
 ----------------------
@@ -50,7 +94,7 @@ senses v(OUTP, OUTN) through a noiseless 50 ohm resistor (``noisy=0``). Each out
 ``s11_db`` is the largest S11 over the sweep points from 0.9 to 2.7 GHz.
 
 ngspice takes the port's noise temperature from the circuit temperature and prints ``NF`` in dB. The bench
-reads the circuit temperature from a B source of ``temper`` in an operating point before the sweep and refers
+takes the circuit temperature that the calibration saved and restored (the deck's ``.temp``) and refers
 the figure to a 290 K source with F = 1 + (F_sim - 1) T/290. At 85 C a matched 6 dB pad reads 6.00 dB in
 ngspice and 6.70 dB after the referral. The bench prints both (``nf_sim_db`` and ``nf_db``), and only
 ``nf_db`` is judged.

@@ -19,7 +19,6 @@ from flugmid.blocks.osi_lna import equations  # noqa: E402
 
 SPEC = Path("specs/osi_lna.yaml")
 CELL = "osi_lna"
-CODE = 8
 STEP_HZ = 10e6
 NOISE_HZ = 2e9
 REFERENCE_K = 290.0
@@ -117,21 +116,22 @@ def sweep(band_ghz):
     return low, high, round((high - low) / STEP_HZ) + 1
 
 
-def deck(netlist, block_spec, point):
-    if not 0 <= CODE < 2 ** block_spec.trim_bits:
-        raise EstimateError(f"trim code {CODE} does not fit in {block_spec.trim_bits} bits")
+def deck(netlist, block_spec, point, code=None):
+    """The deck at one point, at a fixed trim code or, with none given, at the code the benches' calibration finds."""
+    if code is not None and not 0 <= code < 2 ** block_spec.trim_bits:
+        raise EstimateError(f"trim code {code} does not fit in {block_spec.trim_bits} bits")
     low, high, count = sweep(block_spec.band_ghz)
     source = benches.source(block_spec)
     level = f"{point.vdd:g}"
     corner = point.corner
     lines = [
-        f"* {CELL} S11 and NF at {point.label}, trim code {CODE}",
+        f"* {CELL} S11 and NF at {point.label}, " + ("calibrated trim code" if code is None else f"trim code {code}"),
         *ngspice.models(corner.mos, corner.res, corner.cap),
         f".temp {point.temp:g}",
         f'.include "{netlist}"',
         "",
         source.supply(level),
-        source.trim(CODE, level),
+        source.trim(0, level, calibrated=True) if code is None else source.trim(code, level),
         source.port("dc 0 ac 1"),
         "* the balun's controlled sources add no noise",
         source.balun(),
@@ -139,6 +139,7 @@ def deck(netlist, block_spec, point):
         source.dut(),
         "",
         ".control",
+        *([source.calibrate(), ""] if code is None else []),
         "set wr_singlescale",
         "set wr_vecnames",
         f"ac lin {count} {low:g} {high:g}",
@@ -213,11 +214,11 @@ def noise_figure_db(output_noise, gain_sq, source_ohm, temp):
     return 10 * math.log10(referred)
 
 
-def simulate(netlist, block_spec, point, work):
+def simulate(netlist, block_spec, point, work, code=None):
     folder = Path(work, point.folder)
     # a sweep from an earlier run must not stand in for one that ngspice failed to write
     (folder / SWEEP).unlink(missing_ok=True)
-    figures = ngspice.run(deck(netlist, block_spec, point), folder, FIGURES)
+    figures = ngspice.run(deck(netlist, block_spec, point, code), folder, FIGURES)
     frequencies, zin = read_sweep(folder / SWEEP, block_spec.band_ghz)
     s11 = reflection_db(zin, block_spec.differential_ohm)
     index = worst_index(s11)
@@ -225,10 +226,10 @@ def simulate(netlist, block_spec, point, work):
     return Result(point, frequencies, s11, float(s11[index]), float(frequencies[index]), nf_db)
 
 
-def run_points(netlist, block_spec, work, jobs, report=None):
+def run_points(netlist, block_spec, work, jobs, report=None, code=None):
     """Every point's result in the order of points(), each reported as soon as it and those before it are done."""
     pool = ThreadPoolExecutor(jobs)
-    futures = [pool.submit(simulate, netlist, block_spec, point, work) for point in points(block_spec)]
+    futures = [pool.submit(simulate, netlist, block_spec, point, work, code) for point in points(block_spec)]
     results = []
     try:
         for future in futures:
@@ -262,6 +263,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=ROOT / "build/extracted/osi_lna.spice")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")
     parser.add_argument("--work", default=ROOT / "build/rf_estimate")
+    parser.add_argument("--code", type=int, help="a fixed trim code in place of the benches' calibration")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be 1 or more")

@@ -202,14 +202,14 @@ def test_broken_circuit_gives_no_figure(block_spec, tmp_path, name, case, messag
 AGREEMENT_DB = 0.01
 
 
+# Away from the test condition, so that both decks calibrate at 27 C and 1.2 V and then run hot at the low supply
 def test_schematic_against_the_rf_estimate(block_spec, netlist, tmp_path):
-    assert benches.context(block_spec)["trim_code"] == rf.CODE
     tt = next(corner for corner in block_spec.corners if corner.name == "tt")
     models = ngspice.models(tt.mos, tt.res, tt.cap)
 
-    deck = benches.standalone(benches.render("sp", block_spec), netlist, 27, VDD, models)
+    deck = benches.standalone(benches.render("sp", block_spec), netlist, 85, 1.08, models)
     figures = ngspice.run(deck, tmp_path / "sp", FIGURES["sp"])
-    estimate = rf.simulate(rf.read_netlist(netlist, rf.ports(block_spec)), block_spec, rf.Point(tt, 27, VDD),
+    estimate = rf.simulate(rf.read_netlist(netlist, rf.ports(block_spec)), block_spec, rf.Point(tt, 85, 1.08),
                            tmp_path / "estimate")
 
     assert figures["s11_db"] == pytest.approx(estimate.s11_db, abs=AGREEMENT_DB)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flugmid import spec
+from flugmid import benches, spec
 from flugmid.spec import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -251,24 +251,31 @@ def test_missing_netlist_refused(tmp_path, block_spec):
 
 
 @pytest.mark.parametrize("code, levels", [(8, ["0", "0", "0", "1.2"]), (15, ["1.2"] * 4), (0, ["0"] * 4)])
-def test_trim_levels_in_the_deck(monkeypatch, block_spec, code, levels):
-    monkeypatch.setattr(rf, "CODE", code)
+def test_trim_levels_in_the_deck(block_spec, code, levels):
     point = rf.Point(block_spec.corners[0], 27, 1.2)
-    lines = rf.deck(Path("/netlists/osi_lna.spice"), block_spec, point).splitlines()
+    lines = rf.deck(Path("/netlists/osi_lna.spice"), block_spec, point, code).splitlines()
     assert [line.split()[-1] for line in lines if line.startswith("vtrim")] == levels
+    assert "* the code held at the deck's own temperature and supply" not in lines
+
+
+def test_deck_calibrates_as_the_benches_do(block_spec):
+    point = rf.Point(block_spec.corners[0], 85, 1.08)
+    text = rf.deck(Path("/netlists/osi_lna.spice"), block_spec, point)
+    search = benches.source(block_spec).calibrate()
+    assert search in text
+    assert text.index(search) < text.index("ac lin")
 
 
 @pytest.mark.parametrize("code, bits", [(16, 4), (-1, 4), (8, 3)])
-def test_trim_code_past_the_bits(monkeypatch, block_spec, code, bits):
-    monkeypatch.setattr(rf, "CODE", code)
+def test_trim_code_past_the_bits(block_spec, code, bits):
     narrow = replace(block_spec, trim_bits=bits)
     with pytest.raises(EstimateError, match=f"does not fit in {bits} bits"):
-        rf.deck(Path("/netlists/osi_lna.spice"), narrow, rf.points(narrow)[0])
+        rf.deck(Path("/netlists/osi_lna.spice"), narrow, rf.points(narrow)[0], code)
 
 
 def test_deck_holds_the_bench(block_spec):
     point = rf.points(block_spec)[-1]
-    lines = rf.deck(Path("/netlists/osi_lna.spice"), block_spec, point).splitlines()
+    lines = rf.deck(Path("/netlists/osi_lna.spice"), block_spec, point, 8).splitlines()
     assert lines[0].startswith("* ")
     assert "vtrim3 trim3 0 1.32" in lines and "vtrim0 trim0 0 0" in lines
     assert "virep vdd irep 0" in lines

@@ -85,8 +85,9 @@ def test_ramp_keeps_the_switch_on_out_of_iip2(block_spec, tmp_path, case, least,
     assert switched["iip3_dbm"] == pytest.approx(ramped["iip3_dbm"], abs=0.1)
 
 
-# the test condition, and the worst point of the iip3 row in .ci/run at commit 92f7303
-@pytest.mark.parametrize("corner_name, temp, vdd", [("tt", 27, 1.2), ("ff", 85, 1.08)], ids=["tt", "ff_hot"])
+# the test condition, and the worst point of the iip3 row at the calibrated code (doc/benches.rst)
+@pytest.mark.parametrize("corner_name, temp, vdd", [("tt", 27, 1.2), ("ff_wcs", 85, 1.08)],
+                         ids=["tt", "ff_wcs_hot"])
 def test_bench_settings_against_a_long_run(block_spec, extracted, tmp_path, corner_name, temp, vdd):
     corner = next(corner for corner in block_spec.corners if corner.name == corner_name)
     models = ngspice.models(corner.mos, corner.res, corner.cap)
