@@ -2,7 +2,7 @@ Hand sizing of the OSI LNA
 ==========================
 
 The block is sized from a hand calculation for the first layout, with the trim word held at mid-scale
-(code 8). The sizes live in ``specs/osi_lna_sizes.yaml`` and both the netlist template and the layout script
+(code 8). The benches now calibrate every corner to one replica current (Calibration target below). The sizes live in ``specs/osi_lna_sizes.yaml`` and both the netlist template and the layout script
 read them. The bias network was resized afterwards from a mismatch study (``doc/bias_mismatch.rst``).
 
 Core
@@ -101,6 +101,40 @@ of 48. The reference, trim and diode branches each carry less than 1/40 of the M
 The replica (MR1, one 2 um finger, MR3, one 0.6 um finger, and a 32.525 um rppd of 24 times RL) is a 1/24
 copy of one output branch with the core's own fingers, so its drain follows OUTP
 (``doc/design_review.rst``, replica tracking).
+
+Calibration target
+------------------
+
+At wafer test the chip takes the smallest code whose replica current reaches the target, 28.8 uA
+(``test.replica_target_ua`` in ``specs/osi_lna.yaml``, read by the benches, ``flugmid calibrate`` and the
+tests). The trim bench on the R and C netlist at 27 C and 1.2 V gives the range of each corner, and the op
+bench the code that its search finds (``signoff run signoff/osi_lna.toml`` at commit df06c99):
+
+========  ==========  ==========  ========  ======  ==========  ============  ========
+Corner    code 0      code 15     LSB       span    code        replica       error
+========  ==========  ==========  ========  ======  ==========  ============  ========
+tt        23.67 uA    32.22 uA    0.570 uA  1.361   9           29.16 uA      0.63 LSB
+ss        22.36 uA    29.78 uA    0.494 uA  1.332   13          28.94 uA      0.27 LSB
+ff        26.04 uA    36.14 uA    0.674 uA  1.388   4           29.11 uA      0.46 LSB
+sf        21.80 uA    30.15 uA    0.557 uA  1.383   13          29.19 uA      0.70 LSB
+fs        25.91 uA    34.72 uA    0.587 uA  1.340   5           29.23 uA      0.73 LSB
+ss_bcs    26.81 uA    36.06 uA    0.617 uA  1.345   3           28.95 uA      0.25 LSB
+ff_wcs    21.56 uA    29.68 uA    0.541 uA  1.377   14          29.22 uA      0.78 LSB
+========  ==========  ==========  ========  ======  ==========  ============  ========
+
+The replica current grows less with each code as the code rises. The steps near code 0 are about 1.19 LSB
+and those near code 15 about 0.85 LSB, so the trim reads 0.19 to 0.20 LSB of step error at every corner. A
+sweep of the 16 codes on the schematic at tt, 27 C and 1.2 V (a deck written for the purpose at commit
+37e8f0a) places the bend. The currents of MPD and MR3 keep every step within 1.5 % of their mean step, while
+those of MR1 and M1 take 1.125 of theirs in the first step and 0.90 in the last, so the bend lies in the VBN
+branch (MPX into MND). The replica current is MR1's less MR3's, which makes its bend larger still (1.19 and
+0.85). With the LSB taken from the end points, a corner that lands
+on a large step just above the target can read more than 1 LSB of error. We chose the target for the
+largest margin at all seven corners together: 28.8 uA leaves every error at least 0.25 LSB from either end
+of the calibration row's 0 to 1 LSB. Half an LSB below the replica current at tt, code 8 (28.33 uA) would
+have put tt at code 8, but ss_bcs would have landed on code 3 with 1.06 LSB. The target sits 3 % below
+ff_wcs's code 15, so the corners alone leave little range for mismatch, which the resize of the replica and
+the trim must give.
 
 Current budget
 --------------

@@ -75,7 +75,13 @@ def test_op_current_counts_the_replica_once(block_spec, netlist, tmp_path):
     temp, vdd = min(block_spec.temperatures_c), block_spec.supply_v[1]
 
     op = ngspice.run(deck(benches.render("op", block_spec), corner, temp, vdd, netlist), tmp_path / "op",
-                     want=("idd_ma", "replica_ua"))
+                     want=("idd_ma", "replica_ua", "trim_code"))
+    # the branch deck holds the code that the op bench's calibration found
+    code = round(op["trim_code"])
+    levels = {f"vtrim{bit}": "{vdd}" if code >> bit & 1 else "0" for bit in range(block_spec.trim_bits)}
+    branch_text = re.sub(r"^(vtrim\d) (trim\d) 0 \S+$", lambda line: f"{line[1]} {line[2]} 0 {levels[line[1]]}",
+                         BRANCHES.read_text(), flags=re.M)
+    assert branch_text != BRANCHES.read_text() or code == 8
 
     text, ammeters = with_ammeters(netlist.read_text())
     assert sorted(set(ammeters.values())) == sorted(SUPPLY_PINS), ammeters
@@ -83,7 +89,7 @@ def test_op_current_counts_the_replica_once(block_spec, netlist, tmp_path):
     metered.write_text(text)
     total = " + ".join(f"i(v.xdut.{name})" for name in ammeters)
     control = f"let branches_ma = ({total}) * 1e3\nprint branches_ma\n.endc"
-    branch_deck = re.sub(r"^\.endc$", lambda _: control, deck(BRANCHES.read_text(), corner, temp, vdd, metered),
+    branch_deck = re.sub(r"^\.endc$", lambda _: control, deck(branch_text, corner, temp, vdd, metered),
                          count=1, flags=re.M | re.I)
     branches = ngspice.run(branch_deck, tmp_path / "branches", want=("branches_ma",))["branches_ma"]
 

@@ -1,4 +1,4 @@
-* osi_lna supply current as the sum of the currents into every VDD and IREP terminal (code 8)
+* osi_lna supply current as the sum of the currents into every VDD and IREP terminal, at code 8 unless the test sets another
 
 * IREP straight on the supply, inputs held at the balun's centre-tap potential
 vdd vdd 0 {vdd}
