@@ -5,7 +5,9 @@ import importlib
 import math
 import sys
 
-from flugmid import FlugmidError, benches, budget, buffer, gmid, netlist, sizes, spec, verify
+from pathlib import Path
+
+from flugmid import FlugmidError, benches, budget, buffer, gmid, netlist, sizes, spec, trim, verify
 from flugmid.blocks import load_block
 
 DEFAULT_SPEC = "specs/osi_lna.yaml"
@@ -85,6 +87,19 @@ def _parser():
     wires.add_argument("--work", default=DEFAULT_WIRING_WORK,
                         help=f"ngspice runs in WORK/CORNER, default {DEFAULT_WIRING_WORK}")
 
+    calibration = commands.add_parser(
+        "calibrate", help="trim code of every corner at the test condition, and the calibration table",
+        description="The trim bench at every corner at the test temperature and supply, on the extracted netlist"
+                    " unless told otherwise. For each corner the smallest trim code whose replica current reaches"
+                    " the spec's target is printed, then the table is written.")
+    calibration.add_argument("--spec", default=DEFAULT_SPEC, help=f"default {DEFAULT_SPEC}")
+    calibration.add_argument("--netlist", help=f"default {DEFAULT_EXTRACTED}")
+    calibration.add_argument("--schematic", action="store_true", help=f"use {DEFAULT_NETLIST} instead")
+    calibration.add_argument("--work", default=trim.DEFAULT_WORK,
+                             help=f"ngspice runs in WORK/CORNER, default {trim.DEFAULT_WORK}")
+    calibration.add_argument("--out", default=trim.DEFAULT_TABLE, help=f"default {trim.DEFAULT_TABLE}")
+    calibration.add_argument("--jobs", type=int, help="corners run side by side, default the usable cores")
+
     decks = commands.add_parser(
         "benches", help="write the testbench decks",
         description="Every deck of benches/ with the supply, trim word, balun and loads of the spec, as OUT/NAME.sp.")
@@ -136,6 +151,9 @@ def run(arguments):
         return
     if arguments.command == "wiring":
         return wiring(arguments)
+    if arguments.command == "calibrate":
+        calibrate(arguments)
+        return
     if arguments.command == "benches":
         for path in benches.build(spec.load(arguments.spec), arguments.out):
             print(f"{path}: written")
@@ -179,6 +197,27 @@ def wiring(arguments):
     for line in module.lines(results):
         print(line)
     return 0 if all(result.passed for result in results) else 1
+
+
+def calibrate(arguments):
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise FlugmidError(f"--jobs: {arguments.jobs} is not a whole number of 1 or more")
+    if arguments.schematic and arguments.netlist is not None:
+        raise FlugmidError("--schematic and --netlist: give one of the two")
+    if arguments.schematic:
+        path, hint = DEFAULT_NETLIST, "run make netlist"
+    elif arguments.netlist is None:
+        path, hint = DEFAULT_EXTRACTED, "run make netlist layout, then signoff extract signoff/osi_lna.toml osi_lna"
+    else:
+        path, hint = arguments.netlist, None
+    block_spec = spec.load(arguments.spec)
+    if not Path(path).is_file():
+        raise FlugmidError(f"{path}: no such netlist" + (f"; {hint}" if hint else ""))
+    results = trim.calibrate(block_spec, path, arguments.work, arguments.jobs)
+    for result in results:
+        print(trim.line(result))
+    trim.write_table(results, path, block_spec, arguments.out)
+    print(f"{arguments.out}: written")
 
 
 def predict(arguments, block_spec, block_sizes):
