@@ -33,7 +33,7 @@ def ladder(change=None):
     ("ascending", dict(enumerate(LADDER))),
     ("descending", dict(reversed(list(enumerate(LADDER))))),
     ("descending pairs", list(reversed(list(enumerate(LADDER))))),
-])
+], ids=["ascending", "descending", "descending_pairs"])
 def test_smallest_code_in_both_orders(order, currents):
     found = trim.solve("tt", currents, TARGET, BITS)
     assert found.code == 9, f"code {found.code} from the codes in {order} order, where 9 is the smallest code" \
