@@ -13,7 +13,7 @@ from flugmid import FlugmidError, benches, ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
-JOBS = min(3, len(os.sched_getaffinity(0)))
+JOBS = min(2, len(os.sched_getaffinity(0)))
 BITS = 4
 TARGET = 28.8
 
