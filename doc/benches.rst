@@ -221,27 +221,45 @@ garbled line and a missing file, each with a case just inside and just past its 
 Results
 -------
 
-``signoff run signoff/osi_lna.toml`` at commit 7a70971 judged the extracted netlist at code 8:
+``signoff run signoff/osi_lna.toml`` at commit df06c99 judged the extracted netlist with every bench
+calibrated. The column at code 8 is the run at commit 7a70971, before the calibration, on the same layout.
 
-=========  ===================  ============================  ===================  =============================
-Row        worst                point                         best                 limit
-=========  ===================  ============================  ===================  =============================
-s11        -11.075 dB           ff_wcs, 85 C, 1.08 V          -13.18 dB            -10 dB or less
-nf         4.115 dB             sf, 85 C, 1.08 V              2.692 dB             4.5 dB or less
-iip3       +2.634 dBm           ff, 85 C, 1.08 V              +5.085 dBm           -5 dBm or more
-iip2       +38.9 dBm            tt, sample 18                 +77.5 dBm            +25 dBm or more (stretch)
-nf_low     4.115 dB             sf, 85 C, 1.08 V                                   3 dB or less (stretch)
-=========  ===================  ============================  ===================  =============================
+==================  ===================  ==============================  ==============================
+Row                 worst, calibrated    point                           worst at code 8
+==================  ===================  ==============================  ==============================
+gain                16.194 dB            ss_bcs, 85 C, 1.08 V            16.485 dB (sf, 85 C, 1.08 V)
+flatness            1.314 dB             ss, -40 C, 1.08 V               1.344 dB (ss, -40 C, 1.08 V)
+s11                 -11.334 dB           fs, 85 C, 1.08 V                -11.075 dB (ff_wcs, 85 C)
+nf                  4.104 dB             ss_bcs, 85 C, 1.08 V            4.115 dB (sf, 85 C, 1.08 V)
+iip3                +2.309 dBm           ff_wcs, 85 C, 1.08 V            +2.634 dBm (ff, 85 C, 1.08 V)
+current             2.252 mA             ff_wcs, 85 C, 1.32 V            2.421 mA (ff, 85 C, 1.32 V)
+current_mismatch    2.715 mA             ff, 85 C, 1.32 V, sample 1      2.721 mA (ff, sample 31)
+trim_dnl            0.201 LSB            fs, 27 C, 1.2 V                 not run
+calibration         0.783 LSB            ff_wcs, 27 C, 1.2 V             not run
+gain_mismatch       15.76 dB             ss_bcs, 85 C, 1.08 V, s. 38     15.41 dB (ss, sample 35)
+s11_mismatch        -10.612 dB           ss, 85 C, 1.08 V, sample 35     -9.759 dB (ss, sample 35)
+nf_mismatch         4.288 dB             ff_wcs, 85 C, 1.08 V, s. 14     4.505 dB (ff_wcs, sample 14)
+iip2 (stretch)      +38.7 dBm            tt, sample 18                   +38.9 dBm (tt, sample 18)
+==================  ===================  ==============================  ==============================
 
-The worst S11 and NF equal the estimate of ``study/rf_estimate.py`` on the same layout (-11.08 dB and 4.12 dB
-at the same points, ``doc/hand_sizing.rst``), and the estimate finds the worst S11 at 0.9 GHz. ``.ci/run`` at
-commit 92f7303 gave the same figures for every row, and with the slope bench at 12.2 ps its slopes read 3.057
-and 2.004 dB/dB at tt, 27 C and 1.2 V, and 3.088 and 2.075 dB/dB at ff, 85 C and 1.08 V.
+The calibration brings the corners together. At 85 C and 1.08 V the gain spans 16.19 to 17.42 dB over the
+seven corners and NF 3.91 to 4.10 dB. The resistor corner now sets the gain, so ss_bcs, whose low-resistance
+loads are trimmed to the same replica current as every other corner, is the lowest (R12 of
+``doc/design_review.rst``). ``study/rf_estimate.py`` (S11 from the ``.ac`` input impedance, NF from
+``.noise``, with the same calibration) at commit 58c3936 read the same worst S11 and NF at the same points,
+-11.334 dB at 2.7 GHz and 4.104 dB. The calibration rows and the figures of the trim are in
+``doc/hand_sizing.rst`` (Calibration target), where every corner's code lies.
 
-The rows over mismatch run 40 samples at ss, ff, ss_bcs and ff_wcs, 85 C and 1.08 V. The samples are not
-calibrated yet and hold code 8, so they do not judge the chip as it leaves test. In that run S11 reached
--9.759 dB (ss, sample 35) and NF 4.505 dB (ff_wcs, sample 14). Both rows stay open until the calibration
-search is built.
+The rows over mismatch run 40 samples at ss, ff, ss_bcs and ff_wcs, 85 C and 1.08 V, and every sample
+calibrates from its own replica. They hold, but ``calibration_mismatch`` does not: 101 of its 280 samples
+(40 at each corner, 27 C and 1.2 V) leave the replica outside 0 to 1 LSB of the target, from -19.47 LSB
+(ss, sample 35, no code reaches the target) to +3.96 LSB (ss_bcs, code 0 already above it). The trim range
+is too narrow for the replica's mismatch, which the next resize must mend, so the row stays on
+``signoff/pending``.
+
+The worst IIP3 point moved from ff to ff_wcs with the calibration, so the slope rows at the worst point moved
+with it. At commit df06c99 they still ran at ff, 85 C and 1.08 V and read 3.087 and 2.141 dB/dB, and at the
+test condition 3.056 and 2.001 dB/dB.
 
 Planted faults
 --------------

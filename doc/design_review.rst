@@ -4,8 +4,9 @@ Design review cases
 The LNA is a differential common-gate stage with cross-coupled gates, biased from a constant-gm reference
 through a 4-bit trim mirror, with a 1/24 replica of one output branch that the calibration reads. Sign-off
 extracts the layout with R and C. The layout brings the inputs, outputs and supplies out on trunks of the
-top metals, so that the input wiring adds little resistance in series with the source. The benches
-(``doc/benches.rst``) still hold the trim code at 8, because the calibration search is not built yet.
+top metals, so that the input wiring adds little resistance in series with the source. Every bench
+(``doc/benches.rst``) first calibrates the trim at the test condition, as wafer test would, and then runs at
+its own point with that code held.
 
 Each case gives the fix that the design carries and the test or run that covers it, or the row of
 ``signoff/pending`` that waits for the part that will cover it. The ids follow the Design review of the
@@ -18,9 +19,20 @@ Architecture
 
 R1, in-deck calibration (serious)
    The calibration re-ran at each point's own temperature and supply, which hid the drift of a chip whose
-   code is set at test. The trim bits become voltage sources changed with ``alter``, the search runs at
-   27 C and 1.2 V, and the deck then restores its own point. This waits for ``flugmid:review:R1``. Until
-   then the benches hold code 8, so nothing is recalibrated.
+   code is set at test. The trim bits are voltage sources changed with ``alter``, the search runs at
+   27 C and 1.2 V, and the deck then restores its own temperature and supply (``doc/benches.rst``,
+   Calibration). The plan reads the deck's temperature from a B source of ``temper``, which needs an
+   operating point at the deck's own point first. The bench reads the control variable ``temp`` that the
+   deck's ``.temp`` sets, which costs no analysis, and a deck without ``.temp`` fails on it.
+   ``test_search_at_the_test_condition_then_held_hot_and_high`` in ``tests/test_calibration.py`` runs the
+   op bench at 85 C and 1.32 V on a stand-in whose replica current is known by hand: the code is that of
+   27 C and 1.2 V, where a search at 85 C would have found code 0, and the supply current is that of the
+   held code at 85 C and 1.32 V. ``test_extracted_design_holds_one_code_at_every_point`` runs the op bench
+   on the extracted netlist at the five points of ff and of sf and finds one code each. The plan's test
+   reads the code from sign-off's report.json, which holds only the figures of rows, so we read the run
+   logs instead. In ``signoff run signoff/osi_lna.toml`` at commit df06c99 every op run of a corner printed
+   the same code at all its points (tt 9, ss 13, ff 4, sf 13, fs 5, ss_bcs 3, ff_wcs 14), and each log shows
+   six operating points at 27 C before the last at the point's own temperature.
 
 R2, two-tone frequency plan (serious)
    Tones and products that fall between FFT bins make IIP3 read far too low. The tones sit at 1.99 and
@@ -54,7 +66,7 @@ R5, start-up of the reference (serious)
 
 R6, noise figure reference temperature (serious)
    ngspice's .sp refers NF to the circuit temperature. The sp bench converts with
-   F = 1 + (F_sim - 1) T/290, reading T from a B source of ``temper``. ``test_pad_noise_figure_at_85_c``
+   F = 1 + (F_sim - 1) T/290, with T the deck's temperature that the calibration saved and restored. ``test_pad_noise_figure_at_85_c``
    in ``tests/test_bench_known.py`` reads 6.704 dB on a matched 6 dB pad at 85 C (6.00 dB before the
    referral), and ``test_pad_noise_figure_at_27_c`` 6.112 dB.
 
@@ -86,7 +98,7 @@ R9, planted NF fault (serious)
 R10, CI time of the tone runs (minor)
    The two-tone runs dominate CI time. The tone run is 70 ns at a fixed maximum step of 24.4 ps, chosen by
    ``test_bench_settings_against_a_long_run`` in ``tests/test_tone_bench.py`` (within 0.1 dB of a 150 ns
-   run at 12.2 ps, at tt and at ff, 85 C, 1.08 V). One run took 23.3 s on one core, but five repeats an
+   run at 12.2 ps, at tt and at ff_wcs, 85 C, 1.08 V, the worst point at the calibrated code). One run took 23.3 s on one core, but five repeats an
    hour later took 28.0 to 30.5 s on the idle machine (``doc/benches.rst``, Run time), so the budget of
    25 s is not held with margin. This waits for ``flugmid:review:R10``.
 
@@ -126,9 +138,13 @@ M3, calibration over mismatch
    samples. The replica was one 1/48 finger (1/24 now) whose current is the NMOS current less the PMOS
    current, so its spread is wider than the whole trim range. The replica, its load, the bias diodes and the trim range are
    sized together for span and tracking (R11), and four locked rows judge the calibrated chip over
-   mismatch. This waits for ``osi_lna:spec:calibration_mismatch``, ``osi_lna:spec:s11_mismatch`` and
-   ``osi_lna:spec:nf_mismatch``. The ``gain_mismatch`` row already holds with the code held at 8, worst
-   15.41 dB at ss, 85 C, 1.08 V, sample 35 (``make test`` at commit 54f7cc1), so sign-off judges it now.
+   mismatch. Every sample now calibrates from its own replica. In ``signoff run signoff/osi_lna.toml`` at
+   commit df06c99 the gain, S11 and NF rows over mismatch held (worst 15.76 dB at ss_bcs, sample 38,
+   -10.61 dB at ss, sample 35, and 4.288 dB at ff_wcs, sample 14), but 101 of the 280 samples of
+   ``calibration_mismatch`` found no code that brings the replica within 0 to 1 LSB of its target (from
+   -19.47 LSB at ss, sample 35, to +3.96 LSB at ss_bcs). A sample that reaches no code keeps code 15 and
+   one whose code 0 already lies above the target keeps code 0, so the rows over mismatch pass for those
+   samples at a current that the trim does not set. This waits for ``osi_lna:spec:calibration_mismatch``.
 
 M4, wiring resistance
    Sign-off extracted capacitance only, while the specification asks for R and C. With resistance
@@ -153,7 +169,9 @@ M5, simulation cost
    benches with the tt models and the extracted netlists of commits 1596c73 (before) and 54f7cc1 (after).
    A whole ``signoff run`` took 29 minutes of processor time on the redrawn layout and 48 on the first
    one, and ``.ci/run`` took 17 minutes on two cores at commit 54f7cc1. A tone run takes 23 to 30 s on one
-   core (R10). The calibration search waits for ``flugmid:review:R1``.
+   core (R10). The calibration search is a successive approximation of four operating points (six in the
+   op bench, which also reads codes 15 and 0 for the LSB), and ``tests/test_trim.py`` holds its code equal
+   to the full search over the 16 codes at the seven corners on the extracted netlist.
 
 Calibration and extraction changes
 ----------------------------------
@@ -192,8 +210,8 @@ M6, tone reading
 
 M7, set-up cost of a run
    ngspice spends most of a second expanding the kit's device subcircuits before any analysis, and about
-   1500 runs pay it. The run times of the benches are in ``doc/benches.rst`` (Run time), and the
-   successive-approximation search of the calibration waits for ``flugmid:review:R1``.
+   1500 runs pay it. The run times of the benches are in ``doc/benches.rst`` (Run time), where
+   ``study/run_table.py`` gives the cost of each bench from sign-off's own run folders.
 
 R15, CI time of the runs still to come (serious)
    The spec stage must fit 50 minutes on two cores with every run of steps 4 to 6. The run times of each
@@ -241,9 +259,10 @@ T4, slopes that pass while an intercept is wrong (minor)
    its two points.
 
 T5, the worst point of the slope rows is written in the configuration (minor)
-   ``im3_slope_worst`` and ``im2_slope_worst`` name ff, 85 C, 1.08 V. A change that moves the worst point of
-   the iip3 row leaves them behind, and no check compares the two yet. This waits for
-   ``flugmid:review:T5``.
+   ``im3_slope_worst`` and ``im2_slope_worst`` named ff, 85 C, 1.08 V. The calibration moved the worst point
+   of the iip3 row to ff_wcs, 85 C, 1.08 V (+2.309 dBm in ``signoff run signoff/osi_lna.toml`` at commit
+   df06c99), and nothing noticed, as the case foresaw. The rows now name ff_wcs by hand, and no check
+   compares the two yet. This waits for ``flugmid:review:T5``.
 
 T6, temperature of the NF referral (not a fault)
    ``temper`` follows ``.temp`` and ``option temp``, and the pad read 5.3105, 6.1123 and 6.7039 dB at -40,

@@ -21,7 +21,7 @@ report names what was extracted, as wiring capacitance and a count of wire resis
 prints it, and `build/signoff/osi_lna/report.json` holds it).
 
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row for each open item,
-for example `osi_lna:spec:trim_dnl` for the trim row, which waits for the trim bench. `.ci/run` prints that list
+for example `osi_lna:spec:startup` for the start-up row, which waits for the start bench. `.ci/run` prints that list
 after `make test` and then repeats the verdict as its own last line.
 
 ## Commands
@@ -33,10 +33,20 @@ after `make test` and then repeats the verdict as its own last line.
     make benches # only the testbench decks in build/benches/, which sign-off runs (doc/benches.rst)
     make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup` (doc/gmid.rst)
     make wiring  # extract the layout and check the input wiring resistance (make test runs it after sign-off)
+    make calibration  # extract the layout and write the calibration table build/report/calibration.txt
     make venv    # only the project's venv in .venv
 
-Every target makes the venv on first use and refreshes it when `pyproject.toml` changes. `make test` ends by
-pointing at `build/signoff/osi_lna/spec/table.md`, which holds the worst figure and its point for every row.
+Every target makes the venv on first use and refreshes it when `pyproject.toml` changes. After sign-off,
+`make test` prints the run table of the spec stage (`study/run_table.py`, below), runs the wiring check and the
+calibration table, and ends by pointing at `build/signoff/osi_lna/spec/table.md`, which holds the worst figure
+and its point for every row.
+
+Every bench calibrates the trim first, as wafer test would: at 27 C and 1.2 V it takes the smallest code whose
+replica current (into IREP) reaches the target of the spec (`test.replica_target_ua`), then runs at its own
+point with that code (`doc/benches.rst`, Calibration). `flugmid calibrate` finds the same code from a sweep of
+all 16 codes at every corner, prints one line a corner (`tt code 9 target_ua 28.8 replica_ua 29.16`) and
+writes the table with the LSB and the error of each corner. It runs on the extracted netlist in
+`build/extracted/`, or on the schematic with `--schematic`.
 
 Three commands of the venv's `flugmid` (`.venv/bin/flugmid`) print the hand figures after `make`, run from the
 project's root:
@@ -60,8 +70,8 @@ Design notes are in `doc/`: the hand sizing (`doc/hand_sizing.rst`), the block, 
 (`doc/bias_mismatch.rst`), the layout (`doc/layout.rst`), the testbenches (`doc/benches.rst`) and the design
 review cases with the test or pending row of each (`doc/design_review.rst`). The mismatch study that sized the
 bias network is `study/mismatch.py`, which runs outside CI. `study/rf_estimate.py` estimates S11 and NF of an
-extracted netlist at every process corner, both temperatures and both supply ends (trim code 8) from `.ac` and
-`.noise`, a second simulation beside the sp bench:
+extracted netlist at every process corner, both temperatures and both supply ends from `.ac` and `.noise`, a
+second simulation beside the sp bench. It calibrates as the benches do, or holds the code given with `--code`:
 
     .venv/bin/python study/rf_estimate.py --netlist build/extracted/osi_lna.spice --jobs 2
 
@@ -69,3 +79,9 @@ extracted netlist at every process corner, both temperatures and both supply end
 the other on one core, and prints the wall time, ngspice's own time and the post script's time of each:
 
     .venv/bin/python study/bench_times.py --cpu 1
+
+`study/run_table.py` reads sign-off's own run folders after a run and prints, for each bench, the number of runs
+and their one-core seconds, then the sum beside the wall time of the spec stage, whose ratio is the overhead
+factor. Each run's time is that of its folder's files, from the deck to ngspice's log and the post script's log:
+
+    .venv/bin/python study/run_table.py build/signoff/osi_lna
