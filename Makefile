@@ -102,8 +102,8 @@ calibration: extracted | $(PYTHON_READY)
 	$(PYTHON) -m flugmid calibrate --spec $(SPEC) --netlist $(EXTRACTED) --work $(BUILD)/calibrate \
 		--out $(CALIBRATION)
 
-# Sign-off, its run table, the input wiring check and the calibration table run even
-# after a failed unit test, so CI shows them all. A failed build skips them, because
+# Sign-off, its run table, the check of the slope rows' point, the input wiring check and
+# the calibration table run even after a failed unit test, so CI shows them all. A failed build skips them, because
 # they would only judge stale or missing files.
 test: $(PYTHON_READY) $(TABLES)
 	@status=0; \
@@ -111,6 +111,7 @@ test: $(PYTHON_READY) $(TABLES)
 	if $(MAKE) --no-print-directory netlist layout ring benches; then \
 		signoff run signoff/osi_lna.toml || status=1; \
 		$(PYTHON) study/run_table.py build/signoff/osi_lna || status=1; \
+		$(PYTHON) study/slope_point.py || status=1; \
 		$(MAKE) --no-print-directory wiring calibration || status=1; \
 		echo "figures of every row: build/signoff/osi_lna/spec/table.md"; \
 	else \

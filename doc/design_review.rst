@@ -261,8 +261,11 @@ T4, slopes that pass while an intercept is wrong (minor)
 T5, the worst point of the slope rows is written in the configuration (minor)
    ``im3_slope_worst`` and ``im2_slope_worst`` named ff, 85 C, 1.08 V. The calibration moved the worst point
    of the iip3 row to ff_wcs, 85 C, 1.08 V (+2.309 dBm in ``signoff run signoff/osi_lna.toml`` at commit
-   df06c99), and nothing noticed, as the case foresaw. The rows now name ff_wcs by hand, and no check
-   compares the two yet. This waits for ``flugmid:review:T5``.
+   df06c99), and nothing noticed, as the case foresaw. The rows now name ff_wcs, and ``make test`` runs
+   ``study/slope_point.py`` after sign-off, which reads the iip3 row's values from sign-off's
+   ``spec/values.csv`` and fails unless both slope rows sit at its worst point. ``tests/test_slope_point.py``
+   holds it with the values in either order, a point 1e-4 dB from the worst, the same corner at another
+   temperature, and garbled or missing inputs.
 
 T6, temperature of the NF referral (not a fault)
    ``temper`` follows ``.temp`` and ``option temp``, and the pad read 5.3105, 6.1123 and 6.7039 dB at -40,

@@ -85,3 +85,6 @@ and their one-core seconds, then the sum beside the wall time of the spec stage,
 factor. Each run's time is that of its folder's files, from the deck to ngspice's log and the post script's log:
 
     .venv/bin/python study/run_table.py build/signoff/osi_lna
+
+`study/slope_point.py` then checks that the slope rows at the worst point (`im3_slope_worst` and
+`im2_slope_worst`) run where the iip3 row is worst in that run, and fails when a design change has moved it.
