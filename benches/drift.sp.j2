@@ -1,7 +1,6 @@
 {% import "source.j2" as source with context -%}
 * {{ cell }} supply current drift from the test condition, the calibrated trim code held
 
-* The deck runs at the test condition ({{ test_temp }} C, {{ test_vdd }} V), and the control block moves supply and temperature.
 {{ source.supply() }}
 
 {{ source.trim(0, calibrated=true) }}
@@ -13,6 +12,13 @@
 .control
 {{ source.calibrate() }}
 
+* the test condition, whatever point the deck runs at
+option temp={{ test_temp }}
+alter vdd dc={{ test_vdd }}
+{% for bit in range(trim_bits) -%}
+let level = $trim_bit{{ bit }} * {{ test_vdd }}
+alter vtrim{{ bit }} dc=$&level
+{% endfor -%}
 op
 let idd = -i(vdd)
 set idd_test = $&idd

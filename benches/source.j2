@@ -68,18 +68,18 @@ set replica_top = $&replica_top
 set replica_held = $&replica_top
 {% endif -%}
 {% for bit in range(trim_bits) | reverse %}
-* bit {{ bit }}: cleared if the replica still reaches the target without it
+* bit {{ bit }}: cleared only if the replica is seen to reach the target without it
 alter vtrim{{ bit }} dc=0
 op
-set trim_bit{{ bit }} = 0
-if i(virep) < {{ target_a }}
-  alter vtrim{{ bit }} dc={{ test_vdd }}
-  set trim_bit{{ bit }} = 1
+set trim_bit{{ bit }} = 1
+if i(virep) >= {{ target_a }}
+  set trim_bit{{ bit }} = 0
 {% if measure -%}
-else
   let replica_held = i(virep)
   set replica_held = $&replica_held
 {% endif -%}
+else
+  alter vtrim{{ bit }} dc={{ test_vdd }}
 end
 {% endfor -%}
 {% if measure %}

@@ -1,5 +1,5 @@
 {% import "source.j2" as source with context -%}
-* {{ cell }} replica current at each of the {{ 2 ** trim_bits }} trim codes, at the deck's own temperature and supply
+* {{ cell }} replica current at each of the {{ 2 ** trim_bits }} trim codes at the test condition
 
 {{ source.supply() }}
 
@@ -10,12 +10,13 @@
 {{ source.dut() }}
 
 .control
-let deck_vdd = @vdd[dc]
-set deck_vdd = $&deck_vdd
+* the test condition, whatever point the deck runs at
+option temp={{ test_temp }}
+alter vdd dc={{ test_vdd }}
 {% for code in range(2 ** trim_bits) %}
 * code {{ code }}
 {% for bit in range(trim_bits) -%}
-alter vtrim{{ bit }} dc={{ "$deck_vdd" if code // 2 ** bit % 2 else 0 }}
+alter vtrim{{ bit }} dc={{ test_vdd if code // 2 ** bit % 2 else 0 }}
 {% endfor -%}
 op
 let replica = i(virep)

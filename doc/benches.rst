@@ -55,8 +55,9 @@ macro of the bench source holds these lines:
 #. It saves the deck's temperature (the control variable ``temp``, which the deck's ``.temp`` sets) and
    supply (``@vdd[dc]``), then sets ``option temp=27`` and 1.2 V on ``vdd`` and on every trim source.
 #. It searches by successive approximation from code 15 down. Each bit, the most significant first, is
-   cleared and one operating point is run. The bit stays cleared if the replica current still reaches the
-   target, and is set again if not. Four operating points find the code, which is exact while the replica
+   cleared and one operating point is run. The bit stays cleared if the replica current is seen to reach
+   the target, and is set again otherwise, so an operating point that fails leaves the code high (and its
+   error voids the run anyway). Four operating points find the code, which is exact while the replica
    current rises with the code. ``tests/test_trim.py`` holds the search equal to the full search over the
    16 codes at the seven corners on the extracted netlist.
 #. It restores the deck's temperature and supply, and drives the set bits at the deck's supply.
@@ -72,8 +73,8 @@ reaches the target the code stays at 15 and the error is negative, and when code
 above the target the error is above 1, so both fail the row. ``replica_ua`` is the replica current at the
 code found, at the test condition.
 
-The trim bench runs an operating point at each of the 16 codes at its own temperature and supply (the
-``trim_dnl`` row runs it at 27 C and 1.2 V). It prints the replica current at every code, the LSB from the
+The trim bench sets the test condition itself, whatever point it runs at, and runs an operating point at
+each of the 16 codes. It prints the replica current at every code, the LSB from the
 end points (``step_ua``), the span I(15)/I(0) and ``dnl_lsb``, the largest step error, the greatest of
 abs((I(k) - I(k-1))/LSB - 1) over the 15 steps.
 

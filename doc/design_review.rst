@@ -291,3 +291,64 @@ T12, the 10 MHz bins (not a fault)
    200 ns, whole cycles, read +2.604 dBm at ff, as the 50 ns windows did.
 
 T3, T10 and T11 found the formulas, the CI budget on paper and the age of old run folders sound.
+
+Review of the calibration
+-------------------------
+
+One reviewer who had no part in the calibration got its requirements, the plan and the decks, and ran decks
+of its own on the extracted netlist at commit dfa09c7, among them the trim bench at the seven corners for
+seeds 1 to 40 (280 runs). The cases are numbered C1 to C10 in its order.
+
+C1, calibrated samples whose step is wider than the LSB (minor)
+   Of the 101 samples that fail ``calibration_mismatch`` in ``signoff run signoff/osi_lna.toml`` at commit
+   df06c99, 83 reach no code and 11 lie more than 1 LSB above the target already at code 0, which a wider
+   span mends. The other 7 sit at the right code, but the step that they land on is wider than the LSB
+   taken from the end points (1.08 to 1.32 LSB), because the replica's steps shrink from about 1.19 LSB at
+   code 0 to 0.85 LSB at code 15 (``doc/hand_sizing.rst``, Calibration target). A wider span leaves these.
+   The resize of the trim must bound every step that a sample can land on by one end-point LSB, which
+   means taking the bend out of the VBN branch. This waits for ``osi_lna:spec:calibration_mismatch``.
+
+C2, the drift and trim benches away from the test condition (minor)
+   Both took their reference from the deck's own point, which their rows pin to 27 C and 1.2 V, so
+   ``signoff sim ... drift --at vdd=1.32`` read 1.066 instead of the 1.191 at the test condition. Both decks
+   now set the test condition themselves after the calibration, whatever point they run at.
+   ``test_drift_holds_the_calibrated_code`` and ``test_trim_bench_at_the_test_condition`` in
+   ``tests/test_calibration.py`` run them at 85 C and 1.32 V on the stand-in and read the test condition's
+   figures.
+
+C3, the stated margin of the calibration (minor)
+   The notes gave every corner at least 0.25 LSB from either end of the calibration row, but ff_wcs lies at
+   0.783 LSB, 0.217 LSB from the upper end. ``doc/hand_sizing.rst`` and the spec now give 0.21 LSB.
+
+C4, cores of ``flugmid calibrate`` (not a fault)
+   The command runs as many corners side by side as there are usable cores, like ``flugmid predict`` and the
+   table builder, which is two on the CI machine. The reviewer's own limit was lower than the machine's,
+   and the default was kept.
+
+C5, the successive approximation against the full search (not a fault)
+   Over the 280 samples the search found the code of the full search every time. No step fell (steps of
+   0.647 to 1.378 LSB, largest step error 0.378 LSB at ss, seed 6), and each bit adds a mirror branch into
+   the VBP diode, so setting a bit cannot lower the current.
+
+C6, restore of the deck's point (not a fault)
+   op, ac, sp and drift printed one code at six points with and without mismatch, and ac, sp and tone with
+   the search replaced by the fixed code read the same figures to six digits at ss_bcs, 85 C, 1.08 V.
+
+C7, temperature of the NF referral (not a fault)
+   A matched 6 dB pad between two ports at 85 C read 6.000 dB in ngspice and 6.704 dB referred, with and
+   without the search's moves of the temperature.
+
+C8, a failed operating point in the search (not a fault)
+   When an operating point of the search fails, ``i(virep)`` is missing and the test took the branch that
+   clears the bit, so the search ran down to code 0. ngspice prints an error for the failed point, which
+   voids the run in sign-off and in ``flugmid.ngspice.run``. The test is now written the other way round,
+   so that a bit stays set unless the replica is seen to reach the target.
+
+C9, rounding in control variables (not a fault)
+   ngspice keeps six significant digits in a variable, 7e-5 LSB of the replica current. The decks now
+   write the target with ten digits, so a target with more than six could not differ between the decks
+   and the solver.
+
+C10, samples that reach no code (not a fault)
+   They keep code 15 in the ac, sp and tone benches and print no flag, so a mismatch row can pass on a
+   sample that the trim does not set. The ``flugmid:review:R12`` row of ``signoff/pending`` holds this.

@@ -54,7 +54,7 @@ def test_every_bench_but_trim_calibrates_before_its_analysis(block_spec, name):
     assert analysis, name
     # four bit trials at the test condition against the spec's target, then the deck's own point restored
     assert search.count("\nop\n") == (6 if name == "op" else 4), name
-    assert lines_of(search, "if i(virep) <") == ["if i(virep) < 2.88e-05"] * 4, name
+    assert lines_of(search, "if i(virep) >=") == ["if i(virep) >= 2.88e-05"] * 4, name
     assert lines_of(search, "option temp=") == ["option temp=27"]
     assert "alter vdd dc=1.2" in search
     assert lines_of(analysis, "option temp=")[0] == "option temp=$deck_temp"
@@ -62,10 +62,11 @@ def test_every_bench_but_trim_calibrates_before_its_analysis(block_spec, name):
     assert "reset" not in control.split()
 
 
-def test_target_follows_the_spec(block_spec):
-    text = benches.render("op", dataclasses.replace(block_spec, replica_target_ua=31.25))
-    assert lines_of(text, "if i(virep) <") == ["if i(virep) < 3.125e-05"] * 4
-    assert "let bias_err_lsb = (replica_ua - 31.25) / step_ua" in text
+@pytest.mark.parametrize("target, amps", [(31.25, "3.125e-05"), (28.81234, "2.881234e-05")])
+def test_target_follows_the_spec(block_spec, target, amps):
+    text = benches.render("op", dataclasses.replace(block_spec, replica_target_ua=target))
+    assert lines_of(text, "if i(virep) >=") == [f"if i(virep) >= {amps}"] * 4
+    assert f"let bias_err_lsb = (replica_ua - {target}) / step_ua" in text
 
 
 def test_drift_moves_the_held_bits_to_the_high_supply(block_spec):
@@ -79,7 +80,7 @@ def test_trim_bench_steps_through_every_code(block_spec):
     codes = text.partition(".control")[2].split("\nop\n")[:-1]
     assert len(codes) == 16
     for code, block in enumerate(codes):
-        levels = ["$deck_vdd" if code >> bit & 1 else "0" for bit in range(4)]
+        levels = ["1.2" if code >> bit & 1 else "0" for bit in range(4)]
         assert lines_of(block.rpartition("* code")[2], "alter vtrim") == [
             f"alter vtrim{bit} dc={level}" for bit, level in enumerate(levels)], code
 

@@ -58,8 +58,9 @@ def test_search_at_the_test_condition_then_held_hot_and_high(block_spec, tmp_pat
     assert figures["idd_ma"] == pytest.approx(expected_ma, rel=1e-6)
 
 
+# run hot at the high supply, the deck still takes its reference at the test condition
 def test_drift_holds_the_calibrated_code(block_spec, tmp_path):
-    figures = run(block_spec, tmp_path, "drift", target=24.1)
+    figures = run(block_spec, tmp_path, "drift", temp=85, vdd=1.32, target=24.1)
     test = 1.2 + replica_ua(7) * 1e-3
     hot = 1.32 * 1.58 + replica_ua(7, 85, 1.32) * 1e-3
     cold = 1.32 * 0.33 + replica_ua(7, -40, 1.32) * 1e-3
@@ -80,9 +81,9 @@ def test_trim_bench_step_error(block_spec, tmp_path, msb, dnl):
         assert figures[f"replica_ua_{code}"] == pytest.approx(replica_ua(code, msb=msb), abs=1e-6)
 
 
-def test_trim_bench_at_its_own_point(block_spec, tmp_path):
+def test_trim_bench_at_the_test_condition(block_spec, tmp_path):
     figures = run(block_spec, tmp_path, "trim", temp=85, vdd=1.32)
-    assert figures["replica_ua_9"] == pytest.approx(replica_ua(9, 85, 1.32), abs=1e-6)
+    assert figures["replica_ua_9"] == pytest.approx(replica_ua(9), abs=1e-6)
 
 
 # R1: a code found at the test condition, whatever the point the deck runs at
