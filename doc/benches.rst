@@ -125,6 +125,15 @@ two is printed. IIP2 follows formula (8) of the thesis (section 2.1.2.1), the lo
 and of IM2 in dB for each dB of input. Its rows ``im3_slope`` and ``im2_slope`` (3 and 2 dB/dB, within
 0.2) run at the test condition and at the worst point of the iip3 row, because each level is a whole run.
 
+The IM2 slopes are judged on the first two mismatch samples. Without mismatch the extracted layout's IM2 at
+-35 dBm lies about 100 dB below the tones, near the floor of the fit, and the slope at ff_wcs, 85 C and
+1.08 V read 1.603 dB/dB in ``signoff run signoff/osi_lna.toml`` at commit a910bd6 (IIP2 71 dBm there). The
+iip2 row itself is judged over mismatch samples, and samples 1 and 2 read IIP2 of 45 and 43 dBm at tt, near
+its worst sample's 38.7 dBm. ``signoff sim signoff/osi_lna.toml slope --samples 2`` at commit 44ab224 read
+IM2 slopes of 2.088 dB/dB at the test condition and 2.150 and 2.167 dB/dB at ff_wcs, 85 C and 1.08 V. The
+nominal case stays in as the stretch row ``im2_slope_nominal`` and as ``flugmid:miss:im2_slope_nominal`` in
+``signoff/pending``.
+
 Settings
 ~~~~~~~~
 
@@ -254,9 +263,10 @@ loads are trimmed to the same replica current as every other corner, is the lowe
 The rows over mismatch run 40 samples at ss, ff, ss_bcs and ff_wcs, 85 C and 1.08 V, and every sample
 calibrates from its own replica. They hold, but ``calibration_mismatch`` does not: 101 of its 280 samples
 (40 at each corner, 27 C and 1.2 V) leave the replica outside 0 to 1 LSB of the target, from -19.47 LSB
-(ss, sample 35, no code reaches the target) to +3.96 LSB (ss_bcs, code 0 already above it). The trim range
-is too narrow for the replica's mismatch, which the next resize must mend, so the row stays on
-``signoff/pending``.
+(ss, sample 35, no code reaches the target) to +3.96 LSB (ss_bcs, code 0 already above it). 83 reach no
+code and 11 lie above the target at code 0, so the trim range is too narrow for the replica's mismatch. The
+other 7 land on a step wider than the LSB from the end points (C1 of ``doc/design_review.rst``). The next
+resize must mend both, so the row stays on ``signoff/pending``.
 
 The worst IIP3 point moved from ff to ff_wcs with the calibration, so the slope rows at the worst point moved
 with it. At commit df06c99 they still ran at ff, 85 C and 1.08 V and read 3.087 and 2.141 dB/dB, and at the
@@ -265,22 +275,26 @@ test condition 3.056 and 2.001 dB/dB.
 Planted faults
 --------------
 
-Three faults of ``signoff/osi_lna.toml`` must fail rows of these benches. Each is a patch in
-``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds and extracts the copy.
+Five faults of ``signoff/osi_lna.toml`` must fail rows of these benches, and one must fail the solver's own
+test. Each is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds
+(and for the layout faults extracts) the copy.
 
-====================  ========================================  =========  ===================================
-Fault                 Patch                                     Must fail  Worst figure of the faulty copy
-====================  ========================================  =========  ===================================
-input_pair_halved     M1 and M2 at 24 um in 12 fingers          s11        -7.03 dB, ss, 85 C, 1.08 V
-cross_cap_open_gain   C1's top plate cut from INN in layout     gain       12.65 dB, sf, 85 C, 1.08 V
-cross_cap_open_nf     the same                                  nf         5.29 dB, sf, 85 C, 1.08 V
-====================  ========================================  =========  ===================================
+====================  ==========================================  ============  ===================================
+Fault                 Patch                                       Must fail     Worst figure of the faulty copy
+====================  ==========================================  ============  ===================================
+input_pair_halved     M1 and M2 at 24 um in 12 fingers            s11           -7.41 dB, ss_bcs, 85 C, 1.08 V
+cross_cap_open_gain   C1's top plate cut from INN in layout       gain          12.36 dB, ss_bcs, 85 C, 1.08 V
+cross_cap_open_nf     the same                                    nf            5.32 dB, ss_bcs, 85 C, 1.08 V
+trim_bit_shorted      MW2's source and drain strapped in Metal1   trim_dnl      5.785 LSB, sf, 27 C, 1.2 V
+trim_largest_code     the solver takes the largest passing code   its test      ``tests/test_trim.py`` fails
+====================  ==========================================  ============  ===================================
 
-The figures come from ``signoff run signoff/osi_lna.toml --only faults`` at commit 3c1e46f, where all
-three were caught, and ``.ci/run`` at commit 92f7303 caught them with the same figures. Halving the input pair fails S11 at 26 of the 28 points. The opened capacitor fails the
-gain at every point but NF only at the 14 points at 85 C, so the NF fault has a margin of 0.79 dB at its worst
-point and 0.27 dB at its closest (fs, 85 C, 1.32 V). A design change that lowers NF by a few tenths of a dB
-could make that fault escape, which the faults check of sign-off would then report.
+The figures come from ``signoff run signoff/osi_lna.toml`` at commit a910bd6, with every bench calibrated.
+Halving the input pair fails S11 at all 28 points. The opened capacitor fails the gain at every point but NF
+only at the 14 points at 85 C, and 5.32 dB is 0.82 dB above the limit. With bit 2 strapped on, codes 0 to 3
+read the currents of codes 4 to 7, so the current falls from code 3 to code 4 and the largest step error
+reads 5.78 LSB at every corner. The largest-code solver returns code 15 on every rising table, so
+``test_smallest_code_in_both_orders`` fails with codes given in either order.
 
 Run time
 --------

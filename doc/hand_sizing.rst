@@ -130,8 +130,8 @@ those of MR1 and M1 take 1.125 of theirs in the first step and 0.90 in the last,
 branch (MPX into MND). The replica current is MR1's less MR3's, which makes its bend larger still (1.19 and
 0.85). With the LSB taken from the end points, a corner that lands
 on a large step just above the target can read more than 1 LSB of error. We chose the target for the
-largest margin at all seven corners together: 28.8 uA leaves every error at least 0.25 LSB from either end
-of the calibration row's 0 to 1 LSB. Half an LSB below the replica current at tt, code 8 (28.33 uA) would
+largest margin at all seven corners together: 28.8 uA leaves every error at least 0.21 LSB from either end
+of the calibration row's 0 to 1 LSB (ss_bcs at 0.25 LSB, ff_wcs at 0.78 LSB). Half an LSB below the replica current at tt, code 8 (28.33 uA) would
 have put tt at code 8, but ss_bcs would have landed on code 3 with 1.06 LSB. The target sits 3 % below
 ff_wcs's code 15, so the corners alone leave little range for mismatch, which the resize of the replica and
 the trim must give.

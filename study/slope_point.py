@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/osi_lna.toml")
 VALUES = Path("build/signoff/osi_lna/spec/values.csv")
 ROW = "iip3"
-SLOPE_ROWS = ("im3_slope_worst", "im2_slope_worst")
+SLOPE_ROWS = ("im3_slope_worst", "im2_slope_worst", "im2_slope_nominal")
 
 # "ff_wcs temp=85 vdd=1.08", as sign-off writes a point of a row
 WHERE = re.compile(r"(?P<corner>\w+)((?: \w+=[-+.\w]+)*)")

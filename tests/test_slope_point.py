@@ -30,6 +30,16 @@ name = "im2_slope_worst"
 figure = "slope.im2_slope"
 min = 1.8
 max = 2.2
+samples = 2
+corners = ["{corner}"]
+at = {{temp = {temp}, vdd = 1.08}}
+
+[[spec]]
+name = "im2_slope_nominal"
+figure = "slope.im2_slope"
+min = 1.8
+max = 2.2
+stretch = true
 corners = ["{corner}"]
 at = {{temp = {temp}, vdd = 1.08}}
 """
