@@ -89,11 +89,11 @@ R8, equations and coupling capacitors (serious)
 R9, planted NF fault (serious)
    An opened coupling capacitor raises NF only a little, so its fault may not be caught. The faults
    ``cross_cap_open_gain`` and ``cross_cap_open_nf`` of ``signoff/osi_lna.toml`` open C1 in the layout
-   script, and sign-off judges the gain and NF rows on the extracted copy. Both catch (``signoff run
-   signoff/osi_lna.toml --only faults`` at commit 3c1e46f): the gain falls to 12.65 dB and NF rises to
-   5.29 dB at sf, 85 C, 1.08 V, 0.79 dB above the limit. Only the 14 points at 85 C fail NF, the closest
-   0.27 dB above it (fs, 1.32 V), and the worst point at -40 C reads 4.09 dB. The design was not changed for
-   the fault.
+   script, and sign-off judges the gain and NF rows on the extracted copy. Both catch. At code 8
+   (``signoff run signoff/osi_lna.toml --only faults`` at commit 3c1e46f) the gain fell to 12.65 dB and NF
+   rose to 5.29 dB at sf, 85 C, 1.08 V. With the calibration (``signoff run signoff/osi_lna.toml`` at commit
+   a910bd6) the gain falls to 12.36 dB and NF rises to 5.32 dB at ss_bcs, 85 C, 1.08 V, 0.82 dB above the
+   limit. Only the 14 points at 85 C fail NF. The design was not changed for the fault.
 
 R10, CI time of the tone runs (minor)
    The two-tone runs dominate CI time. The tone run is 70 ns at a fixed maximum step of 24.4 ps, chosen by
