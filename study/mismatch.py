@@ -41,7 +41,11 @@ BRANCHES = {"mn1": "sg13_lv_nmos", "mn2": "sg13_lv_nmos", "mpd": "sg13_lv_pmos",
 
 # Every line that opens with a letter is a device, and SPICE reads X and x alike.
 DEVICE = re.compile(r"^([A-Za-z])(\S*)", re.M)
-WORKERS = 4
+WORKERS = 3
+
+# The replica is 1/24 of an output branch today.
+BASE_SCALE = 24
+BIAS = ("reference", "trim", "pmos_mirror", "vbn_diode", "replica")
 
 
 class StudyError(RuntimeError):
@@ -112,7 +116,9 @@ def deck(netlist, corner, temp, vdd, seed, codes):
             f"let m1_ua_c{code} = -i(vsensp) * 1e6",  # M1's source current leaves INP through vsensp
             f"let m3_ua_c{code} = @n.xdut.xm3.nsg13_lv_pmos[ids] * 1e6",
             f"let replica_ua_c{code} = i(virep) * 1e6",
-            f"print idd_ma_c{code} m1_ua_c{code} m3_ua_c{code} replica_ua_c{code}",
+            f"let outp_v_c{code} = v(outp)",
+            f"let outr_v_c{code} = v(xdut.outr)",
+            f"print idd_ma_c{code} m1_ua_c{code} m3_ua_c{code} replica_ua_c{code} outp_v_c{code} outr_v_c{code}",
         ]
         for device, model in BRANCHES.items():
             lines += [f"let {device}_ua_c{code} = abs(@n.xdut.x{device}.n{model}[ids]) * 1e6",
@@ -131,7 +137,7 @@ def simulate(jobs):
 
 
 def wanted(codes):
-    names = ["idd_ma", "m1_ua", "m3_ua", "replica_ua"] + [f"{device}_ua" for device in BRANCHES]
+    names = ["idd_ma", "m1_ua", "m3_ua", "replica_ua", "outp_v", "outr_v"] + [f"{device}_ua" for device in BRANCHES]
     return [f"{name}_c{code}" for code in codes for name in names]
 
 
@@ -154,18 +160,46 @@ def spread(values):
     return statistics.stdev(values) / mean
 
 
+def shares(row, total):
+    """Each spread of a row as a share of the variance of the matching spread with all mismatch on."""
+    row, total = list(row), list(total)
+    values = row + total
+    if not row or len(row) != len(total) or not all(math.isfinite(value) and value >= 0 for value in values):
+        raise StudyError(f"shares need two equal lists of finite spreads, not {row} and {total}")
+    if not all(value > 0 for value in total):
+        raise StudyError(f"a share of a total spread of zero: {total}")
+    return [(value / whole) ** 2 for value, whole in zip(row, total)]
+
+
+def target_ua(denominator=BASE_SCALE):
+    """The spec's replica target, scaled to a replica of 1/denominator of a branch."""
+    copies(denominator)
+    return SPEC.replica_target_ua * BASE_SCALE / denominator
+
+
+def copies(denominator):
+    if isinstance(denominator, bool) or not isinstance(denominator, int) or denominator < 1 \
+            or BASE_SCALE % denominator:
+        raise StudyError(f"a replica of 1/{denominator} is not a whole number of 1/{BASE_SCALE} replicas")
+    return BASE_SCALE // denominator
+
+
 # group study
 
-def groups(arguments):
-    netlist = subckt(arguments.netlist)
+def configurations(arguments):
     every = [name for names in GROUPS.values() for name in names]
     chosen = dict(GROUPS)
     if arguments.devices:
         chosen = {name: [name] for name in arguments.devices}
-    configurations = {"all": every, "none": [], **chosen}
+    return {"all": every, "none": [], **chosen}
+
+
+def groups(arguments):
+    netlist = subckt(arguments.netlist)
+    chosen = configurations(arguments)
     seeds = range(1, arguments.samples + 1)
     jobs, keys = [], []
-    for configuration, enabled in configurations.items():
+    for configuration, enabled in chosen.items():
         text = study_netlist(netlist, set(enabled))
         for seed in seeds if enabled else [1]:
             folder = Path(arguments.out, "groups", configuration, f"seed_{seed}")
@@ -187,10 +221,10 @@ def groups(arguments):
         ratio = [core / copy for core, copy in zip(m1, replica)]
         table[configuration] = [spread(m1), spread(replica), spread(ratio)]
     for configuration, row in table.items():
-        shares = [(value / total) ** 2 for value, total in zip(row, table["all"])]
-        cells = " ".join(f"{100 * value:9.2f} {share:6.2f}" for value, share in zip(row, shares))
+        cells = " ".join(f"{100 * value:9.2f} {share:6.2f}" for value, share in zip(row, shares(row, table["all"])))
         print(f"{configuration:12s} {cells}")
-    sums = [sum((table[group][index] / table["all"][index]) ** 2 for group in chosen) for index in range(3)]
+    sums = [sum((table[group][index] / table["all"][index]) ** 2 for group in list(chosen)[2:])
+            for index in range(3)]
     print("sum of the group shares (variance): " + " ".join(f"{value:.2f}" for value in sums))
 
 
@@ -203,8 +237,8 @@ def trim(arguments):
     jobs = [(Path(arguments.out, "trim", corner), deck(netlist, corner, 27, 1.2, 0, codes), wanted(codes))
             for corner in CORNERS]
     results = dict(zip(CORNERS, simulate(jobs)))
-    target = results["tt"]["replica_ua_c8"]
-    print(f"target replica current (tt, 27 C, 1.2 V, code 8): {target:.3f} uA")
+    target = target_ua()
+    print(f"target replica current (test.replica_target_ua): {target:.3f} uA")
     print(f"{'corner':8s} {'code 0':>8s} {'code 15':>8s} {'LSB':>6s} {'code':>4s} {'replica':>8s}"
           f" {'supply mA':>9s} {'M1 uA':>8s} {'load/replica, code 8':>21s}")
     failed, ratios = [], []
@@ -248,8 +282,8 @@ def crossing(replica, target):
 def calibrated(arguments):
     netlist = subckt(arguments.netlist)
     codes = list(range(16))
-    target = simulate([(Path(arguments.out, "calibrated", "nominal"),
-                        deck(netlist, "tt", 27, 1.2, 0, [8]), wanted([8]))])[0]["replica_ua_c8"]
+    target = target_ua()
+    simulate([(Path(arguments.out, "calibrated", "nominal"), deck(netlist, "tt", 27, 1.2, 0, [8]), wanted([8]))])
     seeds = range(1, arguments.samples + 1)
     jobs = [(Path(arguments.out, "calibrated", f"seed_{seed}"), deck(netlist, "tt", 27, 1.2, seed, codes),
              wanted(codes)) for seed in seeds]
@@ -282,6 +316,210 @@ def calibrated(arguments):
 def figures_nominal(arguments, netlist):
     folder = Path(arguments.out, "calibrated", "nominal")
     return ngspice.parse((folder / "run.log").read_text())["m1_ua_c8"]
+
+
+# calibration as the benches do it, sample by sample
+
+def calibration_code(replica, target):
+    """The smallest trim code whose replica current reaches the target, or None."""
+    if len(replica) != 16 or not all(math.isfinite(value) for value in [*replica, target]):
+        raise StudyError(f"a code needs 16 finite replica currents and a finite target, not {replica} and {target}")
+    return next((code for code in range(16) if replica[code] >= target), None)
+
+
+class Calibration:
+    """Calibrated M1 current, replica current at code 8 and the misses over a set of samples."""
+
+    def __init__(self, samples, target):
+        if not samples:
+            raise StudyError("no samples to calibrate")
+        self.m1, self.replica, self.codes, self.missed, self.high = [], [], {}, [], []
+        for seed, figures in samples.items():
+            replica = [figures[f"replica_ua_c{code}"] for code in range(16)]
+            self.replica.append(figures["replica_ua_c8"])
+            code = calibration_code(replica, target)
+            if replica[0] > target:
+                self.high.append(seed)
+            if code is None:
+                self.missed.append(seed)
+                continue
+            self.codes[seed] = code
+            self.m1.append(figures[f"m1_ua_c{code}"])
+
+    def spreads(self, name):
+        if len(self.m1) < 2:
+            raise StudyError(f"{name}: fewer than two samples reach the target")
+        return [spread(self.m1), spread(self.replica)]
+
+    def span(self):
+        """The calibrated M1 range about its mean, in percent."""
+        mean = statistics.fmean(self.m1)
+        return 100 * (min(self.m1) / mean - 1), 100 * (max(self.m1) / mean - 1)
+
+
+def calibrated_groups(arguments):
+    netlist = subckt(arguments.netlist)
+    corner, temp, vdd = arguments.corner, SPEC.test_temp_c, SPEC.test_vdd_v
+    codes = list(range(16))
+    target = target_ua()
+    seeds = range(1, arguments.samples + 1)
+    chosen = configurations(arguments)
+    jobs, keys = [], []
+    for configuration, enabled in chosen.items():
+        text = study_netlist(netlist, set(enabled))
+        for seed in seeds if enabled else [1]:
+            folder = Path(arguments.out, "calibrated_groups", corner, configuration, f"seed_{seed}")
+            jobs.append((folder, deck(text, corner, temp, vdd, seed, codes), wanted(codes)))
+            keys.append((configuration, seed))
+    results = {}
+    for (configuration, seed), figures in zip(keys, simulate(jobs)):
+        results.setdefault(configuration, {})[seed] = figures
+
+    nominal = results.pop("none")[1]
+    code = calibration_code([nominal[f"replica_ua_c{code}"] for code in codes], target)
+    reached = f"code {code}, M1 {nominal[f'm1_ua_c{code}']:.1f} uA" if code is not None else "no code"
+    print(f"calibrated at {corner}, {temp:g} C, {vdd:g} V to {target:.3f} uA over {len(seeds)} seeds;"
+          f" mismatch off: {reached}, replica {nominal['replica_ua_c8']:.3f} uA at code 8")
+    print(f"{'group':12s} {'M1 cal s/m %':>12s} {'share':>6s} {'repl c8 s/m %':>13s} {'share':>6s}"
+          f" {'M1 cal range %':>16s} {'no code':>7s} {'high at 0':>9s}")
+    table = {configuration: Calibration(samples, target) for configuration, samples in results.items()}
+    rows = {configuration: outcome.spreads(configuration) for configuration, outcome in table.items()}
+    for configuration, outcome in table.items():
+        row = rows[configuration]
+        cells = " ".join(f"{100 * value:{width}.2f} {share:6.2f}"
+                         for value, share, width in zip(row, shares(row, rows["all"]), (12, 13)))
+        low, high = outcome.span()
+        print(f"{configuration:12s} {cells} {low:+7.1f} {high:+7.1f} {len(outcome.missed):7d} {len(outcome.high):9d}")
+    sums = [sum(shares(rows[group], rows["all"])[index] for group in list(chosen)[2:]) for index in range(2)]
+    print("sum of the group shares (variance): " + " ".join(f"{value:.2f}" for value in sums))
+    missed = table["all"].missed
+    print(f"all mismatch on: {len(missed)} of {len(seeds)} samples reach no code"
+          f" ({', '.join(f'seed {seed}' for seed in missed) or 'none'}), left out of the calibrated spread")
+
+
+# study netlists with another replica
+
+def device_line(netlist, name):
+    """The one instance line of a device and its parameters, in the netlist's own spelling."""
+    lines = [line for line in netlist.splitlines() if DEVICE.match(line) and line.split()[0].upper() == "X" + name]
+    if len(lines) != 1:
+        raise StudyError(f"{len(lines)} instances of X{name} in the netlist, not one")
+    return lines[0], dict(re.findall(r"\b(w|l|ng)=(\S+)", lines[0]))
+
+
+def microns(text, name):
+    match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)u", text or "")
+    if not match or float(match[1]) <= 0:
+        raise StudyError(f"X{name}: {text!r} is not a size in um")
+    return float(match[1])
+
+
+def resized(line, parameter, value):
+    return re.sub(rf"\b{parameter}=\S+", f"{parameter}={value}", line)
+
+
+def repeated(line, count):
+    """The line and count - 1 copies named X<name>_2 on, so that X<name> keeps its probes."""
+    name, rest = line.split(maxsplit=1)
+    return [line] + [f"{name}_{index} {rest}" for index in range(2, count + 1)]
+
+
+def scaled_replica(netlist, denominator, pmos=True, load=1.0):
+    """The netlist with a 1/denominator replica, with or without MR3, RLR's length times load."""
+    if not (math.isfinite(load) and load > 0):
+        raise StudyError(f"a load factor of {load}")
+    count = copies(denominator)
+    m1, m1_sizes = device_line(netlist, "M1")
+    mr1, mr1_sizes = device_line(netlist, "MR1")
+    mr3, _ = device_line(netlist, "MR3")
+    rlr, rlr_sizes = device_line(netlist, "RLR")
+    scale = microns(m1_sizes.get("w"), "M1") / microns(mr1_sizes.get("w"), "MR1")
+    if not math.isclose(scale, BASE_SCALE):
+        raise StudyError(f"the replica is 1/{scale:g} of a branch, not 1/{BASE_SCALE}")
+    length = microns(rlr_sizes.get("l"), "RLR") * load / count
+    replace = {
+        mr1: repeated(mr1, count),
+        mr3: repeated(mr3, count) if pmos else [],
+        rlr: [resized(rlr, "l", f"{length:.6g}u")],
+    }
+    lines = []
+    for line in netlist.splitlines():
+        lines += replace.get(line, [line])
+    return "\n".join(lines) + "\n"
+
+
+def split_fingers(netlist, names):
+    """The netlist with each named multi-finger MOS drawn as ng one-finger instances."""
+    lines = netlist.splitlines()
+    for name in names:
+        line, sizes = device_line(netlist, name)
+        fingers = sizes.get("ng", "")
+        if not fingers.isdigit() or int(fingers) < 1:
+            raise StudyError(f"X{name}: {fingers!r} is not a finger count")
+        width = microns(sizes.get("w"), name) / int(fingers)
+        one = resized(resized(line, "w", f"{width:.6g}u"), "ng", "1")
+        index = lines.index(line)
+        lines[index:index + 1] = repeated(one, int(fingers))
+    return "\n".join(lines) + "\n"
+
+
+def bias_mos():
+    return [name for group in BIAS for name in GROUPS[group] if name.startswith("M")]
+
+
+def compare(arguments, cases, study):
+    """Nominal and mismatch figures, then the calibrated spread, for each (netlist, target) case."""
+    corner, temp, vdd = arguments.corner, SPEC.test_temp_c, SPEC.test_vdd_v
+    codes = list(range(16))
+    seeds = range(0, arguments.samples + 1)
+    jobs, keys = [], []
+    for label, (text, _) in cases.items():
+        for seed in seeds:
+            folder = Path(arguments.out, study, corner, re.sub(r"\W+", "_", label), f"seed_{seed}")
+            jobs.append((folder, deck(text, corner, temp, vdd, seed, codes), wanted(codes)))
+            keys.append((label, seed))
+    results = {}
+    for (label, seed), figures in zip(keys, simulate(jobs)):
+        results.setdefault(label, {})[seed] = figures
+
+    print(f"{corner}, {temp:g} C, {vdd:g} V, {len(seeds) - 1} seeds")
+    print(f"{'case':22s} {'target uA':>9s} {'repl c8 uA':>10s} {'code':>4s} {'drain mV':>8s} {'repl s/m %':>10s}"
+          f" {'M1 c8 s/m %':>11s} {'M1 cal s/m %':>12s} {'M1 cal range %':>15s} {'no code':>7s} {'high at 0':>9s}")
+    for label, (_, target) in cases.items():
+        nominal = results[label].pop(0)
+        code = calibration_code([nominal[f"replica_ua_c{code}"] for code in codes], target)
+        outcome = Calibration(results[label], target)
+        m1_spread, replica_spread = outcome.spreads(label)
+        code8 = spread(figures["m1_ua_c8"] for figures in results[label].values())
+        low, high = outcome.span()
+        drain = 1e3 * (nominal["outr_v_c8"] - nominal["outp_v_c8"])
+        print(f"{label:22s} {target:9.3f} {nominal['replica_ua_c8']:10.3f} {'-' if code is None else code:>4}"
+              f" {drain:+8.1f} {100 * replica_spread:10.2f} {100 * code8:11.2f} {100 * m1_spread:12.2f}"
+              f" {low:+7.1f} {high:+7.1f} {len(outcome.missed):7d} {len(outcome.high):9d}")
+
+
+def replica_scale(arguments):
+    netlist = subckt(arguments.netlist)
+    folder = Path(arguments.out, "replica_scale", "load")
+    base = simulate([(folder, deck(netlist, "tt", SPEC.test_temp_c, SPEC.test_vdd_v, 0, [8]), wanted([8]))])[0]
+    # Without MR3 the load carries all of MR1's current, so RLR is shortened by the nominal replica over MR1
+    # current to keep the drain where OUTP sits, and the target rises by the same factor.
+    share = base["replica_ua_c8"] / base["mr1_ua_c8"]
+    print(f"without MR3: RLR length and 1/target times {share:.4f} (replica over MR1 current, tt, code 8)")
+    cases = {}
+    for pmos in (True, False):
+        for denominator in (24, 12, 8):
+            label = f"1/{denominator}" + ("" if pmos else " without MR3")
+            load = 1.0 if pmos else share
+            cases[label] = (scaled_replica(netlist, denominator, pmos, load), target_ua(denominator) / load)
+    compare(arguments, cases, "replica_scale")
+
+
+def fingers(arguments):
+    netlist = subckt(arguments.netlist)
+    cases = {"schematic": (netlist, target_ua()),
+             "bias in 1-finger MOS": (split_fingers(netlist, bias_mos()), target_ua())}
+    compare(arguments, cases, "fingers")
 
 
 # code 8 without mismatch over the corners, temperatures and supplies
@@ -324,20 +562,26 @@ def corners(arguments):
     print(f"worst of all: {worst:.4f} mA")
 
 
+STUDIES = ("groups", "trim", "calibrated", "points", "corners", "calibrated-groups", "replica-scale", "fingers")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("study", choices=("groups", "trim", "calibrated", "points", "corners"))
+    parser.add_argument("study", choices=STUDIES)
     parser.add_argument("--netlist", default=ROOT / "build/netlist/osi_lna.spice")
     parser.add_argument("--out", default=ROOT / "build/study")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--devices", nargs="+", help="groups: study these devices one by one instead")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=list(CORNERS),
+                        help="calibrated-groups, replica-scale, fingers: the process corner, at the test condition")
     arguments = parser.parse_args(argv)
     if not 2 <= arguments.samples <= 200:
         parser.error("--samples must be from 2 to 200")
     try:
-        {"groups": groups, "trim": trim, "calibrated": calibrated, "points": points,
-         "corners": corners}[arguments.study](arguments)
+        {"groups": groups, "trim": trim, "calibrated": calibrated, "points": points, "corners": corners,
+         "calibrated-groups": calibrated_groups, "replica-scale": replica_scale,
+         "fingers": fingers}[arguments.study](arguments)
     except (StudyError, ngspice.SimulationError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

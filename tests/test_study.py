@@ -1,5 +1,6 @@
 """Measurement and parsing logic of the bias mismatch study, without ngspice."""
 import argparse
+import dataclasses
 import importlib.util
 import math
 import re
@@ -189,7 +190,8 @@ def test_bits_refuse_codes_outside_the_trim(code, error):
 # wanted, deck and subckt
 
 def test_wanted_names_every_figure_of_each_code_in_order():
-    names = ["idd_ma", "m1_ua", "m3_ua", "replica_ua", "mn1_ua", "mn2_ua", "mpd_ua", "mnd_ua", "mr1_ua"]
+    names = ["idd_ma", "m1_ua", "m3_ua", "replica_ua", "outp_v", "outr_v", "mn1_ua", "mn2_ua", "mpd_ua", "mnd_ua",
+             "mr1_ua"]
     assert mismatch.wanted([8]) == [f"{name}_c8" for name in names]
     assert mismatch.wanted([15, 0]) == [f"{name}_c15" for name in names] + [f"{name}_c0" for name in names]
 
@@ -273,8 +275,14 @@ def answer(monkeypatch, figure):
     monkeypatch.setattr(mismatch, "simulate", simulate)
 
 
-def study_arguments(netlist_path, out, samples=2, corners=("tt",)):
-    return argparse.Namespace(netlist=netlist_path, out=out, samples=samples, devices=None, corners=list(corners))
+def study_arguments(netlist_path, out, samples=2, corners=("tt",), devices=None):
+    return argparse.Namespace(netlist=netlist_path, out=out, samples=samples, devices=devices, corners=list(corners),
+                              corner=corners[0])
+
+
+@pytest.fixture
+def target_18(monkeypatch):
+    monkeypatch.setattr(mismatch, "SPEC", dataclasses.replace(mismatch.SPEC, replica_target_ua=18.0))
 
 
 @pytest.mark.parametrize("supply, worst", [
@@ -325,13 +333,14 @@ def test_points_names_the_largest_bias_branch(monkeypatch, capsys, netlist_path,
     assert ends == [["45.0", "(MND)"], ["45.0", "(MN1)"], ["45.0", "(MR1)"], ["45.0", "(MR1)"], ["45.0", "(MN1)"]]
 
 
-# replica current at code 0 by corner, target 18 uA at tt and code 8
+# replica current at code 0 by corner, against a target of 18 uA
 TRIM_REPLICA = {"tt": 10.0, "ss": 8.0, "ff": 12.0, "sf": 10.5, "fs": 18.0, "ss_bcs": 3.0, "ff_wcs": 11.0}
 
 
 @pytest.mark.parametrize("ratios", [{"ss": 1.1, "ff": 0.9}, {"ss": 0.9, "ff": 1.1}],
                          ids=["greatest_first", "least_first"])
-def test_trim_finds_the_first_code_at_or_above_target(monkeypatch, capsys, netlist_path, tmp_path, ratios):
+def test_trim_finds_the_first_code_at_or_above_target(monkeypatch, capsys, netlist_path, tmp_path, ratios,
+                                                       target_18):
     def figure(folder, name, code):
         replica = TRIM_REPLICA[folder.name] + code
         if name == "replica_ua":
@@ -342,13 +351,13 @@ def test_trim_finds_the_first_code_at_or_above_target(monkeypatch, capsys, netli
     answer(monkeypatch, figure)
     mismatch.trim(study_arguments(netlist_path, tmp_path))
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "target replica current (tt, 27 C, 1.2 V, code 8): 18.000 uA"
+    assert lines[0] == "target replica current (test.replica_target_ua): 18.000 uA"
     codes = {line.split()[0]: int(line.split()[4]) for line in lines[2:-1]}
     assert codes == {"tt": 8, "ss": 10, "ff": 6, "sf": 8, "fs": 0, "ss_bcs": 15, "ff_wcs": 7}
     assert lines[-1] == "load current over replica current at code 8 moves by 22.22 % over the corners"
 
 
-def test_trim_fails_just_past_either_end(monkeypatch, capsys, netlist_path, tmp_path):
+def test_trim_fails_just_past_either_end(monkeypatch, capsys, netlist_path, tmp_path, target_18):
     ends = dict(TRIM_REPLICA, fs=18.001, ss_bcs=2.999)
 
     def figure(folder, name, code):
@@ -375,7 +384,7 @@ def calibrated_figure(table):
 
 @pytest.mark.parametrize("order", [("seed_1", "seed_2"), ("seed_2", "seed_1")], ids=["least_first", "greatest_first"])
 def test_calibrated_reads_m1_where_the_replica_meets_the_target(monkeypatch, capsys, netlist_path, tmp_path,
-                                                                 order):
+                                                                 order, target_18):
     table = dict(CALIBRATED, seed_1=CALIBRATED[order[0]], seed_2=CALIBRATED[order[1]])
     answer(monkeypatch, calibrated_figure(table))
     mismatch.calibrated(study_arguments(netlist_path, tmp_path, samples=3))
@@ -389,7 +398,8 @@ def test_calibrated_reads_m1_where_the_replica_meets_the_target(monkeypatch, cap
     ]
 
 
-def test_calibrated_fails_with_fewer_than_two_samples_on_target(monkeypatch, capsys, netlist_path, tmp_path):
+def test_calibrated_fails_with_fewer_than_two_samples_on_target(monkeypatch, capsys, netlist_path, tmp_path,
+                                                                 target_18):
     table = dict(CALIBRATED, seed_2=(2.0, lambda code: 600.0 + code))
     answer(monkeypatch, calibrated_figure(table))
     with pytest.raises(StudyError, match="fewer than two samples reach the target"):
