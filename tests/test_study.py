@@ -427,3 +427,301 @@ def test_main_reports_a_study_error(monkeypatch, capsys):
     monkeypatch.setattr(mismatch, "trim", fail)
     assert mismatch.main(["trim"]) == 1
     assert capsys.readouterr().err == "study: the 16 codes miss the target at ss_bcs\n"
+
+
+# spec target
+
+def test_target_is_the_spec_value_scaled_with_the_replica():
+    assert mismatch.SPEC.replica_target_ua == 28.8
+    assert [mismatch.target_ua(denominator) for denominator in (24, 12, 8)] == pytest.approx([28.8, 57.6, 86.4])
+    assert mismatch.target_ua() == mismatch.target_ua(24)
+
+
+@pytest.mark.parametrize("denominator", [0, 7, 48, 2.5, True, None])
+def test_target_refuses_a_replica_that_is_no_whole_number_of_today_replicas(denominator):
+    with pytest.raises(StudyError, match="not a whole number"):
+        mismatch.target_ua(denominator)
+
+
+def test_trim_takes_the_spec_target(monkeypatch, capsys, netlist_path, tmp_path):
+    answer(monkeypatch, lambda folder, name, code: {"replica_ua": 25.0 + code, "m3_ua": 0.0}.get(name, 1.0))
+    mismatch.trim(study_arguments(netlist_path, tmp_path))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "target replica current (test.replica_target_ua): 28.800 uA"
+    assert {int(line.split()[4]) for line in lines[2:-1]} == {4}
+
+
+# calibration_code
+
+def test_calibration_code_is_the_smallest_code_at_or_above_target():
+    assert mismatch.calibration_code(RISING, 15.0) == 5
+    assert mismatch.calibration_code(RISING, math.nextafter(15.0, 0.0)) == 5
+    assert mismatch.calibration_code(RISING, math.nextafter(15.0, 30.0)) == 6
+
+
+@pytest.mark.parametrize("replica, code", [
+    ([10.0, 12.0, 11.0] + [20.0] * 13, 1),
+    ([10.0, 11.0, 12.0] + [20.0] * 13, 2),
+], ids=["dip_after", "rising"])
+def test_calibration_code_takes_the_first_code_that_reaches_in_either_order(replica, code):
+    assert mismatch.calibration_code(replica, 11.5) == code
+
+
+@pytest.mark.parametrize("target, code", [(10.0, 0), (9.0, 0), (25.0, 15), (math.nextafter(25.0, 30.0), None)],
+                         ids=["code_0", "above_at_code_0", "code_15", "past_code_15"])
+def test_calibration_code_at_and_past_the_ends(target, code):
+    assert mismatch.calibration_code(RISING, target) == code
+
+
+@pytest.mark.parametrize("replica, target", [
+    (RISING[:15], 15.0), (RISING + [26.0], 15.0), (RISING[:3] + [math.nan] + RISING[4:], 15.0), (RISING, math.inf),
+], ids=["15_codes", "17_codes", "nan_current", "infinite_target"])
+def test_calibration_code_refuses_garbled_currents(replica, target):
+    with pytest.raises(StudyError):
+        mismatch.calibration_code(replica, target)
+
+
+@pytest.mark.parametrize("replica, target", [(None, 15.0), (["10"] * 16, 15.0)], ids=["missing", "text"])
+def test_calibration_code_refuses_missing_currents(replica, target):
+    with pytest.raises(TypeError):
+        mismatch.calibration_code(replica, target)
+
+
+# Calibration
+
+def sample(start, m1):
+    figures = {f"replica_ua_c{code}": start + code for code in range(16)}
+    figures.update({f"m1_ua_c{code}": m1 + 10 * code for code in range(16)})
+    return figures
+
+
+def test_calibration_leaves_out_samples_that_reach_no_code_and_keeps_those_high_at_code_0():
+    outcome = mismatch.Calibration({1: sample(10.0, 800.0), 2: sample(19.0, 700.0), 3: sample(2.0, 600.0)}, 18.0)
+    assert outcome.codes == {1: 8, 2: 0}
+    assert outcome.m1 == [880.0, 700.0]
+    assert outcome.replica == [18.0, 27.0, 10.0]
+    assert outcome.missed == [3]
+    assert outcome.high == [2]
+
+
+def test_calibration_counts_a_sample_on_target_at_code_0_as_not_high():
+    outcome = mismatch.Calibration({1: sample(18.0, 800.0), 2: sample(math.nextafter(18.0, 30.0), 800.0)}, 18.0)
+    assert outcome.codes == {1: 0, 2: 0}
+    assert outcome.high == [2]
+
+
+@pytest.mark.parametrize("m1", [(700.0, 900.0), (900.0, 700.0)], ids=["least_first", "greatest_first"])
+def test_calibration_span_is_the_range_about_the_mean(m1):
+    outcome = mismatch.Calibration({1: sample(10.0, m1[0]), 2: sample(10.0, m1[1])}, 18.0)
+    assert outcome.span() == pytest.approx((100 * (780 / 880 - 1), 100 * (980 / 880 - 1)))
+    assert outcome.spreads("all") == pytest.approx([mismatch.spread([780.0, 980.0]), 0.0])
+
+
+def test_calibration_refuses_fewer_than_two_samples_on_target():
+    outcome = mismatch.Calibration({1: sample(10.0, 800.0), 2: sample(2.0, 800.0)}, 18.0)
+    with pytest.raises(StudyError, match="MND: fewer than two samples reach the target"):
+        outcome.spreads("MND")
+
+
+def test_calibration_refuses_no_samples_or_a_missing_figure():
+    with pytest.raises(StudyError, match="no samples"):
+        mismatch.Calibration({}, 18.0)
+    figures = sample(10.0, 800.0)
+    del figures["replica_ua_c5"]
+    with pytest.raises(KeyError):
+        mismatch.Calibration({1: figures}, 18.0)
+
+
+# shares
+
+@pytest.mark.parametrize("row, total, expected", [
+    ([0.05, 0.1], [0.1, 0.1], [0.25, 1.0]),
+    ([0.1, 0.05], [0.1, 0.1], [1.0, 0.25]),
+    ([0.0, 0.2], [0.1, 0.1], [0.0, 4.0]),
+], ids=["rising", "falling", "zero_and_above_total"])
+def test_shares_are_variance_over_the_total(row, total, expected):
+    assert mismatch.shares(row, total) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("row, total, error", [
+    ([], [], StudyError),
+    ([0.1], [0.1, 0.1], StudyError),
+    ([0.1, math.nan], [0.1, 0.1], StudyError),
+    ([-0.1, 0.1], [0.1, 0.1], StudyError),
+    ([0.1, 0.1], [0.1, 0.0], StudyError),
+    (None, [0.1], TypeError),
+    (["0.1"], [0.1], TypeError),
+], ids=["empty", "unequal", "nan", "negative", "zero_total", "missing", "garbled"])
+def test_shares_refuse(row, total, error):
+    with pytest.raises(error):
+        mismatch.shares(row, total)
+
+
+# calibrated groups, simulate() answered from tables
+
+# replica at code 0 and M1 at code 0 for each seed
+CALIBRATED_GROUPS = {"none": {1: (10.0, 900.0)},
+                     "all": {1: (10.0, 800.0), 2: (19.0, 700.0), 3: (2.0, 600.0), 4: (12.0, 900.0)},
+                     "MND": {1: (11.0, 800.0), 2: (10.0, 880.0), 3: (10.0, 840.0), 4: (10.0, 860.0)}}
+
+
+def calibrated_groups_figure(table):
+    def figure(folder, name, code):
+        start, m1 = table[folder.parent.name][int(folder.name.removeprefix("seed_"))]
+        return start + code if name == "replica_ua" else m1 + 10 * code if name == "m1_ua" else 1.0
+    return figure
+
+
+@pytest.mark.parametrize("order", [(1, 4), (4, 1)], ids=["least_first", "greatest_first"])
+def test_calibrated_groups_counts_and_shares(monkeypatch, capsys, netlist_path, tmp_path, target_18, order):
+    table = {name: dict(seeds) for name, seeds in CALIBRATED_GROUPS.items()}
+    table["all"][1], table["all"][4] = CALIBRATED_GROUPS["all"][order[0]], CALIBRATED_GROUPS["all"][order[1]]
+    answer(monkeypatch, calibrated_groups_figure(table))
+    mismatch.calibrated_groups(study_arguments(netlist_path, tmp_path, samples=4, devices=["MND"]))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == ("calibrated at tt, 27 C, 1.2 V to 18.000 uA over 4 seeds; mismatch off: code 8, M1 980.0 uA,"
+                        " replica 18.000 uA at code 8")
+    m1 = mismatch.spread([880.0, 700.0, 960.0])
+    replica = mismatch.spread([18.0, 27.0, 10.0, 20.0])
+    low, high = 100 * (700 / (2540 / 3) - 1), 100 * (960 / (2540 / 3) - 1)
+    assert lines[2] == (f"all          {100 * m1:12.2f}   1.00 {100 * replica:13.2f}   1.00"
+                        f" {low:+7.1f} {high:+7.1f}       1         1")
+    mnd = [mismatch.spread([870.0, 960.0, 920.0, 940.0]), mismatch.spread([19.0, 18.0, 18.0, 18.0])]
+    mnd_shares = mismatch.shares(mnd, [m1, replica])
+    assert lines[3].startswith(f"MND          {100 * mnd[0]:12.2f} {mnd_shares[0]:6.2f} {100 * mnd[1]:13.2f}"
+                               f" {mnd_shares[1]:6.2f}")
+    assert lines[3].endswith("      0         0")
+    assert lines[4] == f"sum of the group shares (variance): {mnd_shares[0]:.2f} {mnd_shares[1]:.2f}"
+    assert lines[5] == ("all mismatch on: 1 of 4 samples reach no code (seed 3), left out of the calibrated spread")
+
+
+def test_calibrated_groups_fails_when_a_group_has_fewer_than_two_on_target(monkeypatch, netlist_path, tmp_path,
+                                                                           target_18):
+    table = {name: dict(seeds) for name, seeds in CALIBRATED_GROUPS.items()}
+    table["MND"] = {1: (10.0, 800.0), 2: (2.0, 800.0), 3: (1.0, 800.0), 4: (0.0, 800.0)}
+    answer(monkeypatch, calibrated_groups_figure(table))
+    with pytest.raises(StudyError, match="MND: fewer than two samples reach the target"):
+        mismatch.calibrated_groups(study_arguments(netlist_path, tmp_path, samples=4, devices=["MND"]))
+
+
+# scaled_replica and split_fingers
+
+def instances(text, name):
+    return [line for line in text.splitlines() if re.match(rf"X{name}(_\d+)? ", line)]
+
+
+@pytest.mark.parametrize("denominator, count, length", [(24, 1, "32.525u"), (12, 2, "16.2625u"), (8, 3, "10.8417u")])
+def test_scaled_replica_repeats_mr1_and_mr3_and_shortens_rlr(netlist, denominator, count, length):
+    text = mismatch.scaled_replica(netlist, denominator)
+    mr1, _ = mismatch.device_line(netlist, "MR1")
+    assert instances(text, "MR1") == [mr1] + [mr1.replace("XMR1 ", f"XMR1_{index} ") for index in range(2, count + 1)]
+    assert len(instances(text, "MR3")) == count
+    assert instances(text, "RLR") == [f"XRLR IREP OUTR VSS rppd w=0.5u l={length} b=0"]
+    assert len(text.splitlines()) == len(netlist.splitlines()) + 2 * (count - 1)
+    assert " m=" not in text
+
+
+def test_scaled_replica_without_mr3_scales_the_load(netlist):
+    text = mismatch.scaled_replica(netlist, 12, pmos=False, load=0.8)
+    assert instances(text, "MR3") == []
+    assert len(instances(text, "MR1")) == 2
+    assert instances(text, "RLR") == ["XRLR IREP OUTR VSS rppd w=0.5u l=13.01u b=0"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=2u", "XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=4u"), "1/12 of a branch"),
+    (("XMR3 ", "* XMR3 "), "0 instances of XMR3"),
+    (("XMR1 ", "XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\nXMR1 "), "2 instances of XMR1"),
+    (("l=32.525u", "l=32.525"), "'32.525' is not a size in um"),
+    (("l=32.525u", "l=abcu"), "'abcu' is not a size in um"),
+    (("rppd w=0.5u l=32.525u", "rppd w=0.5u"), "XRLR: None is not a size in um"),
+], ids=["not_1_24", "no_mr3", "two_mr1", "no_unit", "garbled_length", "no_length"])
+def test_scaled_replica_refuses_a_netlist_it_cannot_scale(netlist, change, message):
+    with pytest.raises(StudyError, match=re.escape(message)):
+        mismatch.scaled_replica(netlist.replace(*change), 12)
+
+
+@pytest.mark.parametrize("denominator, load", [(7, 1.0), (12, 0.0), (12, math.nan), (12, -0.8)])
+def test_scaled_replica_refuses_a_scale_or_load_outside_reason(netlist, denominator, load):
+    with pytest.raises(StudyError):
+        mismatch.scaled_replica(netlist, denominator, load=load)
+
+
+def test_split_fingers_draws_each_finger_as_its_own_instance(netlist):
+    text = mismatch.split_fingers(netlist, ["MN1", "MND"])
+    assert instances(text, "MN1") == ["XMN1 NA NA VSS VSS sg13_lv_nmos w=2u l=4u ng=1"] + [
+        f"XMN1_{index} NA NA VSS VSS sg13_lv_nmos w=2u l=4u ng=1" for index in range(2, 11)]
+    assert instances(text, "MND") == instances(netlist, "MND")
+    assert len(text.splitlines()) == len(netlist.splitlines()) + 9
+
+
+def test_split_fingers_keeps_the_width_of_every_bias_mos(netlist):
+    text = mismatch.split_fingers(netlist, mismatch.bias_mos())
+    assert "MR1" in mismatch.bias_mos() and "M1" not in mismatch.bias_mos()
+    for name in mismatch.bias_mos():
+        _, sizes = mismatch.device_line(netlist, name)
+        split = instances(text, name)
+        assert len(split) == int(sizes["ng"])
+        assert all(line.endswith(" ng=1") for line in split)
+        width = sum(float(re.search(r" w=([\d.]+)u", line)[1]) for line in split)
+        assert width == pytest.approx(float(sizes["w"].removesuffix("u")))
+    assert instances(text, "M1") == instances(netlist, "M1")
+
+
+@pytest.mark.parametrize("change, message", [
+    (("ng=40", "ng=x"), "XMN2: 'x' is not a finger count"),
+    (("ng=40", "ng=0"), "XMN2: '0' is not a finger count"),
+    (("w=80u l=4u ng=40", "l=4u ng=40"), "XMN2: None is not a size in um"),
+    (("XMN2 ", "* XMN2 "), "0 instances of XMN2"),
+], ids=["garbled_ng", "zero_ng", "no_width", "missing"])
+def test_split_fingers_refuses_a_device_it_cannot_split(netlist, change, message):
+    with pytest.raises(StudyError, match=re.escape(message)):
+        mismatch.split_fingers(netlist.replace(*change), ["MN2"])
+
+
+# replica-scale and fingers, simulate() answered from tables
+
+def test_replica_scale_scales_the_target_with_the_replica(monkeypatch, capsys, netlist_path, tmp_path):
+    def figure(folder, name, code):
+        if folder.name == "load":
+            return {"replica_ua": 20.0, "mr1_ua": 25.0}.get(name, 1.0)
+        scale = {"1_24": 1, "1_12": 2, "1_8": 3}[folder.parent.name.removesuffix("_without_MR3")]
+        pmos = 1.0 if folder.parent.name.count("_") == 1 else 1.25
+        seed = int(folder.name.removeprefix("seed_"))
+        if name == "replica_ua":
+            return scale * pmos * (20.8 + code + (seed == 2) - (seed == 3))
+        return {"m1_ua": 800.0 + 10 * code, "outp_v": 0.6, "outr_v": 0.6}.get(name, 1.0)
+    answer(monkeypatch, figure)
+    mismatch.replica_scale(study_arguments(netlist_path, tmp_path, samples=3))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "without MR3: RLR length and 1/target times 0.8000 (replica over MR1 current, tt, code 8)"
+    rows = {line[:22].strip(): line[22:].split() for line in lines[3:]}
+    assert list(rows) == ["1/24", "1/12", "1/8", "1/24 without MR3", "1/12 without MR3", "1/8 without MR3"]
+    assert [row[0] for row in rows.values()] == ["28.800", "57.600", "86.400", "36.000", "72.000", "108.000"]
+    assert {row[2] for row in rows.values()} == {"8"}
+    assert {row[3] for row in rows.values()} == {"+0.0"}
+    assert {tuple(row[-2:]) for row in rows.values()} == {("0", "0")}
+
+
+def test_fingers_compares_the_schematic_with_one_finger_instances(monkeypatch, capsys, netlist_path, tmp_path):
+    decks = []
+
+    def simulate(jobs):
+        decks.extend(text for _, text, _ in jobs)
+        raise StudyError("stop")
+    monkeypatch.setattr(mismatch, "simulate", simulate)
+    with pytest.raises(StudyError, match="stop"):
+        mismatch.fingers(study_arguments(netlist_path, tmp_path, samples=2))
+    assert len(decks) == 6
+    assert all("XMN2 NB NA NR VSS sg13_lv_nmos w=80u l=4u ng=40" in text for text in decks[:3])
+    assert all(text.count("XMN2") == 40 for text in decks[3:])
+    assert all(".option seed=1\n" in text for text in (decks[0], decks[1], decks[3], decks[4]))
+
+
+@pytest.mark.parametrize("study, function", [("calibrated-groups", "calibrated_groups"),
+                                             ("replica-scale", "replica_scale"), ("fingers", "fingers")])
+def test_main_runs_the_new_studies(monkeypatch, study, function):
+    ran = []
+    monkeypatch.setattr(mismatch, function, lambda arguments: ran.append(arguments.corner))
+    assert mismatch.main([study, "--corner", "ss_bcs", "--samples", "2"]) == 0
+    assert ran == ["ss_bcs"]
