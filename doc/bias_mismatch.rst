@@ -31,7 +31,7 @@ How the study works
 -------------------
 
 ``study/mismatch.py`` writes its own operating-point decks around the schematic netlist, one ngspice process
-with one thread per sample, four at a time, each in its own folder under ``build/study``. The decks load the
+with one thread per sample, three at a time, each in its own folder under ``build/study``. The decks load the
 same ``_mismatch`` sections of the kit's corner libraries as ``signoff sim --samples`` and set
 ``.option seed=N``, so seed N is sample N of the sign-off run (seed 1 at tt, -40 C, 1.32 V gives 2.5365 mA in
 both, with the replica added back to the sign-off figure). The supply current is counted as ``-i(vdd)``,
@@ -208,3 +208,143 @@ gives 8.7 % of the replica current, and the replica current is MR1's current les
 relative spread. The replica can't grow at 0.13 um under the 1/40 rule, and at a longer length it stops
 tracking the core (with MR1 and MR3 at 0.26 um the load current over the replica current moved by 21 % over
 the corners, against 0.28 % now). The review cases M3 and R11 take this further (``doc/design_review.rst``).
+
+Calibrated chip
+---------------
+
+Every bench now calibrates its die before it measures. At 27 C and 1.2 V it takes the smallest trim code
+whose replica current (into IREP) reaches the specification's target of 28.8 uA (``test.replica_target_ua``)
+and holds that code. The study calibrates each of its samples the same way over all 16 codes, and from
+commit 75e1208 ``trim`` and ``calibrated`` take the specification's target as well. The older tables above
+were run against the replica at tt, code 8 and on older sizes. A sample that no code brings up to the target
+is counted and left out of the calibrated spread. A sample whose replica lies above the target already at
+code 0 keeps code 0, is counted, and stays in the spread.
+
+Note that all of this runs on the schematic netlist, where a device of ng fingers is one model instance with
+one mismatch draw for its whole area. The extracted netlist that sign-off judges has one instance per
+finger, each with its own draw, so its spread differs. The sign-off run recorded in Testbenches (Results),
+at commit df06c99, left 101 of the 280 ``calibration_mismatch`` samples outside 0 to 1 LSB, over all seven
+corners. On the schematic at tt, 7 of the first 40 samples and 50 of 200 reach no code or lie above the
+target at code 0, which is close to but not the same test as the row's. The last table of this section shows
+what splitting the fingers alone does on the schematic.
+
+The figures below come from the study at commit 75e1208, on the netlist written by
+``python -m flugmid netlist --out build/netlist/osi_lna.spice`` at that commit, at tt, 27 C and 1.2 V. The
+40-seed columns are ``python study/mismatch.py <study> --samples 40`` and the 200-seed columns the same with
+``--samples 200``. Seeds 1 to 40 are the same draws in both. With 40 samples a sigma is known to about 11 %
+of itself, and with 200 to about 5 %.
+
+Trim at the specification's target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch every corner reaches 28.8 uA (``python study/mismatch.py trim``). ff and ss_bcs land within
+two codes of the bottom and ss and ff_wcs four codes from the top, so the range left for mismatch is
+lopsided at those corners.
+
+========  =============  ==============  ====  =====================
+Corner    code 0 (uA)    code 15 (uA)    code  replica at code (uA)
+========  =============  ==============  ====  =====================
+tt        24.662         33.541          7     29.207
+ss        23.163         30.835          11    29.050
+ff        27.324         37.868          2     28.972
+sf        22.756         31.446          10    28.872
+fs        26.937         36.074          3     29.064
+ss_bcs    28.082         37.755          1     28.853
+ff_wcs    22.374         30.758          11    28.804
+========  =============  ==============  ====  =====================
+
+``python study/mismatch.py calibrated`` over the first 40 seeds finds no crossing in 7 samples (seeds 7 and
+22 stay below the target at code 15, seeds 11, 18, 19, 31 and 40 lie above it at code 0). The other 33 give
+a calibrated M1 current with a sigma over mean of 6.88 % with the replica exactly on target (-15.8 % to
++13.9 % about the mean) and 6.61 % at the first code at or above it.
+
+Share of each group after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python study/mismatch.py calibrated-groups`` switches mismatch off outside one group at a time
+(``mm_ok=0``), calibrates every sample, and gives the sigma over mean of the calibrated M1 current and of the
+uncalibrated replica current at code 8. The share in parentheses is the group's variance over that with all
+mismatch on. The last two columns count, out of 200, the samples that reach no code and those above the
+target at code 0. With mismatch off the part calibrates to code 7 at 886.1 uA.
+
+============  ===============  ===============  ===============  ===============  =======  ===========
+Group         M1 calibrated,   M1 calibrated,   replica code 8,  replica code 8,  no code  above at
+              40 seeds         200 seeds        40 seeds         200 seeds                 code 0
+============  ===============  ===============  ===============  ===============  =======  ===========
+all           6.74 % (1.00)    8.13 % (1.00)    11.55 % (1.00)   12.51 % (1.00)   21       29
+reference     0.77 % (0.01)    0.72 % (0.01)    0.80 % (0.00)    0.81 % (0.00)    0        0
+trim mirror   0.39 % (0.00)    0.47 % (0.00)    0.34 % (0.00)    0.36 % (0.00)    0        0
+MPD and MPX   1.19 % (0.03)    1.26 % (0.02)    4.31 % (0.14)    4.41 % (0.12)    0        0
+MND           2.61 % (0.15)    2.82 % (0.12)    8.21 % (0.51)    9.23 % (0.54)    11       10
+replica       8.12 % (1.45)    8.56 % (1.11)    6.51 % (0.32)    7.41 % (0.35)    3        5
+core          1.71 % (0.06)    1.78 % (0.05)    0.00 % (0.00)    0.00 % (0.00)    0        0
+============  ===============  ===============  ===============  ===============  =======  ===========
+
+Before calibration MND, MPD and MPX carry about two thirds of the replica's variance and the replica's own
+devices a third. After calibration the replica's own devices set nearly all of the spread of M1, as the
+plan expects, and MND keeps about 2.8 %. A likely reason is that a shift of VBN moves M1 and MR1 by the same
+fraction but moves the replica current, which is MR1's current less MR3's, by about 1.27 times as much, so
+the trim does not take back exactly the core's shift.
+
+The calibrated shares add up to more than 1 (1.71 with 40 seeds and 1.31 with 200), mainly because the
+calibration cuts off the tails when all mismatch is on. Of the 200 samples, 50 sit at an end of the trim
+range. The 21 that reach no code leave the spread, and the 29 held at code 0 stay above the target. With
+the replica's mismatch alone only 8 samples reach an end. So the all row understates the spread that a range
+covering the mismatch would leave.
+
+Replica scale and its PMOS share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python study/mismatch.py replica-scale`` rewrites the replica in study netlists. A 1/12 or 1/8 replica
+repeats the MR1 and MR3 instances two or three times (no ``m=``) and divides RLR's length by the same
+number. The target scales with the replica (28.8 uA times 24 over the scale's denominator). Without MR3
+the load carries all of MR1's current, so RLR's length is multiplied by the replica current over MR1's
+current at tt, code 8, without mismatch (0.7863), to keep the drain where OUTP sits. The target is divided
+by the same factor, so that each case calibrates to code 7 like today's replica.
+
+Every device ahead of the replica in the netlist draws the same mismatch in every case (M1 at code 8 has
+exactly the same spread in all rows), so the rows differ only in the replica's own draws. The drain column
+is the replica's drain less OUTP without mismatch. Dividing RLR's length does not divide its end resistance,
+so the larger replicas sit a few mV low.
+
+====================  =========  ==========  ========  ===============  ================  ===============
+Replica               target     replica     drain     replica s/m      M1 calibrated     no code, above
+                      (uA)       code 8      (mV)      40 / 200 seeds   s/m, 40 / 200     at code 0 (200)
+                                 (uA)
+====================  =========  ==========  ========  ===============  ================  ===============
+1/24 (today)          28.800     29.793      0.0       11.55 / 12.51 %  6.74 / 8.13 %     21, 29
+1/12                  57.600     59.439      -2.9      11.16 / 11.54 %  6.58 / 7.02 %     17, 24
+1/8                   86.400     88.940      -5.8      10.04 / 10.78 %  5.88 / 5.71 %     17, 18
+1/24 without MR3      36.627     37.872      -0.9      10.64 / 11.33 %  6.37 / 6.89 %     9, 14
+1/12 without MR3      73.254     75.573      -5.1      9.89 / 10.40 %   5.24 / 5.46 %     6, 10
+1/8 without MR3       109.881    113.105     -9.2      9.09 / 9.85 %    4.82 / 4.58 %     6, 8
+====================  =========  ==========  ========  ===============  ================  ===============
+
+The calibrated range about the mean over the 200 seeds is -22.7 % to +23.3 % for today's replica, -14.0 % to
++18.3 % at 1/8 and -11.4 % to +12.8 % at 1/8 without MR3. A larger replica lowers the calibrated spread but
+barely the uncalibrated one, which the shared bias devices set, so no scale alone brings every sample into
+today's 1.36:1 span. Taking MR3 out removes the difference of two currents, and a 1/12 replica without MR3
+does as well as a 1/8 replica with it. Note that the study judges M1's current only. Without MR3 the replica
+no longer sees VBP, so the calibration leaves M3's current, and with it the output's DC level, to the
+mismatch of MPD and MPX.
+
+Schematic against one instance per finger
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python study/mismatch.py fingers`` draws every multi-finger MOS of the reference, the trim mirror, the bias
+diodes and the replica as ng one-finger instances of w/ng (only devices of the reference and the trim
+mirror, MPD and MPX have more than one finger), and compares it with the schematic at today's replica. The split changes the
+order of the draws, so the two cases are independent sets of samples.
+
+=====================  ================  ================  ================  ==================
+Netlist                replica code 8    M1 code 8         M1 calibrated     no code, above at
+                       s/m, 40 / 200     s/m, 40 / 200     s/m, 40 / 200     code 0 (200)
+=====================  ================  ================  ================  ==================
+schematic              11.55 / 12.51 %   7.95 / 8.89 %     6.74 / 8.13 %     21, 29
+one-finger bias MOS    10.55 / 13.31 %   9.82 / 9.10 %     7.21 / 8.91 %     20, 27
+=====================  ================  ================  ================  ==================
+
+With 200 seeds the split widens the replica's spread by 6 % of itself and the calibrated spread by 10 %,
+about one to one and a half times the sampling error of a difference of two such sets. So the finger split of the bias network alone does not explain
+the sign-off failures. The corners, whose codes already sit near the ends of the range, and the split of the
+core's fingers, which this case leaves as one instance each, remain to be checked on the schematic.
