@@ -269,8 +269,11 @@ other 7 land on a step wider than the LSB from the end points (C1 of ``doc/desig
 resize must mend both, so the row stays on ``signoff/pending``.
 
 The worst IIP3 point moved from ff to ff_wcs with the calibration, so the slope rows at the worst point moved
-with it. At commit df06c99 they still ran at ff, 85 C and 1.08 V and read 3.087 and 2.141 dB/dB, and at the
-test condition 3.056 and 2.001 dB/dB.
+with it. At commit df06c99 they still ran at ff, 85 C and 1.08 V and read 3.087 and 2.141 dB/dB. In
+``.ci/run`` at commit 0696a07 every other figure of the table above came out the same, and the slopes read
+3.056 dB/dB for IM3 at the test condition (nominal), 2.088 dB/dB for IM2 there (two samples), and 3.106 and
+2.150 to 2.167 dB/dB at ff_wcs, 85 C and 1.08 V. ``study/slope_point.py`` found both rows at the iip3 row's
+worst point, +2.309 dBm at ff_wcs.
 
 Planted faults
 --------------
@@ -299,22 +302,28 @@ reads 5.78 LSB at every corner. The largest-code solver returns code 15 on every
 Run time
 --------
 
-``study/bench_times.py --cpu 5`` ran each bench once on the extracted netlist at tt, 27 C and 1.2 V on one
-core, at commit 92f7303, with the other cores busy:
+``study/run_table.py`` reads sign-off's own run folders after a run, and ``make test`` prints its table.
+Each run's time is that of its folder's files, from the deck to ngspice's log and on to the post script's
+log. In ``.ci/run`` at commit 0696a07 (a clean clone, pinned to two cores, with an empty HOME) it gave:
 
-=======  ==========  ====================  =====================  =========================================
-Bench    wall time   of it ngspice's own   of it the analysis     runs in the spec stage of sign-off
-=======  ==========  ====================  =====================  =========================================
-op       0.54 s      0.54 s                0.10 s                 875 (current, the mismatch and calibration rows)
-ac       1.60 s      1.59 s                1.15 s                 188 (gain and flatness, gain_mismatch)
-drift    0.77 s      0.76 s                0.32 s                 7
-sp       2.03 s      2.02 s                1.57 s                 188 (s11 and nf, their mismatch rows)
-tone     23.29 s     23.27 s               22.83 s                68 (iip3 at 28 points, iip2 over 40 samples)
-slope    84.20 s     84.18 s               83.72 s                2
-=======  ==========  ====================  =====================  =========================================
+=======  ======  ===========  ===========  ================================================================
+Bench    runs    one core     each         rows
+=======  ======  ===========  ===========  ================================================================
+op       875     1440.2 s     1.65 s       current, calibration, current_mismatch, calibration_mismatch
+ac       188     450.8 s      2.40 s       gain and flatness, gain_mismatch
+sp       188     474.9 s      2.53 s       s11 and nf, s11_mismatch and nf_mismatch
+tone     68      1780.5 s     26.18 s      iip3 at 28 points, iip2 over 40 samples
+slope    6       652.6 s      108.77 s     the slope rows
+drift    7       9.3 s        1.33 s       drift_hot and drift_cold
+trim     7       20.6 s       2.94 s       trim_dnl
+all      1339    4828.9 s
+=======  ======  ===========  ===========  ================================================================
 
-The runs add up to about 2910 s of one core, of which the tone runs take 1580 s. The fit itself takes
-0.14 s of a run.
+The spec stage took 2451.9 s, against 2414.5 s of runs a core, an overhead factor of 1.02. Each bench but
+trim now runs the calibration first (six operating points in the op bench, four in the others), and the op
+bench, run 875 times, became the second largest cost after the tone runs. The slope rows run on two mismatch
+samples (Two tones). At commit 0696a07 the test condition still had a nominal slope run as well, six in all.
+The IM3 slope at the test condition is now judged on the same two samples, which leaves five.
 
 The speed of the machine itself moves by about a quarter from one hour to the next, so one run is no proof
 of the 25 s budget of a tone run. ``study/bench_times.py --cpu 5 --repeat 5 tone`` at commit 0acae21, with
@@ -329,7 +338,7 @@ ff_wcs, -40 C, 1.08 V       26.94 s             23.25 to 29.81 s
 
 The work does not change from run to run: a tt run with ngspice's ``rusage`` counted 2877 time points and 8435
 Newton iterations both at 23.65 s (the exploratory run before commit 7a70971) and at 26.72 s (after the
-repeats), and the table above gave 23.29 s. The tone run therefore does not hold its 25 s with margin, and
+repeats), and ``study/bench_times.py --cpu 5`` at commit 92f7303 gave 23.29 s. The tone run therefore does not hold its 25 s with margin, and
 ``flugmid:review:R10`` stays open. Two levers are known. A 40 ns window (20 to 60 ns) cuts a run by a seventh
 and read IIP3 0.04 dB above the reference at tt, but it resolves IM2 at 20 MHz over less than one period, so
 it was not taken. The matrix factor takes half of a run (13.2 of 26.7 s at tt) and the device load 40 %, and
@@ -337,6 +346,6 @@ both shrink with the model instances and wire resistors of the extracted netlist
 for the purpose after the repeats, KLU made a run eight times slower, with 432 rejected time points, and Gear
 integration was no faster than the trapezoidal rule.
 
-``.ci/run`` on a clean clone at commit 92f7303, pinned to two cores with an empty HOME, took 32 min 13 s.
-The unit tests took 183 s and sign-off 1710 s of it (the spec stage 1529 s and the faults 166 s). The spec
-stage took about 1.05 times the sum of the table above spread over two cores.
+``.ci/run`` at commit 0696a07 took 50 min 58 s on two cores: 673 unit tests in 330 s, the spec stage in
+2452 s and the faults in 207 s. At commit 92f7303, before the calibration, it took 32 min 13 s, with the spec
+stage at 1529 s.
