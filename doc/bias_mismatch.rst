@@ -348,3 +348,31 @@ With 200 seeds the split widens the replica's spread by 6 % of itself and the ca
 about one to one and a half times the sampling error of a difference of two such sets. So the finger split of the bias network alone does not explain
 the sign-off failures. The corners, whose codes already sit near the ends of the range, and the split of the
 core's fingers, which this case leaves as one instance each, remain to be checked on the schematic.
+
+First trials on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three trial sizes were drawn, extracted with R and C (``signoff extract``) and swept over the 16 codes at
+27 C and 1.2 V, at the seven corners without mismatch and over seeds 1 to 40 at tt, with decks written for
+the purpose at commit 0696a07 (not committed). The target here is the replica current at tt, code 8 of each
+trial. "Outside" counts the samples whose calibrated replica lies outside 0 to 1 LSB of it.
+
+==================================================  ==========  =========  ============  ==========  ========
+Trial                                               span        steps      replica s/m   M1 calib.   outside
+==================================================  ==========  =========  ============  ==========  ========
+today's sizes                                       1.33-1.39   1.19-0.85  11.70 %       8.04 %      11 of 40
+replica at 1/8 (MR1, MR3 three fingers, RLR / 3)    1.33-1.38   1.20-0.85  11.86 %       5.49 %      13 of 40
+that, with MND and MPX four times as wide           1.33-1.38   1.20-0.85  7.59 %        6.24 %      5 of 40
+that, with a trim base of 7 units in place of 17    1.69-1.85   1.38-0.77  8.80 %        5.62 %      2 of 40
+==================================================  ==========  =========  ============  ==========  ========
+
+The steps are those of tt, first and last, in LSB from the end points. A larger replica narrows the
+calibrated M1 spread but not the replica's own, which MND, MPD and MPX set, and wider bias diodes narrow the
+replica's. A smaller trim base widens the span towards the 1.9 to 2.0 that the corners (0.92 to 1.12 of the
+target at code 8) and three sigma of these spreads ask for, but it deepens the bend. With steps of 1.38 LSB
+at the low codes, a sample that lands there reads up to 0.38 LSB above the calibration row whenever its
+target lies just above a code (case C1 of ``doc/design_review.rst``), so the resize must straighten the VBN
+branch as well as widen the span. On the schematic at tt the bend splits between MPX into MND (the MND
+current spans 1.674 against MPD's 1.843, first and last steps 1.06 and 0.95) and MND into MR1 and M1 (span
+1.46, steps 1.125 and 0.90). The base of 7 units also lowered M1 at code 8 from 861 to 641 uA, which the
+trial did not re-centre.
