@@ -57,12 +57,32 @@ class TonePlan:
         return f"{math.sqrt(8 * float(source_ohm) * 1e-3 * 10 ** (level_dbm / 10)):.10g}"
 
 
+# The ramp is short, because a slow one lets a reference without start-up devices come up by itself. On a
+# 10 us ramp it was on 1 us after release at tt, -40 C and 1.32 V, where after a 100 ns ramp it is still off.
+@dataclass(frozen=True)
+class StartPlan:
+    """Supply ramp from 0 V, and the supply current read a fixed time after the end of the ramp."""
+    ramp_s: float = 100e-9
+    after_s: float = 1e-6
+    step_s: float = 10e-9
+
+    @property
+    def read_s(self):
+        return self.ramp_s + self.after_s
+
+    # One step past the reading, because a measure at the very stop time can fall out of ngspice's interval.
+    @property
+    def stop_s(self):
+        return self.read_s + self.step_s
+
+
 # deck name: template and the settings that it is rendered with
 DECKS = {
     "op": ("op.sp.j2", {}),
     "ac": ("ac.sp.j2", {}),
     "drift": ("drift.sp.j2", {}),
     "trim": ("trim.sp.j2", {}),
+    "start": ("start.sp.j2", {"start": StartPlan()}),
     "sp": ("sp.sp.j2", {"sp": Sweep()}),
     "tone": ("tone.sp.j2", {"tone": TonePlan()}),
     # At 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and a
