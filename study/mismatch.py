@@ -43,7 +43,7 @@ BRANCHES = {"mn1": "sg13_lv_nmos", "mn2": "sg13_lv_nmos", "mpd": "sg13_lv_pmos",
 DEVICE = re.compile(r"^([A-Za-z])(\S*)", re.M)
 WORKERS = 3
 
-# The replica is 1/24 of an output branch today.
+# replica-scale takes only the replica of the sizes before the resize, 1/24 of an output branch
 BASE_SCALE = 24
 BIAS = ("reference", "trim", "pmos_mirror", "vbn_diode", "replica")
 
@@ -171,10 +171,14 @@ def shares(row, total):
     return [(value / whole) ** 2 for value, whole in zip(row, total)]
 
 
-def target_ua(denominator=BASE_SCALE):
-    """The spec's replica target, scaled to a replica of 1/denominator of a branch."""
+def target_ua(denominator=BASE_SCALE, base=None):
+    """The replica target in uA, base (default the spec's) scaled from a 1/BASE_SCALE replica to 1/denominator."""
     copies(denominator)
-    return SPEC.replica_target_ua * BASE_SCALE / denominator
+    if base is None:
+        base = SPEC.replica_target_ua
+    if not (math.isfinite(base) and base > 0):
+        raise StudyError(f"a replica target of {base} uA")
+    return base * BASE_SCALE / denominator
 
 
 def copies(denominator):
@@ -234,11 +238,12 @@ def groups(arguments):
 def trim(arguments):
     netlist = subckt(arguments.netlist)
     codes = list(range(16))
+    target = target_ua(base=arguments.target)
     jobs = [(Path(arguments.out, "trim", corner), deck(netlist, corner, 27, 1.2, 0, codes), wanted(codes))
             for corner in CORNERS]
     results = dict(zip(CORNERS, simulate(jobs)))
-    target = target_ua()
-    print(f"target replica current (test.replica_target_ua): {target:.3f} uA")
+    given = "--target" if arguments.target is not None else "test.replica_target_ua"
+    print(f"target replica current ({given}): {target:.3f} uA")
     print(f"{'corner':8s} {'code 0':>8s} {'code 15':>8s} {'LSB':>6s} {'code':>4s} {'replica':>8s}"
           f" {'supply mA':>9s} {'M1 uA':>8s} {'load/replica, code 8':>21s}")
     failed, ratios = [], []
@@ -282,7 +287,7 @@ def crossing(replica, target):
 def calibrated(arguments):
     netlist = subckt(arguments.netlist)
     codes = list(range(16))
-    target = target_ua()
+    target = target_ua(base=arguments.target)
     simulate([(Path(arguments.out, "calibrated", "nominal"), deck(netlist, "tt", 27, 1.2, 0, [8]), wanted([8]))])
     seeds = range(1, arguments.samples + 1)
     jobs = [(Path(arguments.out, "calibrated", f"seed_{seed}"), deck(netlist, "tt", 27, 1.2, seed, codes),
@@ -361,7 +366,7 @@ def calibrated_groups(arguments):
     netlist = subckt(arguments.netlist)
     corner, temp, vdd = arguments.corner, SPEC.test_temp_c, SPEC.test_vdd_v
     codes = list(range(16))
-    target = target_ua()
+    target = target_ua(base=arguments.target)
     seeds = range(1, arguments.samples + 1)
     chosen = configurations(arguments)
     jobs, keys = [], []
@@ -424,18 +429,24 @@ def repeated(line, count):
     return [line] + [f"{name}_{index} {rest}" for index in range(2, count + 1)]
 
 
+def base_replica(netlist):
+    """Refuses a netlist whose replica is not 1/BASE_SCALE of a branch, MR1 against M1."""
+    _, m1_sizes = device_line(netlist, "M1")
+    _, mr1_sizes = device_line(netlist, "MR1")
+    scale = microns(m1_sizes.get("w"), "M1") / microns(mr1_sizes.get("w"), "MR1")
+    if not math.isclose(scale, BASE_SCALE):
+        raise StudyError(f"the replica is 1/{scale:g} of a branch, and only a 1/{BASE_SCALE} replica can be scaled")
+
+
 def scaled_replica(netlist, denominator, pmos=True, load=1.0):
     """The netlist with a 1/denominator replica, with or without MR3, RLR's length times load."""
     if not (math.isfinite(load) and load > 0):
         raise StudyError(f"a load factor of {load}")
     count = copies(denominator)
-    m1, m1_sizes = device_line(netlist, "M1")
-    mr1, mr1_sizes = device_line(netlist, "MR1")
+    base_replica(netlist)
+    mr1, _ = device_line(netlist, "MR1")
     mr3, _ = device_line(netlist, "MR3")
     rlr, rlr_sizes = device_line(netlist, "RLR")
-    scale = microns(m1_sizes.get("w"), "M1") / microns(mr1_sizes.get("w"), "MR1")
-    if not math.isclose(scale, BASE_SCALE):
-        raise StudyError(f"the replica is 1/{scale:g} of a branch, not 1/{BASE_SCALE}")
     length = microns(rlr_sizes.get("l"), "RLR") * load / count
     replace = {
         mr1: repeated(mr1, count),
@@ -500,6 +511,8 @@ def compare(arguments, cases, study):
 
 def replica_scale(arguments):
     netlist = subckt(arguments.netlist)
+    base_replica(netlist)
+    target = target_ua(base=arguments.target)
     folder = Path(arguments.out, "replica_scale", "load")
     base = simulate([(folder, deck(netlist, "tt", SPEC.test_temp_c, SPEC.test_vdd_v, 0, [8]), wanted([8]))])[0]
     # Without MR3 the load carries all of MR1's current, so RLR is shortened by the nominal replica over MR1
@@ -511,14 +524,15 @@ def replica_scale(arguments):
         for denominator in (24, 12, 8):
             label = f"1/{denominator}" + ("" if pmos else " without MR3")
             load = 1.0 if pmos else share
-            cases[label] = (scaled_replica(netlist, denominator, pmos, load), target_ua(denominator) / load)
+            cases[label] = (scaled_replica(netlist, denominator, pmos, load),
+                            target_ua(denominator, target) / load)
     compare(arguments, cases, "replica_scale")
 
 
 def fingers(arguments):
     netlist = subckt(arguments.netlist)
-    cases = {"schematic": (netlist, target_ua()),
-             "bias in 1-finger MOS": (split_fingers(netlist, bias_mos()), target_ua())}
+    target = target_ua(base=arguments.target)
+    cases = {"schematic": (netlist, target), "bias in 1-finger MOS": (split_fingers(netlist, bias_mos()), target)}
     compare(arguments, cases, "fingers")
 
 
@@ -575,9 +589,14 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--corner", default="tt", choices=list(CORNERS),
                         help="calibrated-groups, replica-scale, fingers: the process corner, at the test condition")
+    parser.add_argument("--target", type=float,
+                        help="replica target in uA, default the spec's test.replica_target_ua;"
+                             " replica-scale takes it as the target of the 1/24 replica")
     arguments = parser.parse_args(argv)
     if not 2 <= arguments.samples <= 200:
         parser.error("--samples must be from 2 to 200")
+    if arguments.target is not None and not (math.isfinite(arguments.target) and arguments.target > 0):
+        parser.error("--target must be a current above 0 uA")
     try:
         {"groups": groups, "trim": trim, "calibrated": calibrated, "points": points, "corners": corners,
          "calibrated-groups": calibrated_groups, "replica-scale": replica_scale,

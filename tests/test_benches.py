@@ -54,7 +54,8 @@ def test_every_bench_but_trim_calibrates_before_its_analysis(block_spec, name):
     assert analysis, name
     # four bit trials at the test condition against the spec's target, then the deck's own point restored
     assert search.count("\nop\n") == (6 if name == "op" else 4), name
-    assert lines_of(search, "if i(virep) >=") == ["if i(virep) >= 2.88e-05"] * 4, name
+    amps = f"{block_spec.replica_target_ua * 1e-6:.10g}"
+    assert lines_of(search, "if i(virep) >=") == [f"if i(virep) >= {amps}"] * 4, name
     assert lines_of(search, "option temp=") == ["option temp=27"]
     assert "alter vdd dc=1.2" in search
     assert lines_of(analysis, "option temp=")[0] == "option temp=$deck_temp"

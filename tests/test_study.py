@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 from flugmid import spec
 
@@ -24,18 +25,37 @@ VDD = 1.2
 RISING = [10.0 + code for code in range(16)]
 
 
+def write_netlist(folder, sizes):
+    out = folder / "osi_lna.spice"
+    subprocess.run([sys.executable, "-m", "flugmid", "netlist", "--spec", "specs/osi_lna.yaml",
+                    "--sizes", sizes, "--out", str(out)], cwd=ROOT, check=True, capture_output=True)
+    return out
+
+
 @pytest.fixture(scope="module")
 def netlist_path(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist") / "osi_lna.spice"
-    subprocess.run([sys.executable, "-m", "flugmid", "netlist", "--spec", "specs/osi_lna.yaml",
-                    "--sizes", "specs/osi_lna_sizes.yaml", "--out", str(out)], cwd=ROOT, check=True,
-                   capture_output=True)
-    return out
+    return write_netlist(tmp_path_factory.mktemp("netlist"), "specs/osi_lna_sizes.yaml")
 
 
 @pytest.fixture(scope="module")
 def netlist(netlist_path):
     return netlist_path.read_text()
+
+
+# sizes before the resize, the only replica that replica-scale takes
+@pytest.fixture(scope="module")
+def netlist_1_24_path(tmp_path_factory):
+    return write_netlist(tmp_path_factory.mktemp("netlist_1_24"), "tests/cases/osi_lna_sizes_1_24.yaml")
+
+
+@pytest.fixture(scope="module")
+def netlist_1_24(netlist_1_24_path):
+    return netlist_1_24_path.read_text()
+
+
+def spec_target():
+    """test.replica_target_ua as the spec file gives it."""
+    return yaml.safe_load((ROOT / "specs/osi_lna.yaml").read_text())["test"]["replica_target_ua"]
 
 
 def instance_names(text):
@@ -275,9 +295,9 @@ def answer(monkeypatch, figure):
     monkeypatch.setattr(mismatch, "simulate", simulate)
 
 
-def study_arguments(netlist_path, out, samples=2, corners=("tt",), devices=None):
+def study_arguments(netlist_path, out, samples=2, corners=("tt",), devices=None, target=None):
     return argparse.Namespace(netlist=netlist_path, out=out, samples=samples, devices=devices, corners=list(corners),
-                              corner=corners[0])
+                              corner=corners[0], target=target)
 
 
 @pytest.fixture
@@ -421,6 +441,27 @@ def test_main_takes_2_to_200_samples(monkeypatch, capsys, samples, status):
         assert mismatch.main(["corners", "--samples", samples]) == status
 
 
+@pytest.mark.parametrize("target, taken, error", [
+    (None, None, None), ("28.8", 28.8, None), ("1e-9", 1e-9, None),
+    ("0", None, "--target must be a current above 0 uA"), ("-28.8", None, "--target must be a current above 0 uA"),
+    ("nan", None, "--target must be a current above 0 uA"), ("inf", None, "--target must be a current above 0 uA"),
+    ("abc", None, "argument --target: invalid float value: 'abc'"),
+], ids=["default", "given", "just_above_zero", "zero", "negative", "nan", "infinite", "text"])
+def test_main_takes_a_target_above_zero(monkeypatch, capsys, target, taken, error):
+    seen = []
+    monkeypatch.setattr(mismatch, "trim", lambda arguments: seen.append(arguments.target))
+    argv = ["trim"] + ([] if target is None else [f"--target={target}"])
+    if error:
+        with pytest.raises(SystemExit) as stopped:
+            mismatch.main(argv)
+        assert stopped.value.code == 2
+        assert error in capsys.readouterr().err
+        assert seen == []
+    else:
+        assert mismatch.main(argv) == 0
+        assert seen == [taken]
+
+
 def test_main_reports_a_study_error(monkeypatch, capsys):
     def fail(arguments):
         raise StudyError("the 16 codes miss the target at ss_bcs")
@@ -432,23 +473,56 @@ def test_main_reports_a_study_error(monkeypatch, capsys):
 # spec target
 
 def test_target_is_the_spec_value_scaled_with_the_replica():
-    assert mismatch.SPEC.replica_target_ua == 28.8
-    assert [mismatch.target_ua(denominator) for denominator in (24, 12, 8)] == pytest.approx([28.8, 57.6, 86.4])
-    assert mismatch.target_ua() == mismatch.target_ua(24)
+    target = spec_target()
+    assert mismatch.target_ua() == target
+    assert [mismatch.target_ua(denominator) for denominator in (24, 12, 8)] == pytest.approx(
+        [target, 2 * target, 3 * target])
+
+
+def test_target_scales_the_base_given_with_the_replica():
+    assert [mismatch.target_ua(denominator, 28.8) for denominator in (24, 12, 8)] == pytest.approx([28.8, 57.6, 86.4])
+    assert mismatch.target_ua(base=28.8) == 28.8
+
+
+@pytest.mark.parametrize("base, error", [
+    (0.0, StudyError), (-28.8, StudyError), (math.nan, StudyError), (math.inf, StudyError), ("28.8", TypeError),
+], ids=["zero", "negative", "nan", "infinite", "text"])
+def test_target_refuses_a_base_that_is_no_current(base, error):
+    with pytest.raises(error):
+        mismatch.target_ua(24, base)
+
+
+def test_target_takes_a_base_just_above_zero():
+    assert mismatch.target_ua(12, math.nextafter(0.0, 1.0)) > 0
 
 
 @pytest.mark.parametrize("denominator", [0, 7, 48, 2.5, True, None])
-def test_target_refuses_a_replica_that_is_no_whole_number_of_today_replicas(denominator):
+def test_target_refuses_a_replica_that_is_no_whole_number_of_1_24_replicas(denominator):
     with pytest.raises(StudyError, match="not a whole number"):
         mismatch.target_ua(denominator)
 
 
 def test_trim_takes_the_spec_target(monkeypatch, capsys, netlist_path, tmp_path):
-    answer(monkeypatch, lambda folder, name, code: {"replica_ua": 25.0 + code, "m3_ua": 0.0}.get(name, 1.0))
+    target = spec_target()
+    answer(monkeypatch, lambda folder, name, code: {"replica_ua": target - 3.5 + code, "m3_ua": 0.0}.get(name, 1.0))
     mismatch.trim(study_arguments(netlist_path, tmp_path))
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "target replica current (test.replica_target_ua): 28.800 uA"
+    assert lines[0] == f"target replica current (test.replica_target_ua): {target:.3f} uA"
     assert {int(line.split()[4]) for line in lines[2:-1]} == {4}
+
+
+def test_trim_takes_the_target_given(monkeypatch, capsys, netlist_path, tmp_path):
+    answer(monkeypatch, lambda folder, name, code: {"replica_ua": 25.0 + code, "m3_ua": 0.0}.get(name, 1.0))
+    mismatch.trim(study_arguments(netlist_path, tmp_path, target=28.8))
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "target replica current (--target): 28.800 uA"
+    assert {int(line.split()[4]) for line in lines[2:-1]} == {4}
+
+
+def test_trim_refuses_a_target_of_zero_before_it_simulates(monkeypatch, netlist_path, tmp_path):
+    monkeypatch.setattr(mismatch, "simulate", lambda jobs: pytest.fail("simulated with a target of zero"))
+    with pytest.raises(StudyError, match="a replica target of 0.0 uA"):
+        mismatch.trim(study_arguments(netlist_path, tmp_path, target=0.0))
 
 
 # calibration_code
@@ -611,7 +685,8 @@ def instances(text, name):
 
 
 @pytest.mark.parametrize("denominator, count, length", [(24, 1, "32.525u"), (12, 2, "16.2625u"), (8, 3, "10.8417u")])
-def test_scaled_replica_repeats_mr1_and_mr3_and_shortens_rlr(netlist, denominator, count, length):
+def test_scaled_replica_repeats_mr1_and_mr3_and_shortens_rlr(netlist_1_24, denominator, count, length):
+    netlist = netlist_1_24
     text = mismatch.scaled_replica(netlist, denominator)
     mr1, _ = mismatch.device_line(netlist, "MR1")
     assert instances(text, "MR1") == [mr1] + [mr1.replace("XMR1 ", f"XMR1_{index} ") for index in range(2, count + 1)]
@@ -621,8 +696,8 @@ def test_scaled_replica_repeats_mr1_and_mr3_and_shortens_rlr(netlist, denominato
     assert " m=" not in text
 
 
-def test_scaled_replica_without_mr3_scales_the_load(netlist):
-    text = mismatch.scaled_replica(netlist, 12, pmos=False, load=0.8)
+def test_scaled_replica_without_mr3_scales_the_load(netlist_1_24):
+    text = mismatch.scaled_replica(netlist_1_24, 12, pmos=False, load=0.8)
     assert instances(text, "MR3") == []
     assert len(instances(text, "MR1")) == 2
     assert instances(text, "RLR") == ["XRLR IREP OUTR VSS rppd w=0.5u l=13.01u b=0"]
@@ -630,29 +705,49 @@ def test_scaled_replica_without_mr3_scales_the_load(netlist):
 
 @pytest.mark.parametrize("change, message", [
     (("XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=2u", "XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=4u"), "1/12 of a branch"),
+    (("XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=2u", "XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=2.001u"),
+     "1/23.988 of a branch"),
     (("XMR3 ", "* XMR3 "), "0 instances of XMR3"),
     (("XMR1 ", "XMR1 OUTR VBN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\nXMR1 "), "2 instances of XMR1"),
     (("l=32.525u", "l=32.525"), "'32.525' is not a size in um"),
     (("l=32.525u", "l=abcu"), "'abcu' is not a size in um"),
     (("rppd w=0.5u l=32.525u", "rppd w=0.5u"), "XRLR: None is not a size in um"),
-], ids=["not_1_24", "no_mr3", "two_mr1", "no_unit", "garbled_length", "no_length"])
-def test_scaled_replica_refuses_a_netlist_it_cannot_scale(netlist, change, message):
+], ids=["not_1_24", "just_past_1_24", "no_mr3", "two_mr1", "no_unit", "garbled_length", "no_length"])
+def test_scaled_replica_refuses_a_netlist_it_cannot_scale(netlist_1_24, change, message):
     with pytest.raises(StudyError, match=re.escape(message)):
-        mismatch.scaled_replica(netlist.replace(*change), 12)
+        mismatch.scaled_replica(netlist_1_24.replace(*change), 12)
+
+
+def test_scaled_replica_refuses_the_resized_replica(netlist):
+    with pytest.raises(StudyError, match=re.escape("the replica is 1/8 of a branch, and only a 1/24 replica")):
+        mismatch.scaled_replica(netlist, 24)
 
 
 @pytest.mark.parametrize("denominator, load", [(7, 1.0), (12, 0.0), (12, math.nan), (12, -0.8)])
-def test_scaled_replica_refuses_a_scale_or_load_outside_reason(netlist, denominator, load):
+def test_scaled_replica_refuses_a_scale_or_load_outside_reason(netlist_1_24, denominator, load):
     with pytest.raises(StudyError):
-        mismatch.scaled_replica(netlist, denominator, load=load)
+        mismatch.scaled_replica(netlist_1_24, denominator, load=load)
 
 
-def test_split_fingers_draws_each_finger_as_its_own_instance(netlist):
+@pytest.mark.parametrize("fixture", ["netlist", "netlist_1_24"])
+def test_split_fingers_draws_each_finger_as_its_own_instance(request, fixture):
+    netlist = request.getfixturevalue(fixture)
     text = mismatch.split_fingers(netlist, ["MN1", "MND"])
-    assert instances(text, "MN1") == ["XMN1 NA NA VSS VSS sg13_lv_nmos w=2u l=4u ng=1"] + [
-        f"XMN1_{index} NA NA VSS VSS sg13_lv_nmos w=2u l=4u ng=1" for index in range(2, 11)]
-    assert instances(text, "MND") == instances(netlist, "MND")
-    assert len(text.splitlines()) == len(netlist.splitlines()) + 9
+    added = 0
+    for name in ("MN1", "MND"):
+        [line] = instances(netlist, name)
+        count = int(re.search(r" ng=(\d+)", line)[1])
+        width = float(re.search(r" w=([\d.]+)u", line)[1]) / count
+        one = re.sub(r" ng=\d+", " ng=1", re.sub(r" w=[\d.]+u", f" w={width:g}u", line))
+        assert instances(text, name) == [one] + [one.replace(f"X{name} ", f"X{name}_{index} ", 1)
+                                                 for index in range(2, count + 1)]
+        added += count - 1
+    assert len(text.splitlines()) == len(netlist.splitlines()) + added
+
+
+def test_split_fingers_leaves_a_one_finger_mos_as_it_is(netlist_1_24):
+    assert "ng=1" in mismatch.device_line(netlist_1_24, "MND")[0]
+    assert mismatch.split_fingers(netlist_1_24, ["MND"]) == netlist_1_24
 
 
 def test_split_fingers_keeps_the_width_of_every_bias_mos(netlist):
@@ -681,7 +776,7 @@ def test_split_fingers_refuses_a_device_it_cannot_split(netlist, change, message
 
 # replica-scale and fingers, simulate() answered from tables
 
-def test_replica_scale_scales_the_target_with_the_replica(monkeypatch, capsys, netlist_path, tmp_path):
+def test_replica_scale_scales_the_target_with_the_replica(monkeypatch, capsys, netlist_1_24_path, tmp_path):
     def figure(folder, name, code):
         if folder.name == "load":
             return {"replica_ua": 20.0, "mr1_ua": 25.0}.get(name, 1.0)
@@ -692,7 +787,7 @@ def test_replica_scale_scales_the_target_with_the_replica(monkeypatch, capsys, n
             return scale * pmos * (20.8 + code + (seed == 2) - (seed == 3))
         return {"m1_ua": 800.0 + 10 * code, "outp_v": 0.6, "outr_v": 0.6}.get(name, 1.0)
     answer(monkeypatch, figure)
-    mismatch.replica_scale(study_arguments(netlist_path, tmp_path, samples=3))
+    mismatch.replica_scale(study_arguments(netlist_1_24_path, tmp_path, samples=3, target=28.8))
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "without MR3: RLR length and 1/target times 0.8000 (replica over MR1 current, tt, code 8)"
     rows = {line[:22].strip(): line[22:].split() for line in lines[3:]}
@@ -701,6 +796,15 @@ def test_replica_scale_scales_the_target_with_the_replica(monkeypatch, capsys, n
     assert {row[2] for row in rows.values()} == {"8"}
     assert {row[3] for row in rows.values()} == {"+0.0"}
     assert {tuple(row[-2:]) for row in rows.values()} == {("0", "0")}
+
+
+def test_replica_scale_refuses_the_resized_replica_before_it_simulates(monkeypatch, capsys, netlist_path, tmp_path):
+    monkeypatch.setattr(mismatch, "simulate", lambda jobs: pytest.fail("simulated a replica that it cannot scale"))
+    status = mismatch.main(["replica-scale", "--netlist", str(netlist_path), "--out", str(tmp_path),
+                            "--target", "28.8"])
+    assert status == 1
+    assert capsys.readouterr().err == ("study: the replica is 1/8 of a branch, and only a 1/24 replica can be"
+                                       " scaled\n")
 
 
 def test_fingers_compares_the_schematic_with_one_finger_instances(monkeypatch, capsys, netlist_path, tmp_path):
