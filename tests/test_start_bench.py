@@ -1,4 +1,5 @@
 """The start bench: its deck, and on_ratio on stand-ins whose start-up is known by hand."""
+import dataclasses
 import math
 from pathlib import Path
 
@@ -9,10 +10,16 @@ from flugmid import benches, ngspice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 PLAN = benches.StartPlan()
+# the stand-ins' replica is the 1/24 replica's, so they are judged against its target
+STAND_IN_TARGET_UA = 28.8
+
+
+def stand_in_spec(block_spec):
+    return dataclasses.replace(block_spec, replica_target_ua=STAND_IN_TARGET_UA)
 
 
 def control_of(block_spec, **settings):
-    return benches.render("start", block_spec, **settings).partition(".control")[2]
+    return benches.render("start", stand_in_spec(block_spec), **settings).partition(".control")[2]
 
 
 def replica_a(vdd):
@@ -32,7 +39,7 @@ def run(block_spec, tmp_path, case, temp=27.0, vdd=1.2, text=None, replace=None)
     if replace:
         source = source.replace(*replace)
     netlist.write_text(source)
-    deck = benches.standalone(text or benches.render("start", block_spec), netlist, temp, vdd)
+    deck = benches.standalone(text or benches.render("start", stand_in_spec(block_spec)), netlist, temp, vdd)
     return ngspice.run(deck, tmp_path / "start", ("on_ratio", "idd_op_ma", "idd_on_ma"))
 
 
@@ -111,7 +118,7 @@ def test_missing_netlist(block_spec, tmp_path):
 
 
 def test_run_that_stops_before_the_reading(block_spec, tmp_path):
-    text = benches.render("start", block_spec).replace("tran 1e-08 1.11e-06 ", "tran 1e-08 1.09e-06 ")
+    text = benches.render("start", stand_in_spec(block_spec)).replace("tran 1e-08 1.11e-06 ", "tran 1e-08 1.09e-06 ")
     assert "tran 1e-08 1.09e-06 " in text
     with pytest.raises(ngspice.SimulationError, match="failed"):
         run(block_spec, tmp_path, "start_on.spice", text=text)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 JOBS = min(2, len(os.sched_getaffinity(0)))
 BITS = 4
+# target of the hand-made tables, near the replica of the sizes they were taken from
 TARGET = 28.8
 
 # unequal steps, as the extracted replica has them at tt (LSB 0.57 uA from the end points)
@@ -205,11 +206,11 @@ def test_solver_finds_the_code_of_the_op_bench(block_spec, calibrated, searched)
     assert {name: calibrated[name].code for name in names} == {name: searched[name]["trim_code"] for name in names}
 
 
-def test_op_bench_holds_the_current_and_error_of_the_solver(calibrated, searched):
+def test_op_bench_holds_the_current_and_error_of_the_solver(calibrated, searched, block_spec):
     for name, result in calibrated.items():
         assert searched[name]["replica_ua"] == pytest.approx(result.replica_ua, abs=1e-3), name
         assert searched[name]["bias_err_lsb"] == pytest.approx(result.bias_err_lsb, abs=1e-3), name
-        assert result.replica_ua >= result.target_ua == TARGET, name
+        assert result.replica_ua >= result.target_ua == block_spec.replica_target_ua, name
 
 
 # the command
@@ -231,8 +232,8 @@ def test_command_on_the_schematic(flugmid, make, block_spec, tmp_path):
     assert [match[1] for match in matches] == names
     for match in matches:
         assert 0 <= int(match[2]) <= 15
-        assert float(match[3]) == TARGET
-        assert float(match[4]) >= TARGET
+        assert float(match[3]) == block_spec.replica_target_ua
+        assert float(match[4]) >= block_spec.replica_target_ua
     assert lines[7] == f"{out}: written"
 
     table = out.read_text().splitlines()

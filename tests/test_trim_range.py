@@ -1,4 +1,5 @@
 """Arithmetic, parsing and runs of the trim range study, on hand-made currents and a stand-in netlist."""
+import dataclasses
 import importlib.util
 import math
 import re
@@ -403,8 +404,8 @@ def study(tmp_path, capsys, netlist=LINEAR, *extra):
     return status, out, err
 
 
-def test_stand_in_at_the_spec_target(tmp_path, capsys, block_spec):
-    status, out, err = study(tmp_path, capsys)
+def stand_in_at(tmp_path, capsys, block_spec, given):
+    status, out, err = study(tmp_path, capsys, LINEAR, *given)
     assert status == 0, err
     rows = [line.split() for line in out.splitlines()]
     nominal = [row for row in rows if row and row[0] in [entry.name for entry in block_spec.corners]][:7]
@@ -418,12 +419,27 @@ def test_stand_in_at_the_spec_target(tmp_path, capsys, block_spec):
     assert "target window: 1.4800, three sigma either way at every corner" in out
     assert "geometric middle 24.331 uA" in out
     # 28.8 uA lands on code 14 (29.0 uA), 0.3125 LSB above, by a step of 0.9375 LSB
-    assert "calibrated to 28.800 uA (test.replica_target_ua)" in out
     for name in ("tt", "ff_wcs"):
         assert [name, "0.000", "0", "0", "0", "0.000", "+0.00", "+0.00", "0.938", "(seed", "1,", "code", "14)"] \
             in rows
     for folder in ("nominal/tt", "nominal/ss_bcs", "mismatch/tt/seed_1", "mismatch/ff_wcs/seed_2"):
         assert (tmp_path / "out" / folder / "run.log").is_file()
+    return out
+
+
+
+def test_stand_in_at_a_given_target(tmp_path, capsys, block_spec):
+    out = stand_in_at(tmp_path, capsys, block_spec, ["--target", "28.8"])
+    assert "calibrated to 28.800 uA (--target)" in out
+
+
+def test_stand_in_at_the_spec_target(tmp_path, capsys, block_spec, monkeypatch):
+    # the stand-in's range is that of the 1/24 replica, so the spec it reads carries that replica's target
+    load = trim_range.spec.load
+    monkeypatch.setattr(trim_range.spec, "load",
+                        lambda *args, **kwargs: dataclasses.replace(load(*args, **kwargs), replica_target_ua=28.8))
+    out = stand_in_at(tmp_path, capsys, block_spec, [])
+    assert "calibrated to 28.800 uA (test.replica_target_ua)" in out
 
 
 def test_stand_in_past_code_15(tmp_path, capsys):
