@@ -87,7 +87,7 @@ DECKS = {
     "tone": ("tone.sp.j2", {"tone": TonePlan()}),
     # At 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and a
     # known cubic behind one read an IM2 slope of 1.90, so the slope deck runs at half the step.
-    "slope": ("tone.sp.j2", {"tone": TonePlan(levels_dbm=(-25.0, -35.0), step_s=12.2e-12, settle_s=60e-9)}),
+    "slope": ("tone.sp.j2", {"tone": TonePlan(levels_dbm=(-25.0, -35.0), step_s=12.2e-12)}),
 }
 
 
