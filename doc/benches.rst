@@ -41,6 +41,7 @@ trim     ``.op`` at each of the 16 codes       ``dnl_lsb``, ``step_ua``, ``span`
 sp       ``.sp`` with noise, 0.5 to 6 GHz      ``s11_db``, ``nf_db``
 tone     two-tone ``.tran``, 70 ns             ``iip3_dbm``, ``iip2_dbm``, ``pin_dbm``
 slope    the tone run at two levels            ``im3_slope``, ``im2_slope``
+start    ``.tran`` from 0 V, 1.11 us           ``on_ratio``, ``idd_op_ma``, ``idd_on_ma``
 =======  ====================================  =======================================================
 
 Calibration
@@ -170,6 +171,25 @@ so the bench keeps its settings. The slope bench steps at 12.2 ps, because at 24
 a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and the cubic behind a high-pass read an IM2
 slope of 1.90 instead of 2.
 
+Start-up
+--------
+
+The constant-gm reference has a second stable state with no current in it, and only the start-up devices
+(MS1 to MS3) take it out. The start bench calibrates like the others, takes the operating point at its own
+temperature and supply, and then powers the block up from its zero state: ``tran ... uic`` starts every node
+at 0 V, and the supply and the set trim bits ramp from 0 V to their levels in 100 ns. It prints ``on_ratio``,
+the supply current 1 us after the end of the ramp over the operating-point current. The ramp is short on
+purpose. On a 10 us ramp a reference without its start-up devices had come up on its own 1 us later at tt,
+-40 C and 1.32 V, where after a 100 ns ramp it is still off. ``tests/test_start_bench.py`` runs the deck on
+stand-ins whose answers are known by hand: one that is on at once, one that latches off, and an RC whose
+current at the reading lies just either side of the 0.9 of the row.
+
+``signoff sim signoff/osi_lna.toml start`` at commit 5ea3572, on the extracted netlist at the seven corners,
+read ``on_ratio`` between 0.99998 and 1.00009 at all 28 points, in 1.75 s a run. With the start-up devices
+taken out (the ``startup_removed`` fault below) the row failed at the 12 points at -40 C. At 85 C, and at ff
+and ff_wcs at -40 C and 1.32 V, the reference still came up within 1 us without them, from the leakage of its
+own devices, so the fault is caught only in the cold.
+
 Known-answer tests
 ------------------
 
@@ -278,7 +298,7 @@ worst point, +2.309 dBm at ff_wcs.
 Planted faults
 --------------
 
-Five faults of ``signoff/osi_lna.toml`` must fail rows of these benches, and one must fail the solver's own
+Six faults of ``signoff/osi_lna.toml`` must fail rows of these benches, and one must fail the solver's own
 test. Each is a patch in ``tests/faults/`` that sign-off applies to a copy of the project before it rebuilds
 (and for the layout faults extracts) the copy.
 
@@ -290,6 +310,8 @@ cross_cap_open_gain   C1's top plate cut from INN in layout       gain          
 cross_cap_open_nf     the same                                    nf            5.32 dB, ss_bcs, 85 C, 1.08 V
 trim_bit_shorted      MW2's source and drain strapped in Metal1   trim_dnl      5.785 LSB, sf, 27 C, 1.2 V
 trim_largest_code     the solver takes the largest passing code   its test      ``tests/test_trim.py`` fails
+startup_removed       MS1, MS2 and MS3 out of sizes, netlist and  startup       the 12 points at -40 C fail
+                      layout
 ====================  ==========================================  ============  ===================================
 
 The figures come from ``signoff run signoff/osi_lna.toml`` at commit a910bd6, with every bench calibrated.
@@ -297,7 +319,9 @@ Halving the input pair fails S11 at all 28 points. The opened capacitor fails th
 only at the 14 points at 85 C, and 5.32 dB is 0.82 dB above the limit. With bit 2 strapped on, codes 0 to 3
 read the currents of codes 4 to 7, so the current falls from code 3 to code 4 and the largest step error
 reads 5.78 LSB at every corner. The largest-code solver returns code 15 on every rising table, so
-``test_smallest_code_in_both_orders`` fails with codes given in either order.
+``test_smallest_code_in_both_orders`` fails with codes given in either order. The start-up fault was added
+later, and its figure comes from ``signoff sim ... start`` on the patched copy at commit 5ea3572 (see
+Start-up).
 
 Run time
 --------

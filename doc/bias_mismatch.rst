@@ -376,3 +376,132 @@ branch as well as widen the span. On the schematic at tt the bend splits between
 current spans 1.674 against MPD's 1.843, first and last steps 1.06 and 0.95) and MND into MR1 and M1 (span
 1.46, steps 1.125 and 0.90). The base of 7 units also lowered M1 at code 8 from 861 to 641 uA, which the
 trial did not re-centre.
+
+Resize
+~~~~~~
+
+The resize sizes the replica, the bias diodes and the trim base together, as the first trials asked. Each
+size is judged on the netlist that sign-off extracts with R and C, with a sweep of the 16 codes at 27 C and
+1.2 V at the seven corners and over seeds of the kit's mismatch that reads only terminal currents (the
+replica into IREP and M1's source current). ``study/trim_range.py`` runs that sweep. The trials were run
+with the decks of the study's first draft (not committed), and the present netlist with the study itself.
+Its span needed is the corner spread of
+the replica at code 8 times (1 + 3 sigma)/(1 - 3 sigma), with the largest replica sigma of the corners that
+it samples. Its target window is the smallest replica current at code 15 times (1 - 3 sigma) over the
+largest at code 0 times (1 + 3 sigma). A window above 1 means that every corner reaches the target with three
+sigma of replica mismatch either way.
+
+Before the resize
+^^^^^^^^^^^^^^^^^
+
+``python study/trim_range.py --netlist build/extracted/osi_lna.spice --samples 40 --mismatch-corners tt
+ss_bcs ff_wcs`` on the netlist of commit 6d428a2, against its target of 28.8 uA:
+
+========  ==========  ===========  ======  ======  ======
+Corner    code 0      code 15      span    first   last
+========  ==========  ===========  ======  ======  ======
+tt        23.672 uA   32.222 uA    1.361   1.194   0.850
+ss        22.364 uA   29.781 uA    1.332   1.200   0.846
+ff        26.036 uA   36.145 uA    1.388   1.190   0.852
+sf        21.796 uA   30.153 uA    1.383   1.187   0.855
+fs        25.906 uA   34.717 uA    1.340   1.201   0.845
+ss_bcs    26.810 uA   36.063 uA    1.345   1.194   0.849
+ff_wcs    21.561 uA   29.683 uA    1.377   1.198   0.848
+========  ==========  ===========  ======  ======  ======
+
+The steps are in end-point LSB, the first into code 1 and the last into code 15. The corners spread the
+replica at code 8 by 1.225, and its largest sigma is 11.94 % (ff_wcs), so the span needed is 2.59 against
+the 1.33 reached at ss. The window is 0.52.
+
+========  ================  =======  ==========  =======  ===============
+Corner    replica sigma     no code  above at 0  outside  M1 calibrated
+========  ================  =======  ==========  =======  ===============
+tt        11.70 %           13       0           13       7.70 %
+ss_bcs    11.73 %           3        6           9        7.50 %
+ff_wcs    11.94 %           21       0           22       7.00 %
+========  ================  =======  ==========  =======  ===============
+
+The bend and the temperature
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The replica's steps shrink with the code, so a wider span made of a smaller trim base makes the first steps
+wider still (1.38 LSB at a base of 7 units in the first trials), and a sample that lands there reads more
+than 1 LSB (C1 of ``doc/design_review.rst``). A sweep of the schematic at tt puts the bend in the
+short-channel output conductance of MPX, of M1 and MR1, and of the replica node, whose current grows about as
+the square root of the trim current. We tried to straighten it by drawing MND long (four 1 um fingers at
+1 um). MND then runs at a lower gm/ID than M1 and MR1, so VBN moves them by more than their share of the trim
+current, and the steps of the replica came out between 1.02 and 0.94 LSB at tt. With the other changes below
+and a trim base of 11 units, sign-off at commit 873302e left 13 of the 280 ``calibration_mismatch`` samples
+outside 0 to 1 LSB (worst 1.098 LSB at ff, sample 27), and the calibrated rows over mismatch held. But the
+long MND does not follow M1 over temperature. With the code held, the supply current rose by 1.535 to 1.604
+from the test condition to 85 C and 1.32 V and fell to 0.752 to 0.800 at -40 C, and the binding rows failed:
+gain 14.04 dB (ss_bcs, -40 C, 1.08 V), S11 -9.26 dB (fs, -40 C, 1.08 V), current 3.205 mA (sf, 85 C,
+1.32 V) and current_mismatch 3.487 mA (ff, 85 C, 1.32 V, sample 11).
+
+The same trade shows on the schematic at tt with only MND's length changed and its width chosen to keep M1 at
+code 8 between 0.79 and 1.27 mA (decks written for the purpose around the sizes of commit 873302e with a trim
+unit of 5.5 um, not committed). The columns give the replica's span and its first and last step, and the
+supply current at code 8 at 85 C, 1.32 V and at -40 C, 1.32 V over that at 27 C, 1.2 V:
+
+==============  ======  =====  =====  ===========  ============
+MND             span    first  last   85 C, 1.32   -40 C, 1.32
+==============  ======  =====  =====  ===========  ============
+4.0 / 0.13 um   1.54    1.28   0.80   1.144        1.086
+2.0 / 0.2 um    1.78    1.22   0.79   1.220        1.036
+2.4 / 0.3 um    2.10    1.09   0.90   1.344        0.948
+3.2 / 0.5 um    2.44    1.02   0.96   1.480        0.850
+4.0 / 1.0 um    2.61    1.02   0.93   1.546        0.777
+==============  ======  =====  =====  ===========  ============
+
+Every bit of straightness that MND's length buys costs temperature tracking, because both come from the
+difference between MND's current-voltage law and M1's. So MND stays at M1's length, and the steps keep their
+bend.
+
+The third attempt
+^^^^^^^^^^^^^^^^^
+
+With MND back at M1's length, the trial resize (commit 0f1a097) keeps the other changes:
+
+===========  ======================  ========================  ===============================================
+Devices      before                  trial                     reason
+===========  ======================  ========================  ===============================================
+MR1, MR3     one finger each (1/24)  three fingers each (1/8)  tracking error of the calibrated core
+RLR          32.525 um               10.84 um                  load of the 1/8 replica
+MND          1.0 um, 1 finger        4.0 um, 4 fingers         spread of VBN
+MPX          1.38 um, 3 fingers      5.52 um, 12 fingers       spread of VBN
+MPD          0.9 um, 3 fingers       3.6 um, 6 fingers         spread of VBP, in the finger of M3
+trim         base 17 units of 1 um   base 11 units of 5 um     span, and MPD's four times larger current
+===========  ======================  ========================  ===============================================
+
+Sign-off at commit 0f1a097, with the target at 84.7 uA, the middle of its window, read:
+
+=====================  ==========================  ===================================  =====================
+Row                    trial                       point                                sizes of 6d428a2
+=====================  ==========================  ===================================  =====================
+gain                   16.055 dB                   ss_bcs, 85 C, 1.08 V                 16.194 dB
+s11                    -11.306 dB                  fs, 85 C, 1.08 V                     -11.334 dB
+nf                     4.131 dB                    ss_bcs, 85 C, 1.08 V                 4.104 dB
+iip3                   +2.444 dBm                  ff_wcs, 85 C, 1.08 V                 +2.309 dBm
+current                2.401 mA                    ff_wcs, 85 C, 1.32 V                 2.252 mA
+current_mismatch       2.653 mA                    ff_wcs, 85 C, 1.32 V, sample 16      2.715 mA
+trim_dnl               0.286 LSB                   ss                                   0.201 LSB
+calibration            1.073 LSB, missed           ff                                   0.783 LSB
+calibration_mismatch   24 of 280 outside           worst 2.872 LSB, ss_bcs, sample 25   101 of 280 outside
+gain_mismatch          15.735 dB                   ss_bcs, sample 21                    15.76 dB
+s11_mismatch           -10.886 dB                  ss, sample 24                        -10.612 dB
+nf_mismatch            4.218 dB                    ss_bcs, sample 21                    4.288 dB
+startup                0.99996                     ff_wcs, 85 C, 1.08 V                 not run
+im2_slope              1.521 dB/dB, missed         tt, sample 2                         2.088 dB/dB
+im2_slope_worst        2.431 dB/dB, missed         ff_wcs, sample 2                     2.150 to 2.167 dB/dB
+drift_hot (stretch)    1.151 to 1.159                                                   1.177 to 1.201
+=====================  ==========================  ===================================  =====================
+
+The span reached is 1.51 to 1.56 against 1.94 needed (the same sweep with the study's first draft, 40 seeds at
+each corner, replica sigma 6.7 to 7.2 %), so the window is 0.79 and
+some samples still reach no code. The bias draws about 0.15 mA more, most of it in MPD, MND and the replica.
+ff lands at code 4 on a step of 1.07 LSB, which fails the nominal calibration row, and a target of 83.4 uA
+puts every corner at least 0.17 LSB inside 0 to 1 LSB. The IM2 slope rows fail on the draws of the new
+netlist (cases D2 and D3 of ``doc/design_review.rst``). Because rows that hold on the present sizes would
+fail, the trial sizes were not taken, and the sizes stay those of commit 6d428a2. The trials remain in the
+history (commits 873302e, 0f1a097, 91e03d0 and 24963ef), and ``calibration_mismatch`` stays open with
+101 of 280 samples outside on the present sizes and 13 of 280 as the best figure of a trial.

@@ -61,8 +61,12 @@ R4, current budget (serious)
 R5, start-up of the reference (serious)
    A start-up check of a self-biased reference cannot fail unless it starts from the zero state. The start
    bench releases the reference from its zero state for the ``startup`` row, and a planted fault removes
-   the start-up device. This waits for ``flugmid:review:R5``. The start-up device MS1 is already in the
-   schematic.
+   the start-up devices. The start bench (``doc/benches.rst``, Start-up) ramps the supply from 0 V with
+   every node at 0 V and reads the supply current 1 us after the ramp over its operating-point value. At
+   commit 5ea3572 ``signoff sim signoff/osi_lna.toml start`` read 0.99998 to 1.00009 at all 28 points, and
+   the ``startup_removed`` fault (MS1 to MS3 taken out of the sizes, the netlist and the layout on a copy)
+   failed the row at the 12 points at -40 C. ``tests/test_start_bench.py`` holds the deck on stand-ins whose
+   answers are known by hand. Sign-off runs both in ``make test``.
 
 R6, noise figure reference temperature (serious)
    ngspice's .sp refers NF to the circuit temperature. The sp bench converts with
@@ -115,9 +119,11 @@ Drift factor of the reference
    A constant-gm reference cannot hold the current factor from the test condition to 85 C and 1.32 V at
    the 1.12 of the first budget line. The rsil share brought the factor under 1.12, but the resize for
    ``current_mismatch`` (a shorter MPX) raised the hot factor above 1.12 at every corner again. The
-   ``drift`` bench prints both factors as stretch rows (``doc/hand_sizing.rst``, Current budget), and R13
-   below takes the measured factor into the budget line. The case stays open as
-   ``flugmid:review:second_drift_factor``.
+   ``drift`` bench prints both factors as stretch rows, and the budget line now takes the measured factor
+   at 85 C and 1.32 V (``doc/hand_sizing.rst``, Current budget, with sign-off at commit df06c99): 1.913 mA at
+   the test condition times 1.177 at ff_wcs gives the ``current`` row's 2.252 mA, and the whole line
+   2.81 mA against 3 mA. A reference whose factor is 1.12 was not found, and the factor stays a printed
+   stretch row.
 
 Measured on the first schematic and layout
 ------------------------------------------
@@ -144,7 +150,12 @@ M3, calibration over mismatch
    ``calibration_mismatch`` found no code that brings the replica within 0 to 1 LSB of its target (from
    -19.47 LSB at ss, sample 35, to +3.96 LSB at ss_bcs). A sample that reaches no code keeps code 15 and
    one whose code 0 already lies above the target keeps code 0, so the rows over mismatch pass for those
-   samples at a current that the trim does not set. This waits for ``osi_lna:spec:calibration_mismatch``.
+   samples at a current that the trim does not set. Three resizes were tried on their own extracted netlists
+   (``doc/bias_mismatch.rst``, Resize). The best, MND at 1 um (sign-off at commit 873302e), left 13 of the 280
+   samples outside (worst 1.098 LSB at ff, sample 27) but lost the temperature tracking of M1 and failed
+   gain, S11 and the current rows. The 1/8 replica with MND at M1's length (sign-off at commits 0f1a097 and
+   24963ef) left 24 outside and failed the IM2 slope rows at ff_wcs (case D2 below). So the sizes stay
+   those of commit 6d428a2, and this waits for ``osi_lna:spec:calibration_mismatch``.
 
 M4, wiring resistance
    Sign-off extracted capacitance only, while the specification asks for R and C. With resistance
@@ -181,7 +192,12 @@ R11, span and tracking of the replica (serious)
    most of its variance. The corners and three sigma need a span of about 2.4:1, against the 1.38:1 of
    the present trim (``doc/bias_mismatch.rst``, Trim range over the corners). The span and the tracking
    error are sized apart, the bias diodes get area, the trim keeps four bits, and each step is bounded by
-   the current and gain margins. This waits for ``flugmid:review:R11``.
+   the current and gain margins. ``study/trim_range.py`` gives both figures on the extracted netlist. On
+   commit 6d428a2 the span needed is 2.59 against 1.33 reached, and the window 0.52. The trials of
+   ``doc/bias_mismatch.rst`` (Resize) cut the replica sigma from 11.9 % to 5.2 to 7.2 % with a 1/8 replica
+   and wider bias diodes, but with MND at M1's length the span needed (1.9) stays above the span reached
+   (1.5) and every wider span deepens the bend of C1, while a longer MND that straightens the bend loses the
+   temperature tracking (D1 below). This waits for ``flugmid:review:R11``.
 
 R12, corners of the mismatch rows (serious)
    Once every corner calibrates to the same replica current, the resistor corner sets the gain. The gain,
@@ -192,8 +208,9 @@ R12, corners of the mismatch rows (serious)
 R13, binding point of the budget line (minor)
    The budget line named -40 C as binding, but 85 C binds at every calibrated corner. The line is taken at
    85 C and 1.32 V with the measured drift factor, and the 1/40 rule of R4 no longer applies to the
-   replica and the bias diodes, which are sized for span and tracking. This waits for
-   ``flugmid:review:R13``.
+   replica and the bias diodes, which are sized for span and tracking. The line is in
+   ``doc/hand_sizing.rst`` (Current budget): 2.81 mA at ff_wcs against 3 mA, from sign-off at commit
+   df06c99 and ``study/trim_range.py`` on the netlist of commit 6d428a2.
 
 R14, run count and tone run time (minor)
    The mismatch rows add 840 op runs, and the settling of the gate bias (seven time constants of RB times
@@ -352,3 +369,35 @@ C9, rounding in control variables (not a fault)
 C10, samples that reach no code (not a fault)
    They keep code 15 in the ac, sp and tone benches and print no flag, so a mismatch row can pass on a
    sample that the trim does not set. The ``flugmid:review:R12`` row of ``signoff/pending`` holds this.
+
+Resize of the bias
+------------------
+
+The resize for ``calibration_mismatch`` (``doc/bias_mismatch.rst``, Resize) found these. None of its sizes
+is on the main line.
+
+D1, straight steps against temperature tracking (serious)
+   The replica's steps shrink with the code because its current grows about as the square root of the trim
+   current. A long MND (L = 1 um) runs at a lower gm/ID than M1 and MR1 and straightens the steps (1.02 to
+   0.94 LSB), but it also drifts against M1 with temperature: in sign-off at commit 873302e the current
+   rose by 1.535 to 1.604 to 85 C and 1.32 V and fell to 0.752 to 0.800 at -40 C, gain read 14.04 dB at
+   ss_bcs, -40 C, 1.08 V and ``current`` 3.205 mA at sf, 85 C, 1.32 V. A schematic sweep of MND's length
+   shows the two moving together. With the end-point LSB of the calibration rows, a trim whose steps bend
+   cannot keep every sample within 1 LSB, and this stays open with ``osi_lna:spec:calibration_mismatch``.
+
+D2, IM2 slope at the worst IIP3 point depends on the sample (serious)
+   With the trial sizes of commit 0f1a097 the IM2 slope at ff_wcs, 85 C, 1.08 V read 1.571 and 2.431 dB/dB
+   on samples 1 and 2, outside 1.8 to 2.2, while IM3 read 3.09 to 3.11. A run at -45, -35, -30 and -25 dBm
+   a tone (``signoff sim`` with a four-level slope deck, not committed) gave sample 1 1.93 dB/dB from -45 to
+   -35 dBm and 1.52 from -30 to -25 dBm, so its IM2 leaves the square law near -25 dBm there. Sample 2 has
+   an IIP2 near 60 dBm, and its IM2 at -35 dBm lies about 97 dB below the tones, near the floor of the fit.
+   On the sizes of commit 6d428a2 the same rows read 2.150 to 2.167 dB/dB, so the rows judge the draws as
+   much as the bench. The rows are left as they are, and the resize was not taken.
+
+D3, settling in the slope deck (minor)
+   On the trial netlist the IM2 slope at tt, 27 C, 1.2 V, sample 2 read 1.521 dB/dB with 20 ns of settling
+   and 1.981 with 60 ns (``signoff sim ... slope`` at commit 24963ef). A sample with a high IIP2 reads a
+   remnant of the gate networks' settling in the IM2 bin at -35 dBm. At ff_wcs the longer settling moved
+   the slopes by less than 0.13 dB/dB (D2). The slope deck on the main line still settles for 20 ns and its
+   rows hold there, and a longer settling costs about 40 ns a run.
+

@@ -139,26 +139,36 @@ the trim must give.
 Current budget
 --------------
 
-The budget line, its factors and the calibrated current over mismatch are in ``doc/bias_mismatch.rst``.
-The ``drift`` bench moves one run with the code held at 8 from the test condition to 85 C and to -40 C at
-1.32 V, and its factors are printed as the stretch rows ``drift_hot`` and ``drift_cold`` (limit 1.12, the
-factor that the first budget line allowed):
+The budget line is taken at the calibrated code, at 85 C and 1.32 V, where the current is highest at every
+corner. It multiplies the calibrated current at the test condition by the measured drift factor, by one step
+of the trim for a die that lands just above its target, and by the tracking error of the calibrated core
+over mismatch. At ff_wcs, the corner with the highest current:
 
-==============  =======================  =========================================
-Factor          worst over the corners   note
-==============  =======================  =========================================
-85 C, 1.32 V    1.204 (sf)               1.177 to 1.204, above 1.12
--40 C, 1.32 V   1.041 (fs)               1.018 to 1.041
-==============  =======================  =========================================
+================================================  ============  ==========================================
+Factor                                            value         source
+================================================  ============  ==========================================
+supply current at code 14, 27 C, 1.2 V            1.913 mA      trim sweep of the R and C netlist
+drift to 85 C, 1.32 V with the code held          1.177         ``drift_hot``, 1.177 to 1.201 over corners
+one step of the trim at the landing code          1.030         largest step, 3.03 % at ff, code 4
+three sigma of the calibrated M1 current          1.21          7.0 to 7.7 % sigma, M1 92 % of the supply
+line                                              2.81 mA       limit 3 mA
+================================================  ============  ==========================================
 
-These come from ``make test`` (``signoff run signoff/osi_lna.toml``) at commit 54f7cc1, on the netlist
-extracted with R and C. The hot factor rose from 1.169 to 1.187 of the first layout (capacitance only),
-because the reference NMOS in wide fingers move more with temperature. M1's drain follows VDD, so the supply
-step alone raises the current through M1's output conductance, whatever the reference does. The current rows
-still hold, because the calibrated current is lower than the first budget line assumed. The drift bench was
-checked against separate op runs at ss_bcs (with the sizes before the mismatch resize): 2.4826 mA at the test
-condition, 1.0667 to 85 C and 1.1803 to -40 C from the op bench against 1.0668 and 1.1803 from the drift
-bench.
+The first two give 2.252 mA, the ``current`` row's worst point, and the whole line 2.81 mA. The
+``current_mismatch`` row reads 2.715 mA at ff, 85 C, 1.32 V, sample 1, because the samples also draw their
+own core currents. The supply current at each landing code and the step below it come from the trim sweep
+of the first trials on the extracted netlist (decks written for the purpose at commit 0696a07, on these
+sizes, ``doc/bias_mismatch.rst``, First trials), the drift factors and the current rows from
+``signoff run signoff/osi_lna.toml`` at commit df06c99 (the Results of ``doc/benches.rst``), and the sigma
+from ``study/trim_range.py`` at tt, ss_bcs and ff_wcs (``doc/bias_mismatch.rst``, Resize). The first budget
+line allowed a drift factor of 1.12 at -40 C. The measured factor at 85 C is larger, 1.177 to 1.201, because
+M1's drain follows VDD, so the supply step alone raises the current through M1's output conductance,
+whatever the reference does. The line still holds, because the calibrated current is lower than the first
+line assumed. The cold factor, -40 C and 1.32 V over the test condition, is printed as ``drift_cold``.
+
+The drift bench was checked against separate op runs at ss_bcs (with the sizes before the mismatch resize):
+2.4826 mA at the test condition, 1.0667 to 85 C and 1.1803 to -40 C from the op bench against 1.0668 and
+1.1803 from the drift bench.
 
 Results after extraction
 ------------------------

@@ -42,7 +42,7 @@ def netlist(netlist_path):
     return netlist_path.read_text()
 
 
-# sizes before the resize, the only replica that replica-scale takes
+# the 1/24 replica, the only one that replica-scale takes
 @pytest.fixture(scope="module")
 def netlist_1_24_path(tmp_path_factory):
     return write_netlist(tmp_path_factory.mktemp("netlist_1_24"), "tests/cases/osi_lna_sizes_1_24.yaml")
@@ -51,6 +51,12 @@ def netlist_1_24_path(tmp_path_factory):
 @pytest.fixture(scope="module")
 def netlist_1_24(netlist_1_24_path):
     return netlist_1_24_path.read_text()
+
+
+# the 1/8 replica of the trial resize, which replica-scale must refuse
+@pytest.fixture(scope="module")
+def netlist_1_8_path(tmp_path_factory):
+    return write_netlist(tmp_path_factory.mktemp("netlist_1_8"), "tests/cases/osi_lna_sizes_1_8.yaml")
 
 
 def spec_target():
@@ -718,9 +724,9 @@ def test_scaled_replica_refuses_a_netlist_it_cannot_scale(netlist_1_24, change, 
         mismatch.scaled_replica(netlist_1_24.replace(*change), 12)
 
 
-def test_scaled_replica_refuses_the_resized_replica(netlist):
+def test_scaled_replica_refuses_the_resized_replica(netlist_1_8_path):
     with pytest.raises(StudyError, match=re.escape("the replica is 1/8 of a branch, and only a 1/24 replica")):
-        mismatch.scaled_replica(netlist, 24)
+        mismatch.scaled_replica(netlist_1_8_path.read_text(), 24)
 
 
 @pytest.mark.parametrize("denominator, load", [(7, 1.0), (12, 0.0), (12, math.nan), (12, -0.8)])
@@ -798,9 +804,10 @@ def test_replica_scale_scales_the_target_with_the_replica(monkeypatch, capsys, n
     assert {tuple(row[-2:]) for row in rows.values()} == {("0", "0")}
 
 
-def test_replica_scale_refuses_the_resized_replica_before_it_simulates(monkeypatch, capsys, netlist_path, tmp_path):
+def test_replica_scale_refuses_the_resized_replica_before_it_simulates(monkeypatch, capsys, netlist_1_8_path,
+                                                                        tmp_path):
     monkeypatch.setattr(mismatch, "simulate", lambda jobs: pytest.fail("simulated a replica that it cannot scale"))
-    status = mismatch.main(["replica-scale", "--netlist", str(netlist_path), "--out", str(tmp_path),
+    status = mismatch.main(["replica-scale", "--netlist", str(netlist_1_8_path), "--out", str(tmp_path),
                             "--target", "28.8"])
     assert status == 1
     assert capsys.readouterr().err == ("study: the replica is 1/8 of a branch, and only a 1/24 replica can be"

@@ -21,7 +21,8 @@ report names what was extracted, as wiring capacitance and a count of wire resis
 prints it, and `build/signoff/osi_lna/report.json` holds it).
 
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row for each open item,
-for example `osi_lna:spec:startup` for the start-up row, which waits for the start bench. `.ci/run` prints that list
+for example `osi_lna:spec:calibration_mismatch` for the calibration over mismatch, which fails at 101 of its
+280 samples. `.ci/run` prints that list
 after `make test` and then repeats the verdict as its own last line.
 
 ## Commands
@@ -74,6 +75,13 @@ extracted netlist at every process corner, both temperatures and both supply end
 second simulation beside the sp bench. It calibrates as the benches do, or holds the code given with `--code`:
 
     .venv/bin/python study/rf_estimate.py --netlist build/extracted/osi_lna.spice --jobs 2
+
+`study/trim_range.py` sweeps the 16 trim codes of an extracted netlist at 27 C and 1.2 V at every corner and
+over mismatch seeds, and prints the span of each corner, the span that the corners and three sigma of the
+replica's mismatch need, the target window, and how many samples calibrate outside 0 to 1 LSB
+(`doc/bias_mismatch.rst`, Resize). `make extracted` writes the netlist first:
+
+    .venv/bin/python study/trim_range.py --netlist build/extracted/osi_lna.spice --samples 40 --mismatch-corners tt ss_bcs ff_wcs
 
 `study/bench_times.py` runs each testbench once on the extracted netlist at tt, 27 C and 1.2 V, one after
 the other on one core, and prints the wall time, ngspice's own time and the post script's time of each:
