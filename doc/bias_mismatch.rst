@@ -500,7 +500,10 @@ The span reached is 1.51 to 1.56 against 1.94 needed (the same sweep with the st
 each corner, replica sigma 6.7 to 7.2 %), so the window is 0.79 and
 some samples still reach no code. The bias draws about 0.15 mA more, most of it in MPD, MND and the replica.
 ff lands at code 4 on a step of 1.07 LSB, which fails the nominal calibration row, and a target of 83.4 uA
-puts every corner at least 0.17 LSB inside 0 to 1 LSB. The IM2 slope rows fail on the draws of the new
+puts every corner at least 0.17 LSB inside 0 to 1 LSB. With that target and 60 ns of settling in the
+slope deck (sign-off at commit 24963ef) the nominal calibration held, ``calibration_mismatch`` left 28 of 280
+outside (worst 3.325 LSB at ss_bcs, sample 25), and IM2 rose by 0.362 dB/dB at tt, sample 2 and by
+2.444 dB/dB at ff_wcs, sample 2. The IM2 slope rows fail on the draws of the new
 netlist (cases D2 and D3 of ``doc/design_review.rst``). Because rows that hold on the present sizes would
 fail, the trial sizes were not taken, and the sizes stay those of commit 6d428a2. The trials remain in the
 history (commits 873302e, 0f1a097, 91e03d0 and 24963ef), and ``calibration_mismatch`` stays open with

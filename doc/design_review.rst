@@ -154,7 +154,7 @@ M3, calibration over mismatch
    (``doc/bias_mismatch.rst``, Resize). The best, MND at 1 um (sign-off at commit 873302e), left 13 of the 280
    samples outside (worst 1.098 LSB at ff, sample 27) but lost the temperature tracking of M1 and failed
    gain, S11 and the current rows. The 1/8 replica with MND at M1's length (sign-off at commits 0f1a097 and
-   24963ef) left 24 outside and failed the IM2 slope rows at ff_wcs (case D2 below). So the sizes stay
+   24963ef) left 24 and 28 outside and failed the IM2 slope rows (cases D2 and D3 below). So the sizes stay
    those of commit 6d428a2, and this waits for ``osi_lna:spec:calibration_mismatch``.
 
 M4, wiring resistance
@@ -395,9 +395,11 @@ D2, IM2 slope at the worst IIP3 point depends on the sample (serious)
    much as the bench. The rows are left as they are, and the resize was not taken.
 
 D3, settling in the slope deck (minor)
-   On the trial netlist the IM2 slope at tt, 27 C, 1.2 V, sample 2 read 1.521 dB/dB with 20 ns of settling
-   and 1.981 with 60 ns (``signoff sim ... slope`` at commit 24963ef). A sample with a high IIP2 reads a
-   remnant of the gate networks' settling in the IM2 bin at -35 dBm. At ff_wcs the longer settling moved
-   the slopes by less than 0.13 dB/dB (D2). The slope deck on the main line still settles for 20 ns and its
-   rows hold there, and a longer settling costs about 40 ns a run.
+   On the trial sizes of commit 0f1a097 (target 84.7 uA) the IM2 slope at tt, 27 C, 1.2 V, sample 2 read
+   1.521 dB/dB with 20 ns of settling and 1.981 with 60 ns (``signoff sim ... slope`` with the slope deck's
+   settling changed by hand), so a sample with a high IIP2 reads a remnant of the gate networks' settling in
+   the IM2 bin at -35 dBm. At ff_wcs the longer settling moved the slopes by less than 0.13 dB/dB (D2). With
+   60 ns and the target at 83.4 uA (sign-off at commit 24963ef) the same sample read 0.362 dB/dB, because it
+   calibrated to another code and its IM2 at -35 dBm fell towards the floor of the fit. The slope deck on
+   the main line still settles for 20 ns and its rows hold there.
 
