@@ -22,6 +22,16 @@ def models(mos, res, cap):
             f".lib {folder}/cornerCAP.lib {cap}"]
 
 
+def sample_models(mos, res, cap, mismatch):
+    """Every .lib line of one corner as sign-off's sample decks load it, with the _mismatch sections if asked."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    suffix = "_mismatch" if mismatch else ""
+    return [f".lib {folder}/cornerMOSlv.lib {mos}{suffix}", f".lib {folder}/cornerMOShv.lib {mos}{suffix}",
+            f".lib {folder}/cornerRES.lib {res}{suffix}", f".lib {folder}/cornerCAP.lib {cap}{suffix}",
+            f".lib {folder}/cornerHBT.lib hbt_typ{suffix}", f".lib {folder}/cornerDIO.lib dio_tt",
+            f".include {folder}/sg13g2_bondpad.lib"]
+
+
 def spiceinit():
     folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import statistics
 import sys
@@ -14,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 
 from flugmid import benches, ngspice, spec  # noqa: E402
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 
 
 def load_spec():
@@ -85,17 +83,10 @@ def deck(netlist, corner, temp, vdd, seed, codes):
     """One operating point per trim code, printed as idd_ma_cN, m1_ua_cN, m3_ua_cN and replica_ua_cN."""
     mos, res, cap = CORNERS[corner]
     source = benches.source(SPEC)
-    suffix = "_mismatch" if seed else ""
     # The same sections and seed option as the sign-off decks, so seed N here draws as sample N there.
     lines = [
         f"* osi_lna mismatch study at {corner}, {temp} C, {vdd} V, seed {seed}",
-        f".lib {MODELS}/cornerMOSlv.lib {mos}{suffix}",
-        f".lib {MODELS}/cornerMOShv.lib {mos}{suffix}",
-        f".lib {MODELS}/cornerRES.lib {res}{suffix}",
-        f".lib {MODELS}/cornerCAP.lib {cap}{suffix}",
-        f".lib {MODELS}/cornerHBT.lib hbt_typ{suffix}",
-        f".lib {MODELS}/cornerDIO.lib dio_tt",
-        f".include {MODELS}/sg13g2_bondpad.lib",
+        *ngspice.sample_models(mos, res, cap, mismatch=bool(seed)),
         f".option seed={seed or 1}",
         f".temp {temp}",
         f".param vdd={vdd}",

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import statistics
 import sys
@@ -12,20 +11,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "study"))
 
 from flugmid import FlugmidError, benches, ngspice, spec  # noqa: E402
+from mismatch import StudyError, spread  # noqa: E402
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 CODES = range(16)
 TOP = CODES[-1]
 MIDDLE = 8
 WORKERS = 3
 QUANTITIES = ("replica_ua", "m1_ua")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 # currents of one netlist and one sample
@@ -98,17 +94,6 @@ def finite(values):
     if not values or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values.values()):
         raise StudyError(f"needs one or more finite values, not {values}")
     return values
-
-
-def spread(values):
-    """Sample sigma over mean."""
-    values = list(values)
-    if len(values) < 2 or not all(math.isfinite(value) for value in values):
-        raise StudyError(f"sigma over mean needs two or more finite values, not {values}")
-    mean = statistics.fmean(values)
-    if mean <= 0:
-        raise StudyError(f"sigma over mean of currents with a mean of {mean}")
-    return statistics.stdev(values) / mean
 
 
 def about_mean(values):
@@ -252,17 +237,10 @@ def deck(netlist, corner, seed, block_spec):
     """One operating point per code, the replica current (into IREP) and M1's source current printed."""
     vdd, temp = block_spec.test_vdd_v, block_spec.test_temp_c
     source = benches.source(block_spec)
-    suffix = "_mismatch" if seed else ""
     # The sign-off decks' sections and seed option, so seed N here draws as sample N there.
     lines = [
         f"* osi_lna trim range at {corner.name}, {temp:g} C, {vdd:g} V, seed {seed}",
-        f".lib {MODELS}/cornerMOSlv.lib {corner.mos}{suffix}",
-        f".lib {MODELS}/cornerMOShv.lib {corner.mos}{suffix}",
-        f".lib {MODELS}/cornerRES.lib {corner.res}{suffix}",
-        f".lib {MODELS}/cornerCAP.lib {corner.cap}{suffix}",
-        f".lib {MODELS}/cornerHBT.lib hbt_typ{suffix}",
-        f".lib {MODELS}/cornerDIO.lib dio_tt",
-        f".include {MODELS}/sg13g2_bondpad.lib",
+        *ngspice.sample_models(corner.mos, corner.res, corner.cap, mismatch=bool(seed)),
         *([f".option seed={seed}"] if seed else []),
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
