@@ -120,6 +120,14 @@ def test_relative_limit_just_past():
     assert Comparison("tt", "rin_ohm", "extended", 95.01, 100.0, PERCENT).miss is False
 
 
+# 1.5 - 1.0 and 1.5 / 1.0 - 1 are exactly 0.5 in binary, so the difference lies on the limit itself
+@pytest.mark.parametrize("tolerance, unit", [(Tolerance("absolute", 0.5, "dB"), "dB"), (Tolerance("relative", 0.5), "")],
+                         ids=["absolute", "relative"])
+def test_a_difference_at_the_limit_is_no_miss(tolerance, unit):
+    assert Comparison("tt", "gain_db", "extended", 1.5, 1.0, tolerance, unit).miss is False
+    assert Comparison("tt", "gain_db", "extended", 0.5, 1.0, tolerance, unit).miss is False
+
+
 def test_context_figures_have_no_verdict():
     comparison = Comparison("tt", "gain_db", "thesis", 23.0, 19.5, unit="dB")
     assert comparison.miss is None
@@ -136,6 +144,30 @@ def test_worst_is_the_largest_difference_in_either_order(order):
     assert found[("gain_db", "extended")] is large
     assert found[("rin_ohm", "extended")] is other
     assert ("gain_db", "thesis") not in found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_tie_is_the_first_given(order):
+    first, second = [Comparison(corner, "gain_db", "extended", 19.0 + difference, 19.0, DECIBEL, "dB")
+                     for corner, difference in (("ss", 0.25), ("ff", -0.25))][::order]
+    assert worst([first, second])[("gain_db", "extended")] is first
+
+
+def test_report_columns_line_up():
+    comparisons = [Comparison("tt", "gain_db", "extended", 19.1, 19.0, DECIBEL, "dB"),
+                   Comparison("ss_bcs", "rin_ohm", "extended", 101.2345, 100.0, PERCENT),
+                   Comparison("ff", "nf_db", "thesis", 3.0, 2.5, unit="dB")]
+    table = report(comparisons)[:4]
+    head = table[0]
+    starts = [head.index(name) for name in ("figure", "form", "predicted", "ngspice", "difference", "tolerance",
+                                            "result")]
+    for row, comparison in zip(table[1:], comparisons):
+        cells = [comparison.figure, comparison.form, f"{comparison.predicted:.5g}", f"{comparison.simulated:.5g}",
+                 comparison.show_difference()]
+        assert row.startswith(comparison.corner + " ")
+        for start, cell in zip(starts, cells):
+            assert (row[start:] + " ").startswith(cell + " "), (row, cell)
+    assert table[2][starts[-1]:] == "ok"
 
 
 def test_misses_are_named_and_printed():
@@ -155,6 +187,7 @@ def test_misses_are_named_and_printed():
     (lambda: Comparison("tt", "gain_db", "extended", 19.0, 19.0, DECIBEL), "unit '' differs"),
     (lambda: Tolerance("squared", 0.1), "neither relative nor absolute"),
     (lambda: Tolerance("relative", -0.1), "not a positive number"),
+    (lambda: Tolerance("absolute", 0.0, "dB"), "not a positive number"),
 ])
 def test_garbled_comparisons_are_refused(make, message):
     with pytest.raises(FlugmidError, match=message):

@@ -115,6 +115,15 @@ def test_trim_without_a_step_is_refused(currents):
         trim.solve("fs", currents, TARGET, BITS)
 
 
+# codes 0, 1 and 15 all differ, so the message can only name code 0's current by reading code 0
+def test_trim_without_a_step_names_the_end_currents():
+    currents = dict(zip(range(16), reversed(LADDER)))
+    with pytest.raises(FlugmidError) as refused:
+        trim.solve("fs", currents, TARGET, BITS)
+    assert refused.value.lines == [f"corner fs: replica current {LADDER[0]:.6g} uA at code 15 is not above"
+                                   f" {LADDER[15]:.6g} uA at code 0, so the trim has no LSB"]
+
+
 @pytest.mark.parametrize("target", [math.nan, math.inf, None])
 def test_target_that_is_no_number_is_refused(target):
     with pytest.raises(FlugmidError, match="corner tt: target .* uA is not a finite number"):
