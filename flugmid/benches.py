@@ -34,11 +34,9 @@ class Sweep:
 
 
 @dataclass(frozen=True)
-class TonePlan:
-    """Two tones on a 10 MHz grid, fitted over one period of the 20 MHz product spacing after settling."""
-    tones_hz: tuple = (1.99e9, 2.01e9)
-    levels_dbm: tuple = (-25.0,)
-    ramp_s: float = 5e-9
+class ToneLevel:
+    """One tone level of a two-tone deck: its settling after the switch-on, the fitted window and the step."""
+    dbm: float
     settle_s: float = 20e-9
     window_s: float = 50e-9
     step_s: float = 24.4e-12
@@ -51,10 +49,34 @@ class TonePlan:
     def stop_s(self):
         return self.settle_s + self.window_s
 
+
+@dataclass(frozen=True)
+class TonePlan:
+    """Two tones on a 10 MHz grid, run at each level in turn, and the figures read from the levels."""
+    levels: tuple
+    figures: tuple  # (figure, (dBm, ...)) as flugmid.tone reads them
+    tones_hz: tuple = (1.99e9, 2.01e9)
+    ramp_s: float = 5e-9
+
     @staticmethod
     def peak_v(level_dbm, source_ohm):
         """Open-circuit peak voltage of a source whose available power is level_dbm."""
         return f"{math.sqrt(8 * float(source_ohm) * 1e-3 * 10 ** (level_dbm / 10)):.10g}"
+
+
+# IIP3 is read at -25 dBm a tone, where IM3 still rises 3 dB/dB. IIP2 is read at -35 dBm, inside the square law
+# of IM2, at half the step: at 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm
+# by 0.9 dB on a known cubic. The slope benches run IM3 at -35 and -25 dBm with IIP3's settings, and IM2 at -40
+# and -30 dBm, where IM2 needs 60 ns of settling (doc/benches.rst, Settings). IM3 is judged on nominal runs and
+# IM2 on mismatch samples, so each bench has a deck for either.
+IIP3_LEVEL = ToneLevel(-25.0)
+IIP2_LEVEL = ToneLevel(-35.0, step_s=12.2e-12)
+TONE = TonePlan(levels=(IIP3_LEVEL,), figures=(("iip3", (-25.0,)),))
+TONE_SAMPLE = TonePlan(levels=(IIP2_LEVEL,), figures=(("iip2", (-35.0,)),))
+SLOPE = TonePlan(levels=(IIP3_LEVEL, ToneLevel(-35.0)), figures=(("im3_slope", (-35.0, -25.0)),))
+SLOPE_SAMPLE = TonePlan(levels=(ToneLevel(-40.0, settle_s=60e-9, step_s=12.2e-12),
+                                ToneLevel(-30.0, settle_s=60e-9, step_s=12.2e-12)),
+                        figures=(("im2_slope", (-40.0, -30.0)),))
 
 
 # The ramp is short, because a slow one lets a reference without start-up devices come up by itself. On a
@@ -84,10 +106,11 @@ DECKS = {
     "trim": ("trim.sp.j2", {}),
     "start": ("start.sp.j2", {"start": StartPlan()}),
     "sp": ("sp.sp.j2", {"sp": Sweep()}),
-    "tone": ("tone.sp.j2", {"tone": TonePlan()}),
-    # At 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and a
-    # known cubic behind one read an IM2 slope of 1.90, so the slope deck runs at half the step.
-    "slope": ("tone.sp.j2", {"tone": TonePlan(levels_dbm=(-25.0, -35.0), step_s=12.2e-12)}),
+    # sign-off's commands run tone and slope on a nominal run, and the _sample decks on a mismatch sample
+    "tone": ("tone.sp.j2", {"tone": TONE}),
+    "tone_sample": ("tone.sp.j2", {"tone": TONE_SAMPLE}),
+    "slope": ("tone.sp.j2", {"tone": SLOPE}),
+    "slope_sample": ("tone.sp.j2", {"tone": SLOPE_SAMPLE}),
 }
 
 

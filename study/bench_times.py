@@ -16,7 +16,7 @@ from flugmid import FlugmidError, benches, ngspice, spec  # noqa: E402
 
 SPEC = Path("specs/osi_lna.yaml")
 CORNER = "tt"
-POSTED = ("tone", "slope")
+POSTED = ("tone", "tone_sample", "slope", "slope_sample")
 ANALYSIS = "Total analysis time (seconds)"
 ELAPSED = "Total elapsed time (seconds)"
 

@@ -23,7 +23,16 @@ def mtime(path, missing=""):
 
 
 def run_seconds(folder):
-    """One-core seconds of a run: ngspice from its deck to its log, then the post script if the bench has one."""
+    """One-core seconds of a run: ngspice from its deck to its log, then the post script if the bench has one,
+    or a command bench's command from its command line to its log."""
+    # command.log.cmd is written before the command starts, as post.log.cmd is for a post script
+    command = folder / "command.log.cmd"
+    if command.exists():
+        seconds = (mtime(folder / "command.log", ", so the command never finished") - mtime(command)) / 1e9
+        if seconds < 0:
+            raise TableError(f"{folder / 'command.log'}: written {-seconds:.3f} s before command.log.cmd")
+        return seconds
+
     deck, log = folder / "run.sp", folder / "run.log"
     seconds = (mtime(log, ", so the run never finished") - mtime(deck)) / 1e9
     if seconds < 0:

@@ -43,7 +43,7 @@ def test_trim_word(block_spec, code, levels):
     assert f"* trim word {code:04b}" in text
 
 
-CALIBRATED = ("op", "ac", "drift", "sp", "tone", "slope")
+CALIBRATED = ("op", "ac", "drift", "sp", "tone", "tone_sample", "slope", "slope_sample")
 
 
 @pytest.mark.parametrize("name", CALIBRATED)

@@ -36,6 +36,21 @@ def make_run(folder, bench, point, ngspice, post=None, offset=0.0):
     return run
 
 
+def make_command_run(folder, bench, point, seconds, offset=0.0):
+    """A run folder of a command bench whose command took 'seconds', with the ngspice files it wrote itself."""
+    run = folder / "spec" / bench / point
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python -m flugmid.tone --run tone.sp tone_sample.sp\n")
+    (run / "deck.sp").write_text("* deck\n.end\n")
+    (run / "run.log").write_text("ngspice output\n")
+    (run / "command.log").write_text("iip3_dbm = 1\n")
+    stamp(run / "command.log.cmd", offset)
+    stamp(run / "deck.sp", offset + 0.1)
+    stamp(run / "run.log", offset + 0.2)
+    stamp(run / "command.log", offset + seconds)
+    return run
+
+
 def write_report(folder, spec_seconds=6.0):
     folder.mkdir(parents=True, exist_ok=True)
     checks = {"spec": {"seconds": spec_seconds}, "faults": {"seconds": 40.0}}
@@ -88,6 +103,23 @@ def test_post_script_time_is_added(tmp_path):
     make_run(tmp_path, "tone", "tt_temp_27_vdd_1.2", 30.0, post=0.5)
     make_run(tmp_path, "tone", "ff_temp_85_vdd_1.08", 32.0, post=0.25, offset=40.0)
     assert run_table.bench_runs(tmp_path / "spec") == {"tone": pytest.approx([32.25, 30.5])}
+
+
+def test_command_run_counts_the_whole_command(tmp_path):
+    make_command_run(tmp_path, "tone", "tt_sample_1", 41.0)
+    make_command_run(tmp_path, "tone", "ff_temp_85_vdd_1.08", 18.5, offset=50.0)
+    assert run_table.bench_runs(tmp_path / "spec") == {"tone": pytest.approx([18.5, 41.0])}
+
+
+def test_command_that_never_ended_is_refused(sample, capsys):
+    run = make_command_run(sample, "tone", "tt_sample_1", 41.0)
+    (run / "command.log").unlink()
+    refused(sample, capsys, f"{run / 'command.log'}: no such file, so the command never finished")
+
+
+def test_negative_command_time_is_refused(sample, capsys):
+    run = make_command_run(sample, "tone", "tt_sample_1", -0.5)
+    refused(sample, capsys, f"{run / 'command.log'}: written 0.500 s before command.log.cmd")
 
 
 def test_run_of_zero_seconds_counts(tmp_path):

@@ -12,16 +12,25 @@ START, STOP, STEP = 20e-9, 70e-9, 24.4e-12
 SLACK = tone.TIME_SLACK * STEP
 PIN = -25.0
 
-PLAN = {"f1_hz": F1, "f2_hz": F2, "source_ohm": 50, "start_s": START, "stop_s": STOP, "step_s": STEP}
+PLAN = {"f1_hz": F1, "f2_hz": F2, "source_ohm": 50}
+LEVEL = tone.Level(PIN, "tone_1.txt", START, STOP, STEP)
+FIGURES = (("iip3", (PIN,)), ("iip2", (PIN,)))
 
 
-def plan_text(levels=((PIN, "tone_1.txt"),), **values):
+def plan_text(levels=(LEVEL,), figures=FIGURES, **values):
     lines = [f"{key} {value:.10g}" for key, value in (PLAN | values).items()]
-    return "\n".join(lines + [f"level {level:g} {name}" for level, name in levels]) + "\n"
+    lines += [f"{name} {' '.join(f'{level:g}' for level in read)}" for name, read in figures]
+    lines += [f"level {level.pin_dbm:g} {level.waveform} {level.start_s:.10g} {level.stop_s:.10g} {level.step_s:.10g}"
+              for level in levels]
+    return "\n".join(lines) + "\n"
 
 
 def plan(**values):
-    return tone.Plan(**(PLAN | values), levels=((PIN, "tone_1.txt"),))
+    return tone.Plan(**(PLAN | values), levels=(LEVEL,), figures=FIGURES)
+
+
+def read_window(path, level=LEVEL):
+    return tone.read_waveform(path, level)
 
 
 def grid():
@@ -47,13 +56,19 @@ def write_waveform(path, times, values):
     return path
 
 
-def write_run(folder, waveforms):
-    """A run folder with a plan and one waveform for each level, 10 dB apart from -25 dBm down."""
-    names = [f"tone_{index}.txt" for index in range(1, len(waveforms) + 1)]
-    levels = [PIN - 10 * index for index in range(len(waveforms))]
-    (folder / tone.PLAN).write_text(plan_text(levels=tuple(zip(levels, names))))
-    for name, (times, values) in zip(names, waveforms):
-        write_waveform(folder / name, times, values)
+def write_run(folder, waveforms, figures=None):
+    """A run folder with a plan and one waveform for each level, 10 dB apart from -25 dBm down.
+
+    Without figures the first level gives IIP3 and IIP2 and the first two the slopes."""
+    levels = [tone.Level(PIN - 10 * index, f"tone_{index + 1}.txt", START, STOP, STEP) for index in range(len(waveforms))]
+    if figures is None:
+        figures = FIGURES
+        if len(levels) > 1:
+            pair = (levels[1].pin_dbm, levels[0].pin_dbm)
+            figures += (("im3_slope", pair), ("im2_slope", pair))
+    (folder / tone.PLAN).write_text(plan_text(levels=levels, figures=figures))
+    for level, (times, values) in zip(levels, waveforms):
+        write_waveform(folder / level.waveform, times, values)
     return folder
 
 
@@ -138,13 +153,74 @@ def test_no_tone_is_refused():
 def test_a_window_too_short_for_the_products_is_refused():
     times = START + STEP * np.arange(21)
     with pytest.raises(FlugmidError, match="too short"):
-        tone.measure(times, two_tone(times), plan(stop_s=times[-1]), PIN)
+        tone.measure(times, two_tone(times), plan(), PIN)
+
+
+# the fit's floor
+
+def test_floor_reads_a_line_between_the_products():
+    times = grid()
+    floor = (tone.FLOOR_MULTIPLES[2] * (F2 - F1), 3e-8, 0.4)
+    reading = tone.measure(*window_of(times, two_tone(times) + signal(times, [floor])), plan(), PIN)
+    # the uneven time points leave the line a little overlap with IM2's own sine and cosine
+    assert reading.floor_v == pytest.approx(3e-8, rel=1e-3)
+    assert reading.im2_v == pytest.approx(1e-6, rel=1e-4)
+    assert reading.im2_over_floor_db == pytest.approx(20 * math.log10(1e-6 / 3e-8), abs=0.01)
+
+
+@pytest.mark.parametrize("amplitudes", [(1e-8, 4e-8), (4e-8, 1e-8)])
+def test_floor_is_the_largest_line_in_either_order(amplitudes):
+    times = grid()
+    lines = [(multiple * (F2 - F1), amplitude, 1.0)
+             for multiple, amplitude in zip((tone.FLOOR_MULTIPLES[0], tone.FLOOR_MULTIPLES[-1]), amplitudes)]
+    reading = tone.measure(*window_of(times, two_tone(times) + signal(times, lines)), plan(), PIN)
+    assert reading.floor_v == pytest.approx(4e-8, rel=1e-3)
+
+
+# The floor lies 40 dB under IM2 at -25 dBm and 10 dB under it at -35 dBm, so the figure is the 10 dB of the
+# lower level whichever order the levels run in and whichever figure reads it.
+@pytest.mark.parametrize("figures_read", [
+    (("iip3", (PIN,)), ("iip2", (PIN,)), ("im2_slope", (PIN, -35.0))),
+    (("iip3", (PIN,)), ("iip2", (-35.0,)), ("im3_slope", (-35.0, PIN))),
+], ids=["slope", "iip2"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_floor_figure_is_the_least_over_the_im2_levels(tmp_path, figures_read, order):
+    times = grid()
+    down = 10 ** (-10 / 20)
+    floor = tone.FLOOR_MULTIPLES[1] * (F2 - F1)
+    waveforms = [(times, two_tone(times, im2=1e-6) + signal(times, [(floor, 1e-8, 0.0)])),
+                 (times, two_tone(times, (0.1 * down,) * 2, (1e-4 * down ** 3,) * 2, 1e-6 * down ** 2)
+                  + signal(times, [(floor, 1e-7 / 10 ** 0.5, 0.0)]))]
+    levels = [tone.Level(PIN, "tone_1.txt", START, STOP, STEP), tone.Level(-35.0, "tone_2.txt", START, STOP, STEP)]
+    (tmp_path / tone.PLAN).write_text(plan_text(levels=levels[::order], figures=figures_read))
+    for level, (times_of, values) in zip(levels, waveforms):
+        write_waveform(tmp_path / level.waveform, times_of, values)
+    read = figures(tone.evaluate(tmp_path))
+    assert read["im2_floor_db"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_figures_come_from_the_levels_that_name_them(tmp_path):
+    times = grid()
+    down = 10 ** (-10 / 20)
+    waveforms = [(times, two_tone(times, (0.1, 0.1), (1e-4, 1e-4), 1e-6)),
+                 (times + START, two_tone(times, (0.1 * down,) * 2, (1e-5, 1e-5), 1e-6 * down ** 2))]
+    levels = [tone.Level(PIN, "tone_1.txt", START, STOP, STEP),
+              tone.Level(-35.0, "tone_2.txt", 2 * START, STOP + START, STEP)]
+    figures_read = (("iip3", (PIN,)), ("iip2", (-35.0,)), ("im3_slope", (-35.0, PIN)))
+    (tmp_path / tone.PLAN).write_text(plan_text(levels=levels, figures=figures_read))
+    for level, (times_of, values) in zip(levels, waveforms):
+        write_waveform(tmp_path / level.waveform, times_of, values)
+    read = figures(tone.evaluate(tmp_path))
+    # -25 + (-20 + 80) / 2, -35 + (-30 + 120) and (-100 + 120) / 10
+    assert read == {"pin_dbm": PIN, "iip3_dbm": pytest.approx(5.0, abs=1e-5), "iip2_pin_dbm": -35.0,
+                    "iip2_dbm": pytest.approx(75.0, abs=1e-4), "im3_slope": pytest.approx(2.0, abs=1e-5),
+                    "im2_floor_db": read["im2_floor_db"]}
 
 
 # slopes
 
 def reading(pin, im3, im2=1e-6):
-    return tone.Reading(pin, (0.1, 0.1), im3, im2, 0.0, "low", 0.0)
+    return tone.Reading(pin, (0.1, 0.1), im3, im2, 0.0, "low", 0.0, 1e-12)
 
 
 def test_slopes_of_a_third_and_a_second_order_product(tmp_path):
@@ -157,7 +233,6 @@ def test_slopes_of_a_third_and_a_second_order_product(tmp_path):
     assert read["im3_slope"] == pytest.approx(3.0, abs=1e-5)
     assert read["im2_slope"] == pytest.approx(2.0, abs=1e-4)
     assert read["pin_dbm"] == PIN
-    assert read["iip3_dbm_2"] == pytest.approx(read["iip3_dbm"], abs=1e-4)
 
 
 # The larger sideband at each level, on the same side or on the other. The larger falls 30 dB over the 10 dB
@@ -185,33 +260,56 @@ def test_levels_too_close_for_a_slope(step, refused):
 
 # the plan
 
+TWO_LEVELS = (LEVEL, tone.Level(-35.0, "tone_2.txt", 2 * START, 2 * START + STOP, STEP / 2))
+ALL_FIGURES = (("iip3", (PIN,)), ("iip2", (-35.0,)), ("im3_slope", (-35.0, PIN)), ("im2_slope", (PIN, -35.0)))
+
+
 def test_plan_is_read(tmp_path):
     path = tmp_path / tone.PLAN
-    path.write_text(plan_text(levels=((-25, "tone_1.txt"), (-35, "tone_2.txt"))))
-    assert tone.read_plan(path) == tone.Plan(**PLAN, levels=((-25.0, "tone_1.txt"), (-35.0, "tone_2.txt")))
+    path.write_text(plan_text(levels=TWO_LEVELS, figures=ALL_FIGURES))
+    assert tone.read_plan(path) == tone.Plan(**PLAN, levels=TWO_LEVELS, figures=ALL_FIGURES)
 
 
 @pytest.mark.parametrize("text, expected", [
-    (plan_text().replace("step_s", "# step_s"), "is not a plan line"),
-    ("".join(line for line in plan_text().splitlines(True) if not line.startswith("step_s")), "no step_s"),
+    (plan_text().replace("source_ohm", "# source_ohm"), "is not a plan line"),
+    ("".join(line for line in plan_text().splitlines(True) if not line.startswith("source_ohm")), "no source_ohm"),
     (plan_text() + "f1_hz 1e9\n", "f1_hz is given twice"),
     (plan_text().replace("f2_hz 2010000000", "f2_hz 2.01 GHz"), "is not a plan line"),
     (plan_text().replace("f2_hz 2010000000", "f2_hz 2.01G"), "'2.01G' is not a number"),
-    (plan_text().replace("stop_s 7e-08", "stop_s nan"), "is not a finite number"),
-    (plan_text().replace("level -25 tone_1.txt", "level -25"), "is not a plan line"),
+    (plan_text().replace("tone_1.txt 2e-08 7e-08", "tone_1.txt 2e-08 nan"), "is not a finite number"),
+    (plan_text().replace("level -25 tone_1.txt 2e-08 7e-08 2.44e-11", "level -25 tone_1.txt 2e-08 7e-08"),
+     "is not a plan line"),
+    (plan_text().replace("level -25 tone_1.txt 2e-08", "level -25 2e-08"), "is not a plan line"),
+    (plan_text() + "level -25 tone_2.txt 2e-08 7e-08 2.44e-11\n", "level -25 dBm is given twice"),
     (plan_text(levels=()), "no level"),
+    (plan_text(figures=()), "no figure"),
+    (plan_text() + "iip2 -25\n", "iip2 is given twice"),
+    (plan_text().replace("iip2 -25", "iip2 -25 -35"), "is not a plan line"),
+    (plan_text().replace("iip2 -25", "im2_slope -25"), "is not a plan line"),
+    (plan_text().replace("iip2 -25", "iip2 -35"), "iip2 reads -35 dBm, which no level line runs"),
+    (plan_text(levels=TWO_LEVELS), "no figure reads the level of -35 dBm"),
+    (plan_text().replace("iip2 -25", "ip2 -25"), "is not a plan line"),
     (plan_text(f1_hz=F2, f2_hz=F1), "0 < f1 < f2"),
-    (plan_text(start_s=STOP), "are not a window"),
-    (plan_text(step_s=0), "are not a window"),
-    (plan_text(source_ohm=-50), "are not a window"),
+    (plan_text(levels=(tone.Level(PIN, "tone_1.txt", STOP, STOP, STEP),)), "are not a window and a step"),
+    (plan_text(levels=(tone.Level(PIN, "tone_1.txt", -1e-12, STOP, STEP),)), "are not a window and a step"),
+    (plan_text(levels=(tone.Level(PIN, "tone_1.txt", START, STOP, 0.0),)), "are not a window and a step"),
+    (plan_text(source_ohm=-50), "is not a resistance"),
     ("", "no f1_hz"),
-], ids=["garbled", "missing key", "duplicate key", "three words", "unit suffix", "nan", "level without file",
-        "no level", "tones swapped", "empty window", "no step", "negative source", "empty"])
+], ids=["garbled", "missing key", "duplicate key", "three words", "unit suffix", "nan", "level without step",
+        "level without file", "level twice", "no level", "no figure", "figure twice", "figure with two levels",
+        "slope with one level", "figure of no level", "level of no figure", "unknown figure", "tones swapped",
+        "empty window", "window before zero", "no step", "negative source", "empty"])
 def test_bad_plan_is_refused(tmp_path, text, expected):
     path = tmp_path / tone.PLAN
     path.write_text(text)
     with pytest.raises(FlugmidError, match=expected):
         tone.read_plan(path)
+
+
+def test_plan_may_start_at_zero(tmp_path):
+    path = tmp_path / tone.PLAN
+    path.write_text(plan_text(levels=(tone.Level(PIN, "tone_1.txt", 0.0, STOP, STEP),)))
+    assert tone.read_plan(path).levels[0].start_s == 0.0
 
 
 def test_missing_plan_is_refused(tmp_path):
@@ -261,10 +359,21 @@ def test_waveform_limits(tmp_path, change, expected, past):
     path = write_waveform(tmp_path / "tone_1.txt", times, two_tone(times))
     if past:
         with pytest.raises(FlugmidError, match=expected):
-            tone.read_waveform(path, plan())
+            read_window(path)
     else:
-        window, _ = tone.read_waveform(path, plan())
+        window, _ = read_window(path)
         assert window.size >= math.floor((STOP - START) / STEP)
+
+
+# The first point of the window exactly on the late-start limit, written with every digit of the float, so
+# the comparison meets the limit itself and not a rounded neighbour.
+def test_window_starting_on_the_late_limit_is_read(tmp_path):
+    first = START + STEP * (1 + tone.TIME_SLACK)
+    times = np.sort(np.append(grid()[(grid() < START - SLACK) | (grid() > first)], first))
+    path = tmp_path / "tone_1.txt"
+    path.write_text("".join(f" {float(time)!r}  {float(value)!r}\n" for time, value in zip(times, two_tone(times))))
+    window, _ = read_window(path)
+    assert window[0] == first
 
 
 def test_too_few_points_breaks_no_other_limit():
@@ -276,7 +385,7 @@ def test_too_few_points_breaks_no_other_limit():
 def test_window_is_cut_from_the_run(tmp_path):
     times = grid()
     values = two_tone(times)
-    window, inside = tone.read_waveform(write_waveform(tmp_path / "tone_1.txt", times, values), plan())
+    window, inside = read_window(write_waveform(tmp_path / "tone_1.txt", times, values))
     expected = window_of(times, values)
     assert window == pytest.approx(expected[0], rel=1e-9)
     assert inside == pytest.approx(expected[1], rel=1e-9)
@@ -300,7 +409,7 @@ def test_garbled_waveform_is_refused(tmp_path, text, expected):
     path = tmp_path / "tone_1.txt"
     path.write_text(text)
     with pytest.raises(FlugmidError, match=re.escape(expected)):
-        tone.read_waveform(path, plan())
+        read_window(path)
 
 
 @pytest.mark.parametrize("change", [
@@ -311,20 +420,20 @@ def test_times_that_do_not_rise_are_refused(tmp_path, change):
     times = change(grid())
     path = write_waveform(tmp_path / "tone_1.txt", times, two_tone(times))
     with pytest.raises(FlugmidError, match="the times do not rise"):
-        tone.read_waveform(path, plan())
+        read_window(path)
 
 
 def test_waveform_without_header_is_read(tmp_path):
     times = grid()
     path = tmp_path / "tone_1.txt"
     path.write_text(waveform_text(times, two_tone(times)))
-    window, _ = tone.read_waveform(path, plan())
+    window, _ = read_window(path)
     assert window.size == window_of(times, times)[0].size
 
 
 def test_missing_waveform_is_refused(tmp_path):
     with pytest.raises(FlugmidError, match="ngspice wrote no waveform"):
-        tone.read_waveform(tmp_path / "tone_1.txt", plan())
+        read_window(tmp_path / "tone_1.txt")
 
 
 # the command
@@ -333,8 +442,10 @@ def test_main_prints_the_figures(tmp_path, capsys):
     times = grid()
     folder = write_run(tmp_path, [(times, two_tone(times, (0.1, 0.1), (1e-4, 1e-4), 1e-6))])
     assert tone.main([str(folder)]) == 0
-    assert figures(capsys.readouterr().out.splitlines()) == {
-        "pin_dbm": PIN, "iip3_dbm": pytest.approx(5.0, abs=1e-5), "iip2_dbm": pytest.approx(75.0, abs=1e-4)}
+    printed = figures(capsys.readouterr().out.splitlines())
+    assert printed == {"pin_dbm": PIN, "iip3_dbm": pytest.approx(5.0, abs=1e-5), "iip2_pin_dbm": PIN,
+                       "iip2_dbm": pytest.approx(75.0, abs=1e-4), "im2_floor_db": printed["im2_floor_db"]}
+    assert printed["im2_floor_db"] > 60
 
 
 def test_main_reads_signoff_dir(tmp_path, capsys, monkeypatch):
@@ -357,7 +468,7 @@ def refused(capsys, *texts):
     (lambda folder: (folder / tone.PLAN).unlink(), "the deck wrote no tone plan"),
     (lambda folder: (folder / "tone_2.txt").unlink(), "tone_2.txt: ngspice wrote no waveform"),
     (lambda folder: (folder / "tone_2.txt").write_text(""), "tone_2.txt: empty"),
-    (lambda folder: (folder / tone.PLAN).write_text(plan_text() + "step_s 1e-12\n"), "step_s is given twice"),
+    (lambda folder: (folder / tone.PLAN).write_text(plan_text() + "source_ohm 75\n"), "source_ohm is given twice"),
     (lambda folder: (folder / "tone_1.txt").write_text(
         "\n".join((folder / "tone_1.txt").read_text().splitlines()[:1000]) + "\n"), "before the window's end"),
 ], ids=["no plan", "no waveform", "empty waveform", "duplicate key", "cut short"])
