@@ -12,7 +12,7 @@
 .control
 {{ source.calibrate() }}
 
-ac lin 551 0.5g 6g
+ac lin {{ ac.points }} {{ ac.start | g }} {{ ac.stop | g }}
 let gain = db(v(outp, outn) / v(inp, inn))
 meas ac gain_db find gain at=2g
 meas ac gain_2g7 find gain at=2.7g

@@ -92,7 +92,7 @@ def test_peak_of_a_tone():
 
 
 def test_sweep_points():
-    sweep = benches.Sweep()
+    sweep = benches.Sweep(0.5e9, 6e9)
     assert sweep.points == 551
     assert (sweep.index(0.5e9), sweep.index(0.9e9), sweep.index(2e9), sweep.index(6e9)) == (0, 40, 150, 550)
 
@@ -100,7 +100,17 @@ def test_sweep_points():
 @pytest.mark.parametrize("hz", [0.905e9, 0.49e9, 6.01e9])
 def test_frequency_off_the_sweep_is_refused(hz):
     with pytest.raises(FlugmidError, match="is not a point of the sweep"):
-        benches.Sweep().index(hz)
+        benches.Sweep(0.5e9, 6e9).index(hz)
+
+
+# the rows' frequencies lie on the decks' sweeps: S11 over the band, NF at 2 GHz, gain at 2 and 2.7 GHz and the
+# wide flatness up to 4.5 GHz
+def test_decks_sweep_what_their_rows_read(block_spec):
+    sp = benches.DECKS["sp"][1]["sp"]
+    assert (sp.index(0.9e9), sp.index(sp.noise_hz), sp.index(2.7e9)) == (0, 110, 180)
+    ac = benches.DECKS["ac"][1]["ac"]
+    assert (ac.index(2e9), ac.index(2.7e9), ac.index(4.5e9)) == (0, 70, 250)
+    assert "ac lin 251 2000000000 4500000000" in benches.render("ac", block_spec)
 
 
 def test_band_off_the_sweep_is_refused(block_spec):
