@@ -32,8 +32,9 @@ def sample_models(mos, res, cap, mismatch):
             f".include {folder}/sg13g2_bondpad.lib"]
 
 
-def spiceinit():
-    folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+def spiceinit(environ=None):
+    environ = os.environ if environ is None else environ
+    folder = Path(environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     return "\n".join(lines + [f"osdi {path}" for path in sorted(folder.glob("*.osdi"))]) + "\n"
 
@@ -43,13 +44,16 @@ def parse(text):
     return {match[1]: float(match[2]) for match in map(FIGURE.match, text.splitlines()) if match}
 
 
-def run(deck, folder, want=()):
-    """Runs a deck in its own folder and returns its figures; fails on any ngspice error or a missing figure."""
+def run(deck, folder, want=(), environ=None):
+    """Runs a deck in its own folder and returns its figures; fails on any ngspice error or a missing figure.
+
+    environ stands in for the process's environment, for runs started from a thread."""
     folder = Path(folder)
+    environ = os.environ if environ is None else environ
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(environ))
     (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    environment = dict(environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env=environment)

@@ -1,8 +1,10 @@
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+import tone_runs
 
 from flugmid import spec
 
@@ -67,3 +69,17 @@ def extracted():
     done = _run(["signoff", "extract", "signoff/osi_lna.toml", "osi_lna"])
     assert done.returncode == 0, done.stdout + done.stderr
     return ROOT / "build/extracted/osi_lna.spice"
+
+
+@pytest.fixture(scope="session", autouse=True)
+def tone_long_runs(request, tmp_path_factory):
+    """The long runs of tests/test_tone_bench.py, started on two threads at the session's start, so that the
+    other tests run beside them; None in a session that does not read them."""
+    if not any("long_runs" in item.fixturenames for item in request.session.items):
+        yield None
+        return
+    # some modules have a block_spec of their own, so the default spec is read here
+    default = spec.load("specs/osi_lna.yaml", root=ROOT)
+    netlist = request.getfixturevalue("extracted")
+    with ThreadPoolExecutor(2) as pool:
+        yield tone_runs.start(pool, default, netlist, tmp_path_factory.mktemp("long_runs"))

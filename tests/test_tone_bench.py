@@ -1,15 +1,11 @@
 """The tone bench on cubic stand-ins whose intercepts are known by hand, and its settings against a long run."""
 import dataclasses
 import math
-import os
 import re
-import subprocess
-import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from tone_runs import run
 
 from flugmid import FlugmidError, benches, ngspice, tone
 
@@ -36,22 +32,6 @@ def by_formula_10(case):
     iip3 = 2 / 3 * abs(a1 / a3) / 100
     iip2 = 1 / 2 * (a1 / a2) ** 2 / 100
     return 10 * math.log10(iip3 / 1e-3), 10 * math.log10(iip2 / 1e-3)
-
-
-def run(block_spec, netlist, name, folder, models=(), plan=None, temp=None, vdd=None):
-    """Figures of one rendered deck through ngspice and the bench's own post script, and the run's seconds."""
-    settings = {"tone": plan} if plan else {}
-    text = benches.render(name, block_spec, **settings)
-    temp = block_spec.test_temp_c if temp is None else temp
-    vdd = block_spec.test_vdd_v if vdd is None else vdd
-    deck = benches.standalone(text, netlist, temp, vdd, models)
-    begun = time.monotonic()
-    ngspice.run(deck, folder)
-    seconds = time.monotonic() - begun
-    post = subprocess.run([sys.executable, "-m", "flugmid.tone", str(folder)], cwd=ROOT, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL, env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
-    assert post.returncode == 0, post.stdout + post.stderr
-    return ngspice.parse(post.stdout), seconds
 
 
 # IIP3 from the tone bench's nominal deck and IIP2 from its sample deck, each at its own level
@@ -152,60 +132,11 @@ def test_command_without_its_deck_fails(tmp_path, decks, capsys, monkeypatch):
     assert "tone_sample.sp: no such deck" in capsys.readouterr().err
 
 
-# The settings against long runs, on the extracted netlist. The references settle for 100 ns, about seven time
-# constants of the gate bias networks (RB times C1). IIP3's steps at 12.2 ps, where such a reference moved by
-# 0.002 dB when reltol went from 1e-3 to 1e-5, and the same run at 24.4 ps by 0.06 dB. IIP2's steps at 6.1 ps,
-# half the bench's own step. IIP3 is held at the test condition and at the worst point of the iip3 row, IIP2 and
-# the settling of the slope bench's lower IM2 level on sample 2 at that point, whose IM2 settled slowest in the
-# level sweep (doc/benches.rst, Settings).
-def reference(level, step_s):
-    return dataclasses.replace(level, settle_s=100e-9, window_s=50e-9, step_s=step_s)
-
-
-def doubled(level):
-    return dataclasses.replace(level, settle_s=2 * level.settle_s)
-
-
-LOWER_IM2 = next(level for level in benches.SLOPE_SAMPLE.levels if level.dbm == -40.0)
-IIP3_REFERENCE = benches.TonePlan(levels=(reference(benches.IIP3_LEVEL, 12.2e-12),), figures=(("iip3", (-25.0,)),))
-IIP2_REFERENCE = benches.TonePlan(levels=(reference(benches.IIP2_LEVEL, 6.1e-12),), figures=(("iip2", (-35.0,)),))
-LOWER = benches.TonePlan(levels=(LOWER_IM2,), figures=(("iip2", (-40.0,)),))
-LOWER_DOUBLED = benches.TonePlan(levels=(doubled(LOWER_IM2),), figures=(("iip2", (-40.0,)),))
-
-# name: corner, temp, vdd, sample, deck, plan
-LONG_RUNS = {
-    "tt_own": ("tt", 27, 1.2, 0, "tone", None),
-    "tt_reference": ("tt", 27, 1.2, 0, "tone", IIP3_REFERENCE),
-    "ff_wcs_own": ("ff_wcs", 85, 1.08, 0, "tone", None),
-    "ff_wcs_reference": ("ff_wcs", 85, 1.08, 0, "tone", IIP3_REFERENCE),
-    "iip2_own": ("ff_wcs", 85, 1.08, 2, "tone_sample", None),
-    "iip2_reference": ("ff_wcs", 85, 1.08, 2, "tone_sample", IIP2_REFERENCE),
-    "lower": ("ff_wcs", 85, 1.08, 2, "slope_sample", LOWER),
-    "lower_doubled": ("ff_wcs", 85, 1.08, 2, "slope_sample", LOWER_DOUBLED),
-}
-
-
+# The settings against long runs on the extracted netlist, started by conftest.py at the session's start
+# (tests/tone_runs.py)
 @pytest.fixture(scope="module")
-def long_runs(block_spec, extracted, tmp_path_factory):
-    """Every run of the settings tests, two at a time, each as (figures, IM2 in dBV, seconds)."""
-    work = tmp_path_factory.mktemp("long_runs")
-    corners = {corner.name: corner for corner in block_spec.corners}
-
-    def one(name):
-        corner_name, temp, vdd, sample, deck, plan = LONG_RUNS[name]
-        corner = corners[corner_name]
-        models = [*ngspice.sample_models(corner.mos, corner.res, corner.cap, mismatch=sample > 0),
-                  f".option seed={max(sample, 1)}"]
-        figures, seconds = run(block_spec, extracted, deck, work / name, models, plan, temp, vdd)
-        read = tone.read_plan(work / name / tone.PLAN)
-        level = read.levels[-1]
-        im2 = tone.measure(*tone.read_waveform(work / name / level.waveform, level), read, level.pin_dbm).im2_v
-        return figures, 20 * math.log10(im2), seconds
-
-    # the long runs first, so that the two cores finish together
-    names = sorted(LONG_RUNS, key=lambda name: LONG_RUNS[name][5] is None)
-    with ThreadPoolExecutor(2) as pool:
-        return dict(zip(names, pool.map(one, names)))
+def long_runs(tone_long_runs):
+    return {name: future.result() for name, future in tone_long_runs.items()}
 
 
 @pytest.mark.parametrize("point", ["tt", "ff_wcs"])
