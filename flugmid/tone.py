@@ -287,11 +287,11 @@ COMMAND_ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGN
 
 
 def run_sign_off(nominal, sample, environ):
-    """One sign-off run of the tone bench: the nominal deck, or the sample deck on a mismatch sample, with
+    """One sign-off run of a two-tone bench: the nominal deck, or the sample deck on a mismatch sample, with
     sign-off's models and netlist, then the fit. Returns the lines to print."""
     missing = [name for name in COMMAND_ENVIRONMENT if name not in environ]
     if missing:
-        raise FlugmidError(f"{', '.join(missing)} not set: the tone bench runs as a command of sign-off")
+        raise FlugmidError(f"{', '.join(missing)} not set: the two-tone benches run as commands of sign-off")
     seed = environ["SIGNOFF_SEED"]
     if seed and not seed.isdigit():
         raise FlugmidError(f"SIGNOFF_SEED {seed!r} is neither empty nor a sample number")

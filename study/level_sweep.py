@@ -9,25 +9,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "study"))
 
 from flugmid import FlugmidError, benches, ngspice, spec, tone  # noqa: E402
+from rf_estimate import Point  # noqa: E402
 
 SPEC = Path("specs/osi_lna.yaml")
 
 
 class SweepError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Point:
-    corner: spec.Corner
-    temp: float
-    vdd: float
-
-    @property
-    def label(self):
-        return f"{self.corner.name} {self.temp:g} C {self.vdd:g} V"
 
 
 @dataclass(frozen=True)
