@@ -35,12 +35,14 @@ bench's second port are the only ideal elements, and they are part of the bench,
 Bench    Analysis                              Figures
 =======  ====================================  =======================================================
 op       ``.op`` after the calibration         ``idd_ma``, ``trim_code``, ``replica_ua``, ``bias_err_lsb``
-ac       ``.ac``, 0.5 to 6 GHz, 10 MHz steps   ``gain_db``, ``flat_db``, ``flat_wide_db``
+ac       ``.ac``, 2 to 4.5 GHz, 10 MHz steps   ``gain_db``, ``flat_db``, ``flat_wide_db``
 drift    three ``.op`` with the code held      ``hot_factor``, ``cold_factor``
 trim     ``.op`` at each of the 16 codes       ``dnl_lsb``, ``step_ua``, ``span``, ``replica_ua_0`` to ``_15``
-sp       ``.sp`` with noise, 0.5 to 6 GHz      ``s11_db``, ``nf_db``
-tone     two-tone ``.tran``, 70 ns             ``iip3_dbm``, ``iip2_dbm``, ``pin_dbm``
-slope    the tone run at two levels            ``im3_slope``, ``im2_slope``
+sp       ``.sp`` with noise, 0.9 to 2.7 GHz    ``s11_db``, ``nf_db``
+tone     two-tone ``.tran`` at one level       ``pin_dbm`` and ``iip3_dbm``, or ``iip2_pin_dbm``, ``iip2_dbm``
+                                               and ``im2_floor_db`` on a mismatch sample
+slope    two-tone ``.tran`` at two levels      ``im3_slope``, or ``im2_slope`` and ``im2_floor_db`` on a
+                                               mismatch sample
 start    ``.tran`` from 0 V, 1.11 us           ``on_ratio``, ``idd_op_ma``, ``idd_on_ma``
 =======  ====================================  =======================================================
 
@@ -104,72 +106,141 @@ ngspice and 6.70 dB after the referral. The bench prints both (``nf_sim_db`` and
 Two tones
 ---------
 
-The tone bench drives two tones at 1.99 and 2.01 GHz, -25 dBm of available power each at the 50 ohm port.
-Every product of the two lies on a 10 MHz grid (IM3 at 1.97 and 2.03 GHz, IM2 at 20 MHz). Each tone is ramped
-up over the first 5 ns, because a tone switched on at full amplitude leaves an offset on the gate bias
-networks that decays with RB times C and lands at the low frequencies of IM2. The run is 70 ns at a fixed
-maximum step of 24.4 ps (12.2 ps in the slope bench), and ``wrdata`` writes v(OUTP, OUTN) on ngspice's own
-time points together with a small plan file (tones, window, step, level).
+The two-tone benches drive two tones at 1.99 and 2.01 GHz at the 50 ohm port, so every product of the two lies
+on a 10 MHz grid (IM3 at 1.97 and 2.03 GHz, IM2 at 20 MHz). Each tone level is a transient of its own from the
+calibrated operating point. Its amplitude is ramped up over the first 5 ns, because a tone switched on at full
+amplitude leaves an offset on the gate bias networks that decays with RB times C and lands at the low
+frequencies of IM2. After the level's settling, ``wrdata`` writes v(OUTP, OUTN) on ngspice's own time points
+over a 50 ns window, and a small plan file names each level with its window and step and the figures read
+from the levels. Only the outputs are saved, which made a tone run at 24.4 ps 15 % faster than saving every
+node (35.4 against 41.6 s in one pair of runs on a loaded machine, same figures to six digits).
 
-After the run, sign-off calls ``python -m flugmid.tone`` in the run folder. It fits sines and cosines at DC
-and every product up to the fourth order to the points of the window from 20 to 70 ns, by least squares
-with each point weighted by its share of the window. 50 ns is one period of the 20 MHz spacing between
-neighbouring products. We fit rather than resample and FFT, because linear interpolation between ngspice's
-time points puts an error into the IM3 bins whenever the steps drift off the resampling grid. The fit
-refuses a waveform that stops before the window's end, starts it late, has a gap longer than the step or
-fewer points than the step allows, so a run that ngspice cut short fails instead of being fitted.
+``python -m flugmid.tone`` then fits sines and cosines at DC and every product up to the fourth order to the
+points of each window, by least squares with each point weighted by its share of the window. 50 ns is one
+period of the 20 MHz spacing between neighbouring products. We fit rather than resample and FFT, because linear
+interpolation between ngspice's time points puts an error into the IM3 bins whenever the steps drift off the
+resampling grid. The fit refuses a waveform that stops before the window's end, starts it late, has a gap
+longer than the step or fewer points than the step allows, so a run that ngspice cut short fails instead of
+being fitted.
 
 IIP3 follows formula (43) of the thesis (section 4.2.1), IIP3 = Pin + (Vout - VIM3)/2, with Pin the
 available power of one tone. Each IM3 sideband is taken against its neighbouring tone, and the worse of the
 two is printed. IIP2 follows formula (8) of the thesis (section 2.1.2.1), the lower tone against IM2 at
-20 MHz. The slope bench runs the same plan at -25 and -35 dBm and prints the rise of the worse IM3 sideband
-and of IM2 in dB for each dB of input. Its rows ``im3_slope`` and ``im2_slope`` (3 and 2 dB/dB, within
-0.2) run at the test condition and at the worst point of the iip3 row, because each level is a whole run.
+20 MHz. The levels and steps are those of the table below, chosen by the level sweep of Settings.
 
-The IM2 slopes are judged on the first two mismatch samples. Without mismatch the extracted layout's IM2 at
--35 dBm lies about 100 dB below the tones, near the floor of the fit, and the slope at ff_wcs, 85 C and
-1.08 V read 1.603 dB/dB in ``signoff run signoff/osi_lna.toml`` at commit a910bd6 (IIP2 71 dBm there). The
-iip2 row itself is judged over mismatch samples, and samples 1 and 2 read IIP2 of 45 and 43 dBm at tt, near
-its worst sample's 38.7 dBm. ``signoff sim signoff/osi_lna.toml slope --samples 2`` at commit 44ab224 read
-IM2 slopes of 2.088 dB/dB at the test condition and 2.150 and 2.167 dB/dB at ff_wcs, 85 C and 1.08 V. The
-nominal case stays in as the stretch row ``im2_slope_nominal`` and as ``flugmid:miss:im2_slope_nominal`` in
-``signoff/pending``.
+============  ===========  ========  ======  =========  ==================================================
+Deck          Level        Settling  Step    Figures    Run on
+============  ===========  ========  ======  =========  ==================================================
+tone          -25 dBm      20 ns     24.4    IIP3       nominal runs (the 28 points of the iip3 row)
+tone_sample   -35 dBm      20 ns     12.2    IIP2       mismatch samples (the 40 samples of the iip2 row)
+slope         -35, -25     20 ns     24.4    IM3 slope  nominal runs at the slope rows' two points
+slope_sample  -40, -30     60 ns     12.2    IM2 slope  samples 1 and 2 at the same points
+============  ===========  ========  ======  =========  ==================================================
+
+The steps are in ps. IIP3 and the IM3 slope are judged at nominal points, IIP2 and the IM2 slope over mismatch
+samples, because a differential stage without mismatch has IM2 only from the layout's asymmetry, about 100 dB
+below the tones. Running the IIP2 level in every tone run as well would have cost about 58 s a run against
+25 s, so both benches are commands of sign-off, which runs a command once for each point and sample with
+``SIGNOFF_SEED`` empty on a nominal run. ``python -m flugmid.tone --run NOMINAL SAMPLE`` runs the first deck on
+a nominal run and the second on a mismatch sample, with sign-off's models and netlist included, and then prints
+the fit's figures. The four decks are plain ngspice decks that ``make benches`` renders. Each prints only its
+own figures, so ``tone.iip3_dbm`` always comes from -25 dBm and ``tone.iip2_dbm`` from -35 dBm, and a row
+that read a figure from the other kind of run would find none.
+
+The slope rows (3 and 2 dB/dB, within 0.2) run at the test condition and at the worst point of the iip3 row,
+because each level is a whole run. The IM2 rows and the floor rows below are judged on the first two mismatch
+samples at both points.
+
+The fit's floor is the largest amplitude that a fit of the residual, after the products, finds at 5 to 9
+times the tone spacing (100 to 180 MHz). These hold whole cycles of the window and no product below the tenth
+order, so a line there reads back exactly. ``im2_floor_db`` is IM2 over that floor at the lowest level that an
+IM2 figure reads. The rows ``im2_floor`` and ``im2_floor_worst`` hold it at 20 dB or more on the runs of the IM2
+slope rows, and the stretch row ``iip2_floor`` prints it for the 40 samples of the iip2 row, where a sample
+whose IIP2 lies far above the limit has the least IM2. ``study/slope_point.py`` holds the floor at 20 dB or more
+on the sample that sets the iip2 row. The floor sees the integration and tolerance error that spreads over
+frequency. It does not see a slow settling residue, most of which the fit takes into DC and 20 MHz, so the
+settling is checked by doubling it (Settings).
 
 Settings
 ~~~~~~~~
 
-The step, the settling and the window were chosen by one test: a setting is kept only if it moves IIP3 by
-less than 0.1 dB against a long reference run. ``test_bench_settings_against_a_long_run`` in
-``tests/test_tone_bench.py`` runs both on the extracted netlist at tt, 27 C and 1.2 V, and at the worst point
-of the iip3 row (ff, 85 C, 1.08 V). The reference settles for 100 ns and steps at 12.2 ps (a 150 ns run). At
-commit 1bf5824 the bench read +4.280 dBm at tt and the reference +4.257 dBm, 0.023 dB apart, and at commit
-edcce9c +2.634 dBm at ff against +2.605 dBm. Decks written for the purpose, run on the same extracted
-netlist (the layout has not changed since commit 93397f5), gave these readings, which led to the settings:
+The levels were chosen by ``study/level_sweep.py`` on the extracted netlist of commit 0644c1f (the layout has
+not changed since): the tone level from -45 to -25 dBm in 5 dB steps at tt, 27 C, 1.2 V, at tt, 85 C,
+1.08 V and at ff_wcs, 85 C, 1.08 V, on mismatch samples 1 and 2 and on sample 18, which set the iip2 row at
+-25 dBm, with 20 and 40 ns of settling and steps of 12.2 and 24.4 ps::
 
-====================================================  ===========
-Run (tt, 27 C, 1.2 V, -25 dBm a tone)                 IIP3
-====================================================  ===========
-70 ns at 12.2 ps, fit from 20 to 70 ns                +4.241 dBm
-70 ns at 24.4 ps, fit from 20 to 70 ns (the bench)    +4.280 dBm
-200 ns at 12.2 ps, fit from 10 to 60 ns               +4.359 dBm
-200 ns at 12.2 ps, fit from 15 to 65 ns               +4.275 dBm
-200 ns at 12.2 ps, fit from 150 to 200 ns             +4.253 dBm
-200 ns at 12.2 ps, resampled to 8192 points, FFT      +4.178 dBm (high side +5.10)
-====================================================  ===========
+    .venv/bin/python study/level_sweep.py --netlist build/extracted/osi_lna.spice --point tt:27:1.2 \
+        --point ff_wcs:85:1.08 --point tt:85:1.08 --samples 0 1 2 18 --levels -45 -40 -35 -30 -25 \
+        --settle-ns 20 40 --step-ps 12.2 24.4 --jobs 7
 
-10 ns of settling would move IIP3 by 0.1 dB, so 20 ns stay. The 50 ns window holds 99.5 cycles of the lower
-tone, so the products are not on whole bins of the window. The fit does not need them there. In the review's
-runs at ff (``doc/design_review.rst``, T12) a fit over 100 to 200 ns, whole cycles, read the same +2.604 dBm
-as fits over 50 ns windows. The resampled FFT of the last line, with its grid of 12.207 ps against a step of
-12.2 ps, reads the two sidebands 0.9 dB apart, which the fit of the same run does not.
+The rise of IM2 for each dB of input over each 5 dB step, at 12.2 ps, with 20 ns of settling (the bench's at the
+time) and with 40 ns:
 
-IIP2 is less settled on the nominal netlist, whose IM2 lies near the floor of the fit. In the runs that chose
-the settings (commit 1bf5824) the bench read 65.07 dBm at ngspice's default ``reltol`` and 62.81 dBm at 1e-5,
-while at 12.2 ps and 100 ns of settling both gave 64.6 dBm. In the review's runs (T2), at tt, sample 18, the
-sample that the ``iip2`` row reports, the bench read +38.90 dBm and a 200 ns reference at 12.2 ps +39.05 dBm,
-so the bench keeps its settings. The slope bench steps at 12.2 ps, because at 24.4 ps the integration error of
-a 15 ns coupling network moved IM2 at -35 dBm by about 1 dB, and the cubic behind a high-pass read an IM2
-slope of 1.90 instead of 2.
+========================  ==============================  ==============================
+Point, sample             20 ns, from -45 -40 -35 -30     40 ns, from -45 -40 -35 -30
+========================  ==============================  ==============================
+tt, 27 C, 1.2 V, 1        2.065  2.045  2.060  2.116      2.110  2.042  2.047  2.119
+tt, 27 C, 1.2 V, 2        2.217  2.203  2.036  2.141      1.805  1.920  1.989  2.137
+tt, 27 C, 1.2 V, 18       2.090  2.037  2.029  2.046      1.985  1.984  2.013  2.045
+tt, 85 C, 1.08 V, 1       2.130  2.024  2.070  2.194      2.135  2.028  2.066  2.196
+tt, 85 C, 1.08 V, 2       2.352  2.152  2.054  2.215      1.899  1.964  2.028  2.214
+tt, 85 C, 1.08 V, 18      2.093  2.037  2.041  2.085      1.999  1.995  2.029  2.084
+ff_wcs, 85 C, 1.08 V, 1   2.092  2.013  2.109  2.225      2.122  2.030  2.089  2.227
+ff_wcs, 85 C, 1.08 V, 2   2.241  2.240  2.054  2.246      1.842  1.949  2.017  2.244
+ff_wcs, 85 C, 1.08 V, 18  2.094  2.019  2.058  2.123      2.010  1.988  2.041  2.122
+========================  ==============================  ==============================
+
+From -30 to -25 dBm IM2 rises by 2.19 to 2.25 dB/dB on samples 1 and 2 at 85 C and 1.08 V, so it leaves its
+square law there, as the design review's M10 found on the schematic, and -25 dBm is no level for IIP2. Between
+-40 and -30 dBm every sample follows it within 0.11 dB/dB once IM2 has settled. Below -40 dBm sample 2 depends
+on the settling. How far IM2 moved when the settling was doubled, the largest over samples 1, 2 and 18 at the
+three points, and the sample where it did:
+
+==========  =====================  =====================  =====================
+Level       20 to 40 ns            40 to 80 ns            60 to 120 ns
+==========  =====================  =====================  =====================
+-45 dBm     3.11 dB (2)            1.46 dB (2)            1.85 dB (2)
+-40 dBm     1.05 dB (2)            0.50 dB (2)            0.34 dB (2)
+-35 dBm     0.40 dB (2)            0.12 dB (1)
+-30 dBm     0.60 dB (2)                                   0.04 dB (1)
+-25 dBm     0.62 dB (2)
+==========  =====================  =====================  =====================
+
+The 40 to 80 ns and 60 to 120 ns columns come from the same study at 12.2 ps, run with ``--levels -45 -40
+-35 --settle-ns 40 80`` and ``--levels -40 -30 --settle-ns 60 120`` at the same points and samples. -45 dBm at
+60 and 120 ns was run on sample 2 at tt, 27 C, 1.2 V and ff_wcs, 85 C, 1.08 V only. At -45 dBm IM2 wandered by 1 to 2 dB from one settling to the
+next without converging, and ``reltol=1e-4`` cut the move from 40 to 80 ns only to 0.9 to 1.2 dB, so -45 dBm was
+left out. The IM2 slope rows therefore read -40 and -30 dBm with 60 ns of settling, and IIP2 is read at
+-35 dBm, between them, with 20 ns. The moves halve with each doubling, so the error left at -40 dBm after 60 ns
+is about as large as the 0.34 dB move itself, 0.03 dB/dB of slope against the rows' 0.2.
+
+The step matters for IM2 at these levels. The known cubic behind a 15 ns RC high-pass
+(``tests/cases/tone_cubic_highpass.spice``) read IIP2 within 0.03 dB of formula (10) at every level from -45 to
+-25 dBm at 12.2 ps with 20, 40 and 80 ns of settling. At 24.4 ps it read 0.9 dB off at -35 dBm and 0.3 to 10 dB
+off below, worse with longer settling, and steps of 14.6 to 20.3 ps read up to 1.9 dB off at -40 to -30 dBm, so
+IIP2 and the IM2 levels run at 12.2 ps. IIP3 at -25 dBm read 0.02 to 0.03 dB above the long reference below at
+24.4 ps, 0.09 to 0.10 dB at 36.6 ps and 0.18 to 0.19 dB at 48.8 ps (tt and ff_wcs, nominal), so IIP3 keeps
+24.4 ps. IM3 rises by 3.08 to 3.17 dB/dB from -30 to -25 dBm and by 2.90 to 3.05 dB/dB from -40 to -30 dBm,
+within the cube law's 0.2, so IM3 keeps its levels.
+
+Halving the step to 6.1 ps moved the IM2 slope from -40 to -30 dBm (60 ns) by 0.04 dB/dB at most and IIP2 at
+-35 dBm (20 ns) by 0.17 dB at most, on samples 1, 2 and 18 at tt, 27 C, 1.2 V and ff_wcs, 85 C, 1.08 V
+(``--step-ps 6.1`` in the same study).
+
+Three tests on the extracted netlist hold the settings (``tests/test_tone_bench.py``). IIP3 is held within
+0.1 dB of a reference that settles for 100 ns and steps at 12.2 ps, at tt, 27 C, 1.2 V and at ff_wcs, 85 C,
+1.08 V. IIP2 is held within 0.5 dB of a reference that settles for 60 ns and steps at 6.1 ps, on sample 2 at
+ff_wcs, 85 C, 1.08 V, and its ``im2_floor_db`` at 20 dB or more. The slope bench's -40 dBm level must move IM2
+by less than 0.5 dB when its settling is doubled, on the same sample. ``tests/conftest.py`` starts these
+eight runs on two threads at the start of a pytest session that reads them, so that the other tests run beside
+them. The readings of these tests are in Results.
+
+Earlier runs chose the 20 ns of settling for IIP3. 10 ns moved IIP3 by 0.1 dB, and in decks written for the
+purpose on the extracted netlist of commit 93397f5, at tt, 27 C, 1.2 V and -25 dBm, a 200 ns run at 12.2 ps
+read +4.359 dBm fitted from 10 to 60 ns, +4.275 dBm from 15 to 65 ns and +4.253 dBm from 150 to 200 ns. The
+50 ns window holds 99.5 cycles of the lower tone, so the products are not on whole bins of the window, and the
+fit does not need them there. In the review's runs at ff (``doc/design_review.rst``, T12) a fit over 100 to
+200 ns, whole cycles, read the same +2.604 dBm as fits over 50 ns windows.
 
 Start-up
 --------
@@ -224,29 +295,35 @@ floating output and one with a shorted output must make both benches fail. On th
 1.2 V, the sp bench and ``study/rf_estimate.py`` (S11 from the ``.ac`` input impedance, NF from ``.noise``)
 read -12.1211 dB and 3.0528 dB alike, within the test's 0.01 dB.
 
-The tone cases, run at tt, 27 C and 1.2 V, -25 dBm a tone (``tests/test_tone_bench.py`` at commit
-1bf5824). The circuit is a 100 ohm termination and a B source giving 4x + 0.01x^2 - 8x^3 of x = v(INP, INN),
+The tone cases, run at tt, 27 C and 1.2 V, each deck at its own levels (``tests/test_tone_bench.py`` at commit
+3d59729). The circuit is a 100 ohm termination and a B source giving 4x + 0.01x^2 - 8x^3 of x = v(INP, INN),
 once bare and once behind a 15 ns high-pass. Formula (10) of the thesis (section 2.1.2.1) gives the intercepts
 as the power of x into 1 ohm. The balun is matched, so x is the port's open-circuit voltage over sqrt(2),
 and the available power at the 50 ohm port is that power divided by 100.
 
-===============================================  ===================  ====================
-Case                                             Bench                Hand, formula (10)
-===============================================  ===================  ====================
-bare, IIP3                                       5.216 dBm            5.229 dBm
-bare, IIP2                                       59.006 dBm           59.031 dBm
-high-pass, IIP3                                  5.216 dBm            5.229 dBm
-high-pass, IIP2                                  59.075 dBm           59.031 dBm
-bare, slope bench                                3.000 and 2.000      3 and 2 dB/dB
-high-pass, slope bench                           3.000 and 1.999      3 and 2 dB/dB
-high-pass, ramp of 1 ps instead of 5 ns          IIP2 36.77 dBm       moves by more than 20 dB
-===============================================  ===================  ====================
+=================================================  ===================  ====================
+Case                                               Decks                Hand, formula (10)
+=================================================  ===================  ====================
+bare, IIP3 at -25 dBm                              5.216 dBm            5.229 dBm
+bare, IIP2 at -35 dBm                              59.028 dBm           59.031 dBm
+high-pass, IIP3 at -25 dBm                         5.216 dBm            5.229 dBm
+high-pass, IIP2 at -35 dBm                         59.035 dBm           59.031 dBm
+bare, IM3 and IM2 slopes                           3.000 and 2.000      3 and 2 dB/dB
+high-pass, IM3 and IM2 slopes                      2.997 and 2.001      3 and 2 dB/dB
+high-pass, IIP2 with a ramp of 1 ps, not 5 ns      27.22 dBm            moves by more than 20 dB
+=================================================  ===================  ====================
 
-The bare readings lie 0.01 to 0.03 dB below the hand values, because the cubic term also compresses the
-tones at -25 dBm. The tests allow 0.1 dB. ``tests/test_tone.py`` holds the fit on synthetic waveforms:
-every product up to the fourth order read back, the worse sideband and the weaker tone taken in either
-order, and the refusal of a run cut short, a late or early window, a gap, too few points, falling times, a
-garbled line and a missing file, each with a case just inside and just past its limit.
+The IIP3 readings lie 0.013 dB below the hand values, because the cubic term also compresses the tones at
+-25 dBm. The tests allow 0.1 dB for the intercepts and 0.01 dB/dB for the slopes. A cubic gives 3 and 2 dB/dB
+between any two levels, so the slope test also reads the levels, settlings and steps from the plans that the
+decks wrote. ``tests/test_tone.py`` holds the fit on synthetic waveforms: every product up to the fourth order
+read back, the worse sideband and the weaker tone taken in either order, the figures of a plan read from the
+levels that name them, a line at the floor frequencies read back, the largest of two such lines and the least
+IM2 over the floor of two levels taken in either order, and the refusal of a run cut short, a late or early
+window, a gap, too few points, falling times, a garbled line and a missing file, each with a case just inside
+and just past its limit. ``tests/test_tone_bench.py`` also runs the command on the cubic with
+``SIGNOFF_SEED`` empty and set, and refuses a missing variable, a garbled seed, a missing deck and a netlist
+without ``osi_lna``.
 
 Results
 -------

@@ -11,8 +11,10 @@ its own point with that code held.
 Each case gives the fix that the design carries and the test or run that covers it, or the row of
 ``signoff/pending`` that waits for the part that will cover it. The ids follow the Design review of the
 architecture (its sections R1 to R10, Measured at the first landing, Measured at the third review, Review
-of the calibration and extraction changes, Measured at the fourth review, and Review of the tone and budget
-changes).
+of the calibration and extraction changes, Measured at the fourth review, Review of the tone and budget
+changes, and Measured at the fifth review for M10). The fifth review's M8 and M9 and the cases R20 to R30 of
+the reviews of the new replica and of the optimiser's plan wait for the second bias design and the optimiser,
+each on its row of ``signoff/pending``.
 
 Architecture
 ------------
@@ -100,11 +102,13 @@ R9, planted NF fault (serious)
    limit. Only the 14 points at 85 C fail NF. The design was not changed for the fault.
 
 R10, CI time of the tone runs (minor)
-   The two-tone runs dominate CI time. The tone run is 70 ns at a fixed maximum step of 24.4 ps, chosen by
-   ``test_bench_settings_against_a_long_run`` in ``tests/test_tone_bench.py`` (within 0.1 dB of a 150 ns
-   run at 12.2 ps, at tt and at ff_wcs, 85 C, 1.08 V, the worst point at the calibrated code). One run took 23.3 s on one core, but five repeats an
-   hour later took 28.0 to 30.5 s on the idle machine (``doc/benches.rst``, Run time), so the budget of
-   25 s is not held with margin. This waits for ``flugmid:review:R10``.
+   The two-tone runs dominate CI time. The IIP3 run is 70 ns at a fixed maximum step of 24.4 ps, chosen by
+   ``test_iip3_settings_against_a_long_run`` in ``tests/test_tone_bench.py`` (within 0.1 dB of a 150 ns
+   run at 12.2 ps, at tt and at ff_wcs, 85 C, 1.08 V, the worst point at the calibrated code). One run took
+   23.3 s on one core, but five repeats an hour later took 28.0 to 30.5 s on the idle machine
+   (``doc/benches.rst``, Run time), so the budget of 25 s is not held with margin. The IIP2 run on a mismatch
+   sample now steps at 12.2 ps (M10 below) and takes about twice as long. This waits for
+   ``flugmid:review:R10``.
 
 Second reading
 --------------
@@ -263,7 +267,7 @@ numbered T1 to T12 in its order, and those that are no fault are given in one li
 
 T1, the 24.4 ps step at the worst IIP3 point (not a fault)
    At ff, 85 C, 1.08 V the bench read +2.634 dBm against +2.604 to +2.605 dBm from a 200 ns reference at
-   12.2 ps. ``test_bench_settings_against_a_long_run`` now runs at that point as well as at tt.
+   12.2 ps. ``test_iip3_settings_against_a_long_run`` now runs at that point as well as at tt.
 
 T2, IIP2 at a sample (not a fault)
    At tt, sample 18, the sample that the ``iip2`` row reports, the bench read +38.90 dBm against +39.05 dBm
@@ -271,9 +275,9 @@ T2, IIP2 at a sample (not a fault)
    IM2 lies near the fit's floor.
 
 T4, slopes that pass while an intercept is wrong (minor)
-   The slopes do not depend on Pin, and the slope bench steps at 12.2 ps, so it does not exercise the tone
-   bench's own step. Pin is held by ``test_intercepts_by_formula_10`` and the step by the settings test at
-   its two points.
+   The slopes do not depend on Pin. Pin is held by ``test_intercepts_by_formula_10`` and the step by the
+   settings tests. Since M10 the slope bench runs IM3's levels with the tone bench's own settings (24.4 ps),
+   so the IM3 slope rows exercise that step too.
 
 T5, the worst point of the slope rows is written in the configuration (minor)
    ``im3_slope_worst`` and ``im2_slope_worst`` named ff, 85 C, 1.08 V. The calibration moved the worst point
@@ -403,3 +407,79 @@ D3, settling in the slope deck (minor)
    calibrated to another code and its IM2 at -35 dBm fell towards the floor of the fit. The slope deck on
    the main line still settles for 20 ns and its rows hold there.
 
+
+Levels of the two-tone benches
+------------------------------
+
+M10, level of the IIP2 reading (measured at the fifth review)
+   IM2 leaves its square law above -30 dBm a tone on samples with a high IIP2, so the IM2 slopes and IIP2 read
+   at -25 dBm are not those of the square law. ``study/level_sweep.py`` swept the tone level from -45 to
+   -25 dBm on the extracted netlist at tt, 27 C, 1.2 V, at tt, 85 C, 1.08 V and at ff_wcs, 85 C, 1.08 V, on
+   samples 1, 2 and 18 (``doc/benches.rst``, Settings). From -30 to -25 dBm IM2 rose by up to 2.25 dB/dB, and
+   between -40 and -30 dBm by 2.02 to 2.11. IIP2 is now read at -35 dBm at 12.2 ps on every sample of the
+   iip2 row, and the IM2 slope rows read -40 and -30 dBm with 60 ns of settling, the least that moved IM2 at
+   -40 dBm by less than 0.5 dB when doubled (0.34 dB at most). ``test_iip2_settings_against_a_long_run``,
+   ``test_lower_im2_level_settles`` and ``test_slopes_of_the_cubic`` in ``tests/test_tone_bench.py`` hold the
+   settings, and ``.ci/run`` at commit 3d59729 holds the rows (``doc/benches.rst``, Results).
+
+Review of the level change
+--------------------------
+
+One reviewer who had no part in the change got the requirement, the locked limits, the testbench part of the
+plan and a write-up of the change with its figures, and ran fits and ngspice decks of its own on ideal
+stand-ins (a cubic behind a 15 ns high-pass), without the kit's models. The cases are numbered R31 to R42.
+
+R31, the floor cannot see settling (serious)
+   A slow settling residue lands mostly in the DC and 20 MHz terms of the fit, and only a small part reaches
+   100 to 180 MHz. On the cubic switched on without the ramp, IM2 read 1.57 dB high with the floor 25.2 dB
+   below it. The floor is kept as a check of the integration and tolerance error, which spreads over
+   frequency, and the settling is checked by doubling it: ``test_lower_im2_level_settles`` on sample 2 at
+   ff_wcs, 85 C, 1.08 V, and the sweep's doubled runs on samples 1, 2 and 18. A residual fit at 10, 30 and
+   50 MHz was tried and left, because the product fit takes most of a line there as well (a 30 MHz line of
+   30 nV read 6 nV there and moved IM2 by 21 nV).
+
+R32, a floor row over all 40 samples of the stretch row iip2 (serious)
+   The samples with the highest IIP2 have the least IM2 and lie nearest the floor. ``iip2_floor`` is a stretch
+   row, and ``study/slope_point.py`` holds the floor at 20 dB or more on the sample that sets the iip2 row
+   (``tests/test_slope_point.py``, with the samples in either order and a floor just past its limit).
+
+R33, the points of the sweep (serious)
+   The write-up named 85 C and 1.08 V only. The sweep also ran at tt, 27 C, 1.2 V, where the iip2 row and the
+   tt slope rows are judged, and the doubled settling at -40 and -30 dBm ran on samples 1, 2 and 18 at all
+   three points. At -35 dBm sample 18 still sets the iip2 row.
+
+R34, the IIP2 reference at the bench's own step (minor)
+   A reference at the same 12.2 ps cannot show a step error. The IIP2 reference of the settings test steps at
+   6.1 ps. The IM2 levels of the slope bench were run at 6.1 ps in the study (``doc/benches.rst``, Settings).
+
+R35, slope tests that cannot see a level (minor)
+   A cubic gives exact slopes between any two levels. ``test_slopes_of_the_cubic`` now also reads the levels,
+   settlings and steps from the plans that the decks wrote.
+
+R36, two meanings of one figure (serious)
+   Each deck prints only its own figures, so ``tone.iip3_dbm`` comes only from -25 dBm on nominal runs and
+   ``tone.iip2_dbm`` only from -35 dBm on samples. ``test_command_runs_the_deck_of_the_run`` holds that the
+   other figure is absent, and sign-off ran the command at all 28 points of the iip3 row and on the 40
+   samples of the iip2 row.
+
+R37, the cost not measured (serious)
+   The run table and the whole ``.ci/run`` on 2 cores are in ``doc/benches.rst`` (Run time).
+
+R38, a 40 ns IIP3 window (minor)
+   A fifth-order product is not orthogonal to the fitted ones over 40 ns. The IIP3 window stays at 50 ns.
+
+R39, IM3's -35 dBm level at 24.4 ps (minor)
+   In the sweep the IM3 slope from -35 to -25 dBm read within 0.01 dB/dB at 24.4 and 12.2 ps (tt, 27 C,
+   1.2 V, sample 1, and ff_wcs, 85 C, 1.08 V, nominal), so the IM3 levels keep the tone bench's step.
+
+R40, the error left after the settling (minor)
+   The moves halve with each doubling, so the error left at -40 dBm after 60 ns is about the 0.34 dB of the
+   last move, 0.03 dB/dB of slope. ``doc/benches.rst`` (Settings) says so.
+
+R41, a nominal IM2 row that reads noise (minor)
+   The stretch row ``im2_slope_nominal`` is gone. The slope bench runs IM2's levels on mismatch samples only.
+
+R42, the parts of the issue beyond the benches (minor)
+   The stretch rows, the mutation survivors and M10 are done in the same issue. The known-answer tests take
+   the hand intercepts from formula (10) and the bench reads IIP2 by formula (8), as ``doc/benches.rst``
+   says.

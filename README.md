@@ -22,8 +22,9 @@ prints it, and `build/signoff/osi_lna/report.json` holds it).
 
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row for each open item,
 for example `osi_lna:spec:calibration_mismatch` for the calibration over mismatch, which fails at 101 of its
-280 samples. `.ci/run` prints that list
-after `make test` and then repeats the verdict as its own last line.
+280 samples. Rows of the project's own, such as `flugmid:stretch:nf_low` for a stretch row not met yet with its
+best figure, stand in the same list. `.ci/run` prints that list after `make test` and then repeats the verdict
+as its own last line.
 
 ## Commands
 
@@ -88,11 +89,22 @@ the other on one core, and prints the wall time, ngspice's own time and the post
 
     .venv/bin/python study/bench_times.py --cpu 1
 
+`study/level_sweep.py` runs the two-tone deck at each of a list of tone levels, settlings and steps on an
+extracted netlist, at given points and mismatch samples (sample N draws as sign-off's sample N), and prints IM2
+below the tones, IM2 over the fit's floor, IIP2, IIP3 and the IM2 and IM3 slopes up to the next level, then how
+far IM2 moves where a settling was also run doubled. It chose the levels of the tone and slope benches
+(`doc/benches.rst`, Settings):
+
+    .venv/bin/python study/level_sweep.py --netlist build/extracted/osi_lna.spice --point tt:27:1.2 --samples 1 2 18 --settle-ns 20 40 --jobs 2
+
 `study/run_table.py` reads sign-off's own run folders after a run and prints, for each bench, the number of runs
 and their one-core seconds, then the sum beside the wall time of the spec stage, whose ratio is the overhead
-factor. Each run's time is that of its folder's files, from the deck to ngspice's log and the post script's log:
+factor. Each run's time is that of its folder's files, from the deck to ngspice's log and the post script's
+log, or for the two-tone benches, which run as commands of sign-off, from the command line to its log:
 
     .venv/bin/python study/run_table.py build/signoff/osi_lna
 
-`study/slope_point.py` then checks that the slope rows at the worst point (`im3_slope_worst` and
-`im2_slope_worst`) run where the iip3 row is worst in that run, and fails when a design change has moved it.
+`study/slope_point.py` then checks that the slope and floor rows at the worst point (`im3_slope_worst`,
+`im2_slope_worst` and `im2_floor_worst`) run where the iip3 row is worst in that run, and
+that IM2 lies at least 20 dB above the floor of the fit (`iip2_floor`) on the sample that sets the iip2 row. It
+fails when a design change has moved either.
