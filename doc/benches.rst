@@ -111,13 +111,15 @@ on a 10 MHz grid (IM3 at 1.97 and 2.03 GHz, IM2 at 20 MHz). Each tone level is a
 calibrated operating point. Its amplitude is ramped up over the first 5 ns, because a tone switched on at full
 amplitude leaves an offset on the gate bias networks that decays with RB times C and lands at the low
 frequencies of IM2. After the level's settling, ``wrdata`` writes v(OUTP, OUTN) on ngspice's own time points
-over a 50 ns window, and a small plan file names each level with its window and step and the figures read
+over the level's window, and a small plan file names each level with its window and step and the figures read
 from the levels. Only the outputs are saved, which made a tone run at 24.4 ps 15 % faster than saving every
 node (35.4 against 41.6 s in one pair of runs on a loaded machine, same figures to six digits).
 
 ``python -m flugmid.tone`` then fits sines and cosines at DC and every product up to the fourth order to the
-points of each window, by least squares with each point weighted by its share of the window. 50 ns is one
-period of the 20 MHz spacing between neighbouring products. We fit rather than resample and FFT, because linear
+points of each window, by least squares with each point weighted by its share of the window. The IM2 levels
+take 50 ns, one period of the 20 MHz spacing between neighbouring products. IIP3 takes 40 ns, because the IM3
+sidebands need no whole period of it, and 40 ns read IIP3 within 0.02 dB of 50 ns fitted on the same runs (tt,
+27 C, 1.2 V, tt and ff_wcs at 85 C, 1.08 V, nominal, and ff_wcs on samples 1 and 2). We fit rather than resample and FFT, because linear
 interpolation between ngspice's time points puts an error into the IM3 bins whenever the steps drift off the
 resampling grid. The fit refuses a waveform that stops before the window's end, starts it late, has a gap
 longer than the step or fewer points than the step allows, so a run that ngspice cut short fails instead of
@@ -131,13 +133,13 @@ two is printed. IIP2 follows formula (8) of the thesis (section 2.1.2.1), the lo
 ============  ===========  ========  ======  =========  ==================================================
 Deck          Level        Settling  Step    Figures    Run on
 ============  ===========  ========  ======  =========  ==================================================
-tone          -25 dBm      20 ns     24.4    IIP3       nominal runs (the 28 points of the iip3 row)
-tone_sample   -35 dBm      20 ns     12.2    IIP2       mismatch samples (the 40 samples of the iip2 row)
-slope         -35, -25     20 ns     24.4    IM3 slope  nominal runs at the slope rows' two points
-slope_sample  -40, -30     60 ns     12.2    IM2 slope  samples 1 and 2 at the same points
+tone          -25 dBm      20        24.4    IIP3       nominal runs (the 28 points of the iip3 row)
+tone_sample   -35 dBm      20        12.2    IIP2       mismatch samples (the 40 samples of the iip2 row)
+slope         -35, -25     20        24.4    IM3 slope  nominal runs at the slope rows' two points
+slope_sample  -40, -30     60, 40    12.2    IM2 slope  samples 1 and 2 at the same points
 ============  ===========  ========  ======  =========  ==================================================
 
-The steps are in ps. IIP3 and the IM3 slope are judged at nominal points, IIP2 and the IM2 slope over mismatch
+The settlings are in ns and the steps in ps. IIP3 and the IM3 slope are judged at nominal points, IIP2 and the IM2 slope over mismatch
 samples, because a differential stage without mismatch has IM2 only from the layout's asymmetry, about 100 dB
 below the tones. Running the IIP2 level in every tone run as well would have cost about 58 s a run against
 25 s, so both benches are commands of sign-off, which runs a command once for each point and sample with
@@ -210,8 +212,9 @@ The 40 to 80 ns and 60 to 120 ns columns come from the same study at 12.2 ps, ru
 -35 --settle-ns 40 80`` and ``--levels -40 -30 --settle-ns 60 120`` at the same points and samples. -45 dBm at
 60 and 120 ns was run on sample 2 at tt, 27 C, 1.2 V and ff_wcs, 85 C, 1.08 V only. At -45 dBm IM2 wandered by 1 to 2 dB from one settling to the
 next without converging, and ``reltol=1e-4`` cut the move from 40 to 80 ns only to 0.9 to 1.2 dB, so -45 dBm was
-left out. The IM2 slope rows therefore read -40 and -30 dBm with 60 ns of settling, and IIP2 is read at
--35 dBm, between them, with 20 ns. The moves halve with each doubling, so the error left at -40 dBm after 60 ns
+left out. The IM2 slope rows therefore read -40 dBm with 60 ns of settling and -30 dBm with 40 ns, where
+doubling it moved IM2 by 0.17 dB at most on samples 1, 2 and 18 at the three points (``--levels -30
+--settle-ns 40 80``), and IIP2 is read at -35 dBm, between them, with 20 ns. The moves halve with each doubling, so the error left at -40 dBm after 60 ns
 is about as large as the 0.34 dB move itself, 0.03 dB/dB of slope against the rows' 0.2.
 
 The step matters for IM2 at these levels. The known cubic behind a 15 ns RC high-pass
@@ -371,6 +374,35 @@ with it. At commit df06c99 they still ran at ff, 85 C and 1.08 V and read 3.087 
 3.056 dB/dB for IM3 at the test condition (nominal), 2.088 dB/dB for IM2 there (two samples), and 3.106 and
 2.150 to 2.167 dB/dB at ff_wcs, 85 C and 1.08 V. ``study/slope_point.py`` found both rows at the iip3 row's
 worst point, +2.309 dBm at ff_wcs.
+
+Since commit 3d59729 the two-tone benches read at the levels of Two tones. In ``.ci/run`` at that commit every
+row of the table above read as before (iip3 +2.309 dBm at ff_wcs, 85 C, 1.08 V), and the rows of the two-tone
+benches read:
+
+==================  ===========================================  ==========================================
+Row                 now                                          before, at -25 and -35 dBm
+==================  ===========================================  ==========================================
+im3_slope           3.051 dB/dB, nominal                         3.056 dB/dB
+im3_slope_worst     3.102 dB/dB                                  3.106 dB/dB
+im2_slope           2.039 and 2.058 dB/dB, samples 1 and 2       2.088 dB/dB
+im2_slope_worst     2.050 and 2.109 dB/dB, samples 1 and 2       2.150 to 2.167 dB/dB
+im2_floor           52.8 and 36.2 dB, samples 1 and 2            not run
+im2_floor_worst     46.9 and 36.8 dB, samples 1 and 2            not run
+iip2 (stretch)      +39.08 dBm, tt, sample 18, at -35 dBm        +38.7 dBm, tt, sample 18, at -25 dBm
+iip2_floor          19.10 dB, tt, sample 3 (missed, stretch)     not run
+==================  ===========================================  ==========================================
+
+Sample 18 still sets the iip2 row, 1.86 dB below the next, sample 28 (+40.94 dBm), and its IM2 lies 48.0 dB over
+the floor. Sample 3, whose IIP2 reads +77.4 dBm, has the least IM2 of the 40 and lies 19.1 dB over the floor, so
+``iip2_floor`` stands in ``signoff/pending`` with that figure. Without mismatch the IM2 slope at ff_wcs, 85 C,
+1.08 V read 1.908 dB/dB at -40 and -30 dBm in a ``signoff run`` of an uncommitted tree that still ran all four
+levels in one slope deck, and that row was then dropped (R41 of ``doc/design_review.rst``).
+
+The settings tests read, on the extracted netlist (``tests/test_tone_bench.py`` at commit be960cc): IIP3
++4.148 dBm against +4.124 dBm at tt, 27 C, 1.2 V and +2.309 against +2.278 dBm at ff_wcs, 85 C, 1.08 V;
+IIP2 +40.893 dBm against +41.350 dBm on sample 2 at ff_wcs, 85 C, 1.08 V, 0.46 dB apart against the test's
+0.5 dB, so the margin is thin; IM2
+at -40 dBm -110.68 dBV, and -110.34 dBV with the settling doubled.
 
 Planted faults
 --------------

@@ -418,7 +418,7 @@ M10, level of the IIP2 reading (measured at the fifth review)
    samples 1, 2 and 18 (``doc/benches.rst``, Settings). From -30 to -25 dBm IM2 rose by up to 2.25 dB/dB, and
    between -40 and -30 dBm by 2.02 to 2.11. IIP2 is now read at -35 dBm at 12.2 ps on every sample of the
    iip2 row, and the IM2 slope rows read -40 and -30 dBm with 60 ns of settling, the least that moved IM2 at
-   -40 dBm by less than 0.5 dB when doubled (0.34 dB at most). ``test_iip2_settings_against_a_long_run``,
+   -40 dBm by less than 0.5 dB when doubled (0.34 dB at most), and 40 ns at -30 dBm (0.17 dB at most). ``test_iip2_settings_against_a_long_run``,
    ``test_lower_im2_level_settles`` and ``test_slopes_of_the_cubic`` in ``tests/test_tone_bench.py`` hold the
    settings, and ``.ci/run`` at commit 3d59729 holds the rows (``doc/benches.rst``, Results).
 
@@ -466,7 +466,10 @@ R37, the cost not measured (serious)
    The run table and the whole ``.ci/run`` on 2 cores are in ``doc/benches.rst`` (Run time).
 
 R38, a 40 ns IIP3 window (minor)
-   A fifth-order product is not orthogonal to the fitted ones over 40 ns. The IIP3 window stays at 50 ns.
+   A fifth-order product is not orthogonal to the fitted ones over 40 ns. The window was first kept at 50 ns,
+   and then cut to 40 ns to hold the CI time (R53): fitted over 40 and 50 ns of the same runs, IIP3 differed
+   by 0.02 dB at most at five points, and ``test_iip3_settings_against_a_long_run`` holds the 40 ns reading
+   within 0.1 dB of a 50 ns window after 100 ns of settling at 12.2 ps.
 
 R39, IM3's -35 dBm level at 24.4 ps (minor)
    In the sweep the IM3 slope from -35 to -25 dBm read within 0.01 dB/dB at 24.4 and 12.2 ps (tt, 27 C,
@@ -483,3 +486,56 @@ R42, the parts of the issue beyond the benches (minor)
    The stretch rows, the mutation survivors and M10 are done in the same issue. The known-answer tests take
    the hand intercepts from formula (10) and the bench reads IIP2 by formula (8), as ``doc/benches.rst``
    says.
+
+Review of the cost changes
+--------------------------
+
+The level change put ``.ci/run`` at 59 min 22 s on two cores (commit 3d59729), so the ac and sp sweeps were cut
+to the frequencies that their rows read and the long runs of the settings tests were started beside the other
+unit tests. One reviewer who had no part in these changes got the requirement, the locked limits, the
+testbench part of the plan and a write-up of the changes with their figures, worked on paper and ran two small
+decks of ideal elements. The cases are numbered R43 to R53.
+
+R43, the rows on the narrowed sweeps (not a fault)
+   Every frequency that an ac or sp row reads lies on the new sweeps, and ngspice puts the band edges exactly
+   on the sweep's ends.
+
+R44, a band reader with nothing to cut (minor)
+   The sp sweep is now the S11 band itself. ``Sweep.index`` refuses to render a deck whose band edge or noise
+   frequency is not a point of the sweep, and ``test_decks_sweep_what_their_rows_read`` in
+   ``tests/test_benches.py`` holds the points of both decks. The tank case of ``tests/test_bench_known.py``
+   still reads its S11 over the band, which is now the whole sweep.
+
+R45, the S11 cross-check against ``.ac`` (not a fault here)
+   The cross-check in ``tests/test_bench_known.py`` runs its own ``.ac`` over 0.9 to 2.7 GHz, not the ac bench.
+
+R46, the plan's bench table (minor)
+   The plan's table gives 0.5 to 6 GHz for both benches. ``doc/benches.rst`` gives the sweeps that run.
+
+R47, threads that share the process's environment (serious)
+   Three test modules set PDK_ROOT to a folder of their own while they run, and a run started then would have
+   read the kit from there. ``tests/tone_runs.py`` takes the models, paths and environment when it starts the
+   runs, before any other test, and ``flugmid.ngspice.run`` takes that environment in place of the process's.
+
+R48, a failure in a background run (minor)
+   A failed run raises in the test that reads it, and ``flugmid.ngspice.run`` fails on any error line of the
+   log. Every run writes into a folder of its own under pytest's temporary folder. A hung run would hold the
+   session, as a hung run of any test would.
+
+R49, OpenMP in ngspice (not a fault)
+   ``flugmid.ngspice.run`` sets OMP_NUM_THREADS=1 for every run.
+
+R50, the IIP2 reference's settling (not a fault)
+   The bench's IIP2 level settles for 20 ns, and the reference for 60 ns at half the step, three times the
+   bench's. The reviewer had taken 60 ns for the bench's own settling from the run costs.
+
+R51, settling at -40 dBm (minor)
+   Doubling 60 ns moved IM2 at -40 dBm by 0.34 dB at most on samples 1, 2 and 18 at the three points of the
+   sweep (``doc/benches.rst``, Settings), and ``test_lower_im2_level_settles`` holds it on sample 2.
+
+R52, the unit tests' time (minor)
+   The unit tests took 439 s on two cores with the runs started beside them, against 556 s before.
+
+R53, the margin (serious)
+   ``doc/benches.rst`` (Run time) gives the measured ``.ci/run`` after the changes. IIP2 at 24.4 ps was not
+   taken, because the known cubic behind a 15 ns high-pass read IIP2 0.9 dB off formula (10) there.

@@ -64,18 +64,19 @@ class TonePlan:
         return f"{math.sqrt(8 * float(source_ohm) * 1e-3 * 10 ** (level_dbm / 10)):.10g}"
 
 
-# IIP3 is read at -25 dBm a tone, where IM3 still rises 3 dB/dB. IIP2 is read at -35 dBm, inside the square law
-# of IM2, at half the step: at 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm
-# by 0.9 dB on a known cubic. The slope benches run IM3 at -35 and -25 dBm with IIP3's settings, and IM2 at -40
-# and -30 dBm, where IM2 needs 60 ns of settling (doc/benches.rst, Settings). IM3 is judged on nominal runs and
-# IM2 on mismatch samples, so each bench has a deck for either.
-IIP3_LEVEL = ToneLevel(-25.0)
+# IIP3 is read at -25 dBm a tone, where IM3 still rises 3 dB/dB, over 40 ns, which moved it by 0.02 dB at most
+# against 50 ns. IIP2 is read at -35 dBm, inside the square law of IM2, over 50 ns, one period of IM2 itself,
+# and at half the step: at 24.4 ps the integration error of a 15 ns coupling network moved IM2 at -35 dBm by
+# 0.9 dB on a known cubic. The slope benches run IM3 at -35 and -25 dBm with IIP3's settings, and IM2 at -40 and
+# -30 dBm, where IM2 needs 60 and 40 ns of settling (doc/benches.rst, Settings). IM3 is judged on nominal runs
+# and IM2 on mismatch samples, so each bench has a deck for either.
+IIP3_LEVEL = ToneLevel(-25.0, window_s=40e-9)
 IIP2_LEVEL = ToneLevel(-35.0, step_s=12.2e-12)
 TONE = TonePlan(levels=(IIP3_LEVEL,), figures=(("iip3", (-25.0,)),))
 TONE_SAMPLE = TonePlan(levels=(IIP2_LEVEL,), figures=(("iip2", (-35.0,)),))
 SLOPE = TonePlan(levels=(IIP3_LEVEL, ToneLevel(-35.0)), figures=(("im3_slope", (-35.0, -25.0)),))
 SLOPE_SAMPLE = TonePlan(levels=(ToneLevel(-40.0, settle_s=60e-9, step_s=12.2e-12),
-                                ToneLevel(-30.0, settle_s=60e-9, step_s=12.2e-12)),
+                                ToneLevel(-30.0, settle_s=40e-9, step_s=12.2e-12)),
                         figures=(("im2_slope", (-40.0, -30.0)),))
 
 

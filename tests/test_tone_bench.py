@@ -48,7 +48,7 @@ def test_intercepts_by_formula_10(block_spec, tmp_path, case):
 
 
 # A cubic gives 3 and 2 dB/dB between any two levels, so the plans that the decks wrote are read for the levels
-# too: IM3 with IIP3's settings on a nominal run, IM2 at 60 ns and 12.2 ps on a mismatch sample.
+# too: IM3 with IIP3's settings on a nominal run, IM2 at 12.2 ps on a mismatch sample.
 @pytest.mark.parametrize("case", [CUBIC, HIGHPASS], ids=["bare", "highpass"])
 def test_slopes_of_the_cubic(block_spec, tmp_path, case):
     nominal, _ = run(block_spec, case, "slope", tmp_path / "slope")
@@ -62,7 +62,7 @@ def test_slopes_of_the_cubic(block_spec, tmp_path, case):
         plan = tone.read_plan(tmp_path / name / tone.PLAN)
         levels[name] = [(level.pin_dbm, level.start_s, level.step_s) for level in plan.levels]
     assert levels == {"slope": [(-25.0, 20e-9, 24.4e-12), (-35.0, 20e-9, 24.4e-12)],
-                      "slope_sample": [(-40.0, 60e-9, 12.2e-12), (-30.0, 60e-9, 12.2e-12)]}
+                      "slope_sample": [(-40.0, 60e-9, 12.2e-12), (-30.0, 40e-9, 12.2e-12)]}
 
 
 # Tones switched on at full amplitude leave an offset on the high-pass that decays through the window and
