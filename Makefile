@@ -19,6 +19,7 @@ PACKAGE := $(wildcard flugmid/*.py flugmid/kit/*.py flugmid/blocks/*.py flugmid/
 KIT_SOURCES := $(wildcard flugmid/__init__.py flugmid/sizes.py flugmid/kit/*.py flugmid/blocks/*.py)
 LAYOUT_SOURCES := layout/osi_lna.py layout/rows.py layout/draw.py
 RING := $(BUILD)/reports/ring.txt
+LATCHUP := $(BUILD)/reports/latchup.txt
 EXTRACTED := build/extracted/osi_lna.spice
 CALIBRATION := $(BUILD)/report/calibration.txt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -36,15 +37,17 @@ PYTHON_READY := $(VENV)/.stamp
 endif
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist layout ring benches tables extracted wiring calibration test venv clean FORCE
+.PHONY: all netlist layout ring latchup benches tables extracted wiring calibration test venv clean FORCE
 
-all: netlist layout ring benches tables
+all: netlist layout ring latchup benches tables
 
 netlist: $(NETLIST)
 
 layout: $(GDS)
 
 ring: $(RING)
+
+latchup: $(LATCHUP)
 
 benches: $(BENCH_STAMP)
 
@@ -73,6 +76,13 @@ $(GDS): $(SPEC) $(SIZES) $(KIT_SOURCES) $(LAYOUT_SOURCES) $(INPUTS) | $(PYTHON_R
 $(RING): $(GDS) layout/ring_check.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r layout/ring_check.py -rd gds=$< > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@cat $@
+
+# LU.b on every part of N+Activ, with the kit's distance; the kit's DRC deck judges each shape as a whole
+$(LATCHUP): $(GDS) layout/latchup_check.py flugmid/kit/ihp_sg13g2.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r layout/latchup_check.py -rd gds=$< > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 	@cat $@
 
@@ -108,7 +118,7 @@ calibration: extracted | $(PYTHON_READY)
 test: $(PYTHON_READY) $(TABLES)
 	@status=0; \
 	FLUGMID_TABLES=$(GMID) $(PYTHON) -m pytest -q tests || status=1; \
-	if $(MAKE) --no-print-directory netlist layout ring benches; then \
+	if $(MAKE) --no-print-directory netlist layout ring latchup benches; then \
 		signoff run signoff/osi_lna.toml || status=1; \
 		$(PYTHON) study/run_table.py build/signoff/osi_lna || status=1; \
 		$(PYTHON) study/slope_point.py || status=1; \

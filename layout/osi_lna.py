@@ -13,6 +13,7 @@ if ROOT not in sys.path:
 # the sizes module is imported by its full name, since -rd sizes=... sets a global of that name
 import flugmid.sizes
 from flugmid import FlugmidError
+from flugmid.kit import ihp_sg13g2 as kit
 from layout.draw import Box, Canvas, LayoutError, snap, um
 from layout.rows import Channel, Group, Row, Trunk, Unit, bounding, mos_params, res_params
 
@@ -76,6 +77,9 @@ PIN_HEIGHT = 4.0
 ROW_WIDTH = 45.0      # a bias row is filled up to about this width
 MAX_FINGERS = 12      # a longer device is split into parallel units
 GROUP_GAP = 3.0
+# Every part of a row keeps this much inside the kit's latch-up distance to a tap of its ring (rules LU.a and
+# LU.b of the SG13G2 Layout Rules, section 7.2); a wider group gets straps of taps across it (layout/rows.py).
+TIE_MARGIN = 5.0
 CHANNEL_RIGHT = -1.8  # first column, left of the groups
 
 # capacitor plates: the bottom plate's Metal5 tab, the top plate's island and their Metal4 wires
@@ -117,6 +121,12 @@ def split(ng, parts):
 
 
 # common-centroid pairs
+def tie_reach(tap):
+    """How far any part of a row may lie from a tap of the given kind."""
+    rules = kit.rules()
+    return (rules.substrate_tie_um if tap == "ptap" else rules.well_tie_um) - TIE_MARGIN
+
+
 def pair(canvas, table, first, second, bulk, tap):
     """Two devices as ABBA over BAAB, a dummy finger at each end of each row, in a tap ring on the bulk net."""
     a, b = table[first], table[second]
@@ -139,7 +149,7 @@ def pair(canvas, table, first, second, bulk, tap):
                  (first, parts_a[3], nets_a), (second, parts_b[3], nets_b)], True)
     near = NEAR_INPUT if bulk == "VSS" else NEAR_SUPPLY
     return Group(canvas, f"{first}{second}", [lower, upper], tap=tap, tap_net=bulk, widths=TRACK_WIDTHS, spaces=TRACK_SPACES,
-                 near=near)
+                 near=near, strap_reach=tie_reach(tap))
 
 
 # bias devices, filled into rows
@@ -229,13 +239,16 @@ def build(table):
         pair(canvas, table, "M1", "M2", "VSS", "ptap"),
         pair(canvas, table, "M3", "M4", "VDD", "ntap"),
         Group(canvas, "loads", [Row(sum((units_of(table, name) for name in LOADS), []), align="left")],
-              tap="ptap", tap_net="VSS", shared=False, **rails),
-        Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), tap="ntap", tap_net="VDD", shared=False, **rails),
-        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), tap="ptap", tap_net="VSS", shared=False, **rails),
+              tap="ptap", tap_net="VSS", shared=False, strap_reach=tie_reach("ptap"), **rails),
+        Group(canvas, "pbias", filled_rows(canvas, table, P_BIAS), tap="ntap", tap_net="VDD", shared=False,
+              strap_reach=tie_reach("ntap"), **rails),
+        Group(canvas, "nbias", filled_rows(canvas, table, N_BIAS), tap="ptap", tap_net="VSS", shared=False,
+              strap_reach=tie_reach("ptap"), **rails),
     ]
 
     reference = Group(canvas, "reference", [Row(sum((units_of(table, name) for name in REFERENCE), []),
-                                                align="left")], tap="ptap", tap_net="VSS", shared=False, **rails)
+                                                align="left")], tap="ptap", tap_net="VSS", shared=False,
+                      strap_reach=tie_reach("ptap"), **rails)
 
     # every net that joins two places gets a column, RF nets nearest the groups
     count = {}

@@ -5,9 +5,15 @@ A group is a stack of bands and rows, band 0 at the bottom. A row that is not fl
 flipped row is mirrored in y. Each band packs its nets onto as few tracks as their extents allow. A net that
 appears in two bands, in two groups or at a pin gets one Metal3 column in a channel, or a trunk on the top
 metals, and its tracks run out to it.
+
+A group in a tap ring may be given the farthest that any part of a row may lie from a tap (strap_reach). Where
+the ring's sides are further than that from the middle of the rows, straps of tap diffusion cross the group
+between a row's upper band and the next row's lower band. A strap first goes below each row that would reach
+beyond the tap below it; then, from the top down, each is left out where every row still has a whole tap within
+reach below or above it. The group is refused where a row still lies beyond.
 """
 
-from layout.draw import Box, LayoutError, snap, um, ring
+from layout.draw import Box, CONT, CONT_ENCLOSURE, CONT_SPACE, CONT_SPACE_ARRAY, LayoutError, snap, um, ring
 
 MOS = ("nmos", "pmos")
 RESISTORS = ("rppd", "rsil")
@@ -78,8 +84,10 @@ class Group:
     """Rows between bands. widths: track width by net; spaces: the least space around a net's tracks."""
 
     def __init__(self, canvas, name, rows, tap=None, tap_net=None, widths=None, spaces=None, shared=True,
-                 ring_gap=0.6, ring_width=0.6, near=None):
+                 ring_gap=0.6, ring_width=0.6, near=None, strap_reach=None):
         self.canvas, self.name, self.rows, self.shared = canvas, name, rows, shared
+        self.strap_reach = strap_reach
+        self.straps = []     # (y1, y2) of each strap in the group's frame
         self.channels = []
         # band: nets whose tracks go nearest the rows, nearest first
         self.near = near or {}
@@ -227,20 +235,66 @@ class Group:
         band.slots = [[0.0, max(self.width_of(net) for net in nets), nets] for nets, _ in lines]
 
     # placement in y
-    def arrange(self):
-        y = 0.0
+    def _place_band(self, index, band, y):
+        """Track centres of a band that starts at y; returns where it ends."""
         outside = self.ring_gap if self.tap else 0.3
+        y += EDGE if index > 0 else outside
+        for number, slot in enumerate(band.slots):
+            if number:
+                y += max([TRACK_SPACE] + [self.spaces.get(net, 0.0) for net in slot[2] + band.slots[number - 1][2]])
+            slot[0] = snap(y + slot[1] / 2)
+            y += slot[1]
+        y += EDGE if index < len(self.bands) - 1 else outside
+        return snap(y)
+
+    @property
+    def side_reach(self):
+        """The farthest a part of a row lies from the ring's left and right sides."""
+        return self.ring_gap + self.inner / 2
+
+    def _needs_strap(self, index, y, last_tap):
+        """Whether a strap goes below band index, which starts at y: its row would reach beyond the tap below."""
+        if self.strap_reach is None or self.shared or index == 0 or index % 2:
+            return False
+        if self.side_reach <= self.strap_reach:
+            return False
+        row = self.row_above(index)
+        top = self._place_band(index, self.bands[index], y) + row.height
+        return top - last_tap > self.strap_reach
+
+    def arrange(self):
+        """Bands, rows and straps in y. The straps first go below each row that reaches beyond the tap below
+        it; then, from the top down, each is left out where every row still has a tap within reach."""
+        chosen = self._place(None)
+        for index in sorted(chosen, reverse=True):
+            trial = chosen - {index}
+            self._place(trial)
+            if self._far_row() is None:
+                chosen = trial
+        self._place(chosen)
+        far = self._far_row()
+        if far is not None:
+            raise LayoutError(f"{self.name}: row {far} lies more than {self.strap_reach:g} um from a tap")
+
+    def _place(self, strap_bands):
+        """Place everything with straps below the given bands, or where _needs_strap puts them (None);
+        returns the bands that have a strap below them."""
+        y = 0.0
+        last_tap = 0.0
+        self.straps = []
+        chosen = set()
         for index, band in enumerate(self.bands):
+            if index in strap_bands if strap_bands is not None else self._needs_strap(index, y, last_tap):
+                # the strap keeps the ring's gap to the bands on both sides
+                low = snap(y + self.ring_gap - EDGE)
+                self.straps.append((low, snap(low + self.ring_width)))
+                chosen.add(index)
+                last_tap = self.straps[-1][1]
+                y = snap(last_tap + self.ring_gap - EDGE)
             band.y1 = y
-            y += EDGE if index > 0 else outside
-            for number, slot in enumerate(band.slots):
-                if number:
-                    y += max([TRACK_SPACE] + [self.spaces.get(net, 0.0) for net in slot[2] + band.slots[number - 1][2]])
-                slot[0] = snap(y + slot[1] / 2)
-                y += slot[1]
-            y += EDGE if index < len(self.bands) - 1 else outside
-            y = snap(y)
+            y = self._place_band(index, band, y)
             band.y2 = y
+            band.track = {}
             for centre, width, nets in band.slots:
                 for net in nets:
                     x1, x2 = band.extents[net]
@@ -251,6 +305,20 @@ class Group:
                 y = snap(y + row.height)
         self.top = y
         self.ring_box = Box(self.ring_box.x1, 0.0, self.ring_box.x2, self.top)
+        return chosen
+
+    def _far_row(self):
+        """The first row with no tap within strap_reach of all of it, below or above, or None."""
+        if self.strap_reach is None or self.side_reach <= self.strap_reach:
+            return None
+        taps = [(0.0, 0.0)] + self.straps + [(self.top, self.top)]
+        for number, row in enumerate(self.rows):
+            low, high = row.y0, row.y0 + row.height
+            below = max(y2 for _, y2 in taps if y2 <= low)
+            above = min(y1 for y1, _ in taps if y1 >= high)
+            if min(high - below, above - low) > self.strap_reach:
+                return number
+        return None
 
     def row_above(self, band):
         if self.shared:
@@ -312,11 +380,23 @@ class Group:
                                    (self.ring_box.x2, self.ring_box.x2 + self.ring_width)):
                         if track.x1 <= x1 and x2 <= track.x2:
                             canvas.via(move(Box(x1, track.y1, x2, track.y2)), "Metal1", "Metal2")
+            for low, high in self.straps:
+                self._draw_strap(move(Box(self.ring_box.x1, low, self.ring_box.x2, high)))
             if self.tap == "ntap":
                 canvas.box("NWell", self.ring_outer.grown(0.24 + 0.06))
         self.box = move(Box(self.left_edge, 0.0 - (self.ring_width if self.tap else 0), self.right_edge,
                             self.top + (self.ring_width if self.tap else 0)))
         return self
+
+    def _draw_strap(self, strap):
+        """Tap diffusion across the ring from side to side, joined to both sides; contacts keep clear of theirs."""
+        canvas = self.canvas
+        canvas.box("Activ", strap)
+        canvas.box("Metal1", strap)
+        inner = Box(strap.x1 + CONT_SPACE - CONT_ENCLOSURE, strap.y1, strap.x2 - CONT_SPACE + CONT_ENCLOSURE, strap.y2)
+        canvas.cut_array("Cont", inner, CONT, CONT_SPACE, CONT_SPACE_ARRAY, CONT_ENCLOSURE, CONT_ENCLOSURE, large_after=4)
+        if self.tap == "ptap":
+            canvas.box("pSD", strap.grown(0.0, 0.03))
 
     def _draw_unit(self, row, unit, move):
         canvas = self.canvas

@@ -99,6 +99,8 @@ class Limits:
 class Rules:
     grid_nm: int
     limits: dict
+    substrate_tie_um: float  # LU.b: any part of N+Activ outside NWell at most this far from a substrate tie
+    well_tie_um: float       # LU.a: any part of P+Activ in NWell at most this far from an NWell tie
 
 
 @dataclass(frozen=True)
@@ -177,7 +179,19 @@ def rules():
     limits["cap_cmim"] = Limits(min_w=side_min, max_w=side_max, min_l=side_min, max_l=side_max,
                                 min_area=min_area, max_area=max_area)
 
-    return Rules(grid_nm=round(grid * 1000), limits=limits)
+    # latch-up, rules LU.a and LU.b of the SG13G2 Layout Rules, section 7.2
+    ties = {}
+    for key in ("LU_a", "LU_b"):
+        try:
+            ties[key] = float(drc[key])
+        except KeyError:
+            raise FlugmidError(f"{path}: drc_rules.{key}: missing") from None
+        except (TypeError, ValueError):
+            raise FlugmidError(f"{path}: drc_rules.{key}: {drc[key]!r} is not a length in um") from None
+        if not ties[key] > 0:
+            raise FlugmidError(f"{path}: drc_rules.{key}: {drc[key]!r} is not a positive length in um")
+
+    return Rules(grid_nm=round(grid * 1000), limits=limits, substrate_tie_um=ties["LU_b"], well_tie_um=ties["LU_a"])
 
 
 def _on_step(value_um, step_nm):
