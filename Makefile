@@ -80,7 +80,7 @@ $(RING): $(GDS) layout/ring_check.py
 	@cat $@
 
 # LU.b on every part of N+Activ, with the kit's distance; the kit's DRC deck judges each shape as a whole
-$(LATCHUP): $(GDS) layout/latchup_check.py flugmid/kit/ihp_sg13g2.py
+$(LATCHUP): $(GDS) layout/latchup_check.py layout/ring_check.py flugmid/kit/ihp_sg13g2.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r layout/latchup_check.py -rd gds=$< > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@

@@ -2,8 +2,8 @@ Layout of the OSI LNA
 =====================
 
 ``layout/osi_lna.py`` draws the block from the sizes file with the kit's PCells (library SG13_dev) and wires
-it itself in klayout.db. ``make layout`` writes ``build/gds/osi_lna.gds``, and ``make ring`` runs the guard
-ring rule on it. No GDS is committed. Sign-off extracts R and C from this GDS (``parasitics = "rc"`` on the
+it itself in klayout.db. ``make layout`` writes ``build/gds/osi_lna.gds``, ``make ring`` runs the guard
+ring rule on it and ``make latchup`` the latch-up rule. No GDS is committed. Sign-off extracts R and C from this GDS (``parasitics = "rc"`` on the
 cell), so every wire between a pin and a device is part of the design: the input pins are the sources of the
 input pair, and any resistance there sits in series with the 50 ohm source.
 
@@ -20,7 +20,7 @@ M1M2           input pair, ABBA over BAAB, a dummy finger each end    substrate 
 M3M4           PMOS pair, the same pattern                            n taps on VDD, in NWell
 loads          RB1 to RB4, then RL1 and RL2 at the right end          substrate taps on VSS
 pbias          reference PMOS, start-up pull-up, MPD, MPX, MR3        n taps on VDD, in NWell
-nbias          reference NMOS, start-up, trim mirror, MND, MR1        substrate taps on VSS
+nbias          reference NMOS, start-up, trim mirror, MND, MR1        substrate taps on VSS, two straps
 reference      RR, RS1 to RS4 and the replica load RLR                substrate taps on VSS
 =============  ====================================================  ==========================
 
@@ -127,6 +127,49 @@ GDS, a missing label or an input shorted to VSS fails. ``tests/test_ring.py`` ru
 on copies of the layout script with the planted faults of ``tests/faults/ring_*.patch``: a 1 um gap in the
 tap diffusion, a ring without its tie to VSS, the input pair's ring drawn 80 um off, a missing INP label and
 a VSS label on the INP trunk.
+
+Latch-up rule
+-------------
+
+Rule LU.b of the SG13G2 Layout Rules (section 7.2) allows no part of N+Activ outside NWell further than
+20 um from a substrate tie, and LU.a no part of P+Activ in NWell further than 20 um from an NWell tie. The
+layout script reads both distances from the kit's technology table and keeps 5 um inside them
+(``TIE_MARGIN``), so every part of a row in a tap ring lies within 15 um of a tap. The ring's left and right
+sides give that to rows up to 28.8 um wide. A group with wider rows gets straps: 0.6 um of tap diffusion, with
+contacts and Metal1, from one side of the ring to the other, between the upper band of one row and the lower
+band of the next, 0.6 um from the tracks on each side, as the ring is. ``layout/rows.py`` first puts a strap
+below each row that would otherwise reach more than 15 um above the tap below it, then, from the top down,
+leaves out each strap without which every row still lies wholly within 15 um of a tap below or above it.
+Where a row still does not, the layout script stops with an error and writes no GDS. Of the six groups only
+nbias, 46.5 um wide, needs straps, and it gets two, which make the block 2.2 um taller.
+
+``layout/latchup_check.py`` judges LU.b on every part of N+Activ. The kit's KLayout DRC deck flags an N+Activ
+shape only where none of it lies within 20 um of a tie, so a long shape with one end near a tie passes there
+however far its middle lies. The kit's ``run_drc.py`` finds no LU.b on the layout of commit f26f7bd, which
+``latchup_no_straps.patch`` below draws again, and sign-off's DRC passed that layout. The check derives N+Activ and the ties as the deck does (Activ outside pSD and nSD block, and Activ
+under pSD, both outside NWell and PWell block), grows each tie by a 256-sided polygon with its corners on the
+circle, so a part counts as reached only where it lies within the distance, and halves the distance to
+0.01 um to find the worst. It fails where any part lies beyond the kit's LU.b distance, and it fails without
+judging on a missing or unreadable GDS, a missing top cell, a layout with no N+Activ or no tie, drawn DigiSub
+(whose edge the kit takes out of PWell, which the check does not derive) and a missing or unreadable LU.b
+distance in the kit's table. ``make latchup`` and ``make test`` (before sign-off) run it; on the layout of
+commit ba6b4d0 it reports a worst distance of 13.97 um, at (22.05, 156.94) in nbias. Because sign-off's DRC
+does not judge every part, ``signoff/pending`` carries the row ``flugmid:latchup:LU.b`` with a reason that
+starts with 'tool:'.
+
+``tests/test_latchup.py`` checks it against distances worked by hand on small layouts written by
+``tests/cases/latchup_layout.py``: a bar of N+Activ that runs out from a tie lies its length from it, so
+19.99 and 20.00 um pass and 20.01 um fails; a 60 um bar between two ties is worst in its middle, at 30 um; a
+square whose far corner lies 31 um across and 41 um up from a tie's corner reads 51.40 um, where the larger
+offset would give 41 and their sum 72; of two bars of 12 and 18 um on either side of a tie the 18 um one is
+worst, with the longer bar on either side. P+ diffusion outside NWell, N+ diffusion in NWell and Activ under
+nSD block are not judged as N+Activ, and pSD diffusion in NWell or PWell block is not taken as a tie. Each
+input that cannot be judged fails with its own message. On the drawn layout the check passes under
+``klayout -zz`` as make runs it. Three planted faults in ``tests/faults/`` must fail:
+``latchup_no_straps.patch`` draws nbias without straps, and the check finds 3 parts at 22.65 um, at
+(22.05, 154.85), (22.05, 163.71) and (22.05, 173.87); ``latchup_strap_n_diffusion.patch`` draws the straps
+without pSD, so they are N+Activ themselves (5 parts, 22.65 um); ``latchup_reach_too_short.patch`` leaves
+0.5 um of reach, and the layout script refuses the input pair's group.
 
 Kit traps
 ---------

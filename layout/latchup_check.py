@@ -22,6 +22,7 @@ if ROOT not in sys.path:
 
 from flugmid import FlugmidError
 from flugmid.kit import ihp_sg13g2 as kit
+from layout.ring_check import read_top
 
 # layer numbers of SG13G2, drawing purpose
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
@@ -37,14 +38,7 @@ class LatchupError(Exception):
 
 def regions(path, top_name):
     """(N+Activ, substrate ties, dbu) of the top cell, flattened."""
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LatchupError(f"{path}: cannot be read as a layout ({str(error).splitlines()[0]})") from None
-    top = layout.cell(top_name)
-    if top is None:
-        raise LatchupError(f"{path}: no cell {top_name}")
+    layout, top = read_top(path, top_name, LatchupError)
 
     def region(layer):
         index = layout.find_layer(*layer)

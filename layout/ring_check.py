@@ -17,16 +17,21 @@ class RingError(Exception):
     pass
 
 
-def extract(path, top_name):
+def read_top(path, top_name, error=RingError):
+    """The layout in path and its cell top_name; raises error where either cannot be had."""
     layout = db.Layout()
     try:
         layout.read(path)
-    except RuntimeError as error:
-        raise RingError(f"{path}: cannot be read as a layout ({str(error).splitlines()[0]})") from None
+    except RuntimeError as problem:
+        raise error(f"{path}: cannot be read as a layout ({str(problem).splitlines()[0]})") from None
     top = layout.cell(top_name)
     if top is None:
-        raise RingError(f"{path}: no cell {top_name}")
+        raise error(f"{path}: no cell {top_name}")
+    return layout, top
 
+
+def extract(path, top_name):
+    layout, top = read_top(path, top_name)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = lambda number, purpose=0: l2n.make_layer(layout.layer(number, purpose), f"{number}_{purpose}")
     activ, psd, nwell, poly, cont = layer(ACTIV), layer(PSD), layer(NWELL), layer(GATPOLY), layer(CONT)

@@ -26,12 +26,18 @@ for example `osi_lna:spec:calibration_mismatch` for the calibration over mismatc
 best figure, stand in the same list. `.ci/run` prints that list after `make test` and then repeats the verdict
 as its own last line.
 
+The kit's DRC deck judges the latch-up rule LU.b on each N+Activ shape as a whole, and sign-off's DRC passed a
+layout in which parts of N+Activ lay 22.65 um from a substrate tie. `make latchup` (`layout/latchup_check.py`,
+which `make test` runs before sign-off) judges every part and stands in, and the row `flugmid:latchup:LU.b` of
+`signoff/pending` keeps the item open as a fault of the tool (`doc/layout.rst`, Latch-up rule).
+
 ## Commands
 
-    make         # netlist, layout, guard ring rule, testbenches and gm/ID tables on the default spec in specs/
+    make         # netlist, layout, guard ring and latch-up rules, testbenches and gm/ID tables on the default spec in specs/
     make test    # the unit tests and `signoff run signoff/osi_lna.toml`
     make layout  # only the GDS in build/gds/
     make ring    # only the guard ring rule on that GDS, report in build/reports/
+    make latchup # only the latch-up rule LU.b on every part of N+Activ of that GDS, report in build/reports/
     make benches # only the testbench decks in build/benches/, which sign-off runs (doc/benches.rst)
     make tables  # only the gm/ID tables in build/gmid/ (make builds them too), read by `flugmid lookup` (doc/gmid.rst)
     make wiring  # extract the layout and check the input wiring resistance (make test runs it after sign-off)
