@@ -232,11 +232,27 @@ Halving the step to 6.1 ps moved the IM2 slope from -40 to -30 dBm (60 ns) by 0.
 
 Three tests on the extracted netlist hold the settings (``tests/test_tone_bench.py``). IIP3 is held within
 0.1 dB of a reference that settles for 100 ns and steps at 12.2 ps, at tt, 27 C, 1.2 V and at ff_wcs, 85 C,
-1.08 V. IIP2 is held within 0.5 dB of a reference that settles for 60 ns and steps at 6.1 ps, on sample 2 at
-ff_wcs, 85 C, 1.08 V, and its ``im2_floor_db`` at 20 dB or more. The slope bench's -40 dBm level must move IM2
+1.08 V. IIP2 must lie within 0.5 dB of a reference that settles for 60 ns and steps at 6.1 ps, on sample 2 at
+ff_wcs, 85 C, 1.08 V, with its ``im2_floor_db`` at 20 dB or more. The slope bench's -40 dBm level must move IM2
 by less than 0.5 dB when its settling is doubled, on the same sample. ``tests/conftest.py`` starts these
 eight runs on two threads at the start of a pytest session that reads them, so that the other tests run beside
 them. The readings of these tests are in Results.
+
+The IIP2 case is a known miss, ``flugmid:miss:iip2_settings`` in ``signoff/pending``: the test is marked as an
+expected failure, and a pass fails the session so that the row is taken out. The runs of this paragraph come
+from ``long_run`` of ``tests/tone_runs.py`` in a script that is not committed. A sample's mismatch depends on
+the order of the instances in the extracted netlist: with the instance lines of the netlist of commit ba6b4d0
+in reverse order, sample 2 at ff_wcs, 85 C, 1.08 V read +46.29 dBm instead of +51.55 dBm. The extraction of a
+changed layout orders its instances anew (in the extracted netlists of commits f26f7bd and ba6b4d0, 153 of the
+224 instance lines hold another model or size at the same place), so after the straps of ``doc/layout.rst``
+(Latch-up rule) sample 2 is another draw. On the extracted netlist of commit ba6b4d0 it reads +51.55 dBm with
+the bench's settings against +52.50 dBm from the reference, 0.95 dB apart. With other settings the same sample
+read +53.16 dBm after 40 ns and +52.21 dBm after 60 ns at 12.2 ps, +51.89 dBm after 20 ns at 6.1 ps and +52.71
+dBm after 120 ns at 6.1 ps, where IM2 lies 55.6 dB over the floor of the fit against 30.3 dB with the bench's
+settings. On a sample whose IM2 lies some 87 dB below the tones the reading thus moves by 1.6 dB with the
+settling, and the bench's reading lies 1.16 dB below the longest run. Where the iip2 row reads, on sample 40 at
+tt, 27 C, 1.2 V, the bench's settings read +39.969 dBm and 120 ns at 6.1 ps +40.172 dBm, 0.20 dB higher, with
+IM2 46.5 and 63.3 dB over the floor; on sample 18, the next lowest, they read +41.409 and +41.419 dBm.
 
 Earlier runs chose the 20 ns of settling for IIP3. 10 ns moved IIP3 by 0.1 dB, and in decks written for the
 purpose on the extracted netlist of commit 93397f5, at tt, 27 C, 1.2 V and -25 dBm, a 200 ns run at 12.2 ps
@@ -392,17 +408,44 @@ iip2 (stretch)      +39.08 dBm, tt, sample 18, at -35 dBm        +38.7 dBm, tt, 
 iip2_floor          19.10 dB, tt, sample 3 (missed, stretch)     not run
 ==================  ===========================================  ==========================================
 
-Sample 18 still sets the iip2 row, 1.86 dB below the next, sample 28 (+40.94 dBm), and its IM2 lies 48.0 dB over
-the floor. Sample 3, whose IIP2 reads +77.4 dBm, has the least IM2 of the 40 and lies 19.1 dB over the floor, so
-``iip2_floor`` stands in ``signoff/pending`` with that figure. Without mismatch the IM2 slope at ff_wcs, 85 C,
-1.08 V read 1.908 dB/dB at -40 and -30 dBm in a ``signoff run`` of an uncommitted tree that still ran all four
-levels in one slope deck, and that row was then dropped (R41 of ``doc/design_review.rst``).
+At that commit sample 18 set the iip2 row, 1.86 dB below the next, sample 28 (+40.94 dBm), and its IM2 lay
+48.0 dB over the floor. Sample 3, whose IIP2 read +77.4 dBm, had the least IM2 of the 40 and lay 19.1 dB over
+the floor, so ``iip2_floor`` was missed. Without mismatch the IM2 slope at ff_wcs, 85 C, 1.08 V read
+1.908 dB/dB at -40 and -30 dBm in a ``signoff run`` of an uncommitted tree that still ran all four levels in
+one slope deck, and that row was then dropped (R41 of ``doc/design_review.rst``).
 
-The settings tests read, on the extracted netlist (``tests/test_tone_bench.py`` at commit be960cc): IIP3
-+4.148 dBm against +4.124 dBm at tt, 27 C, 1.2 V and +2.309 against +2.278 dBm at ff_wcs, 85 C, 1.08 V;
-IIP2 +40.893 dBm against +41.350 dBm on sample 2 at ff_wcs, 85 C, 1.08 V, 0.46 dB apart against the test's
-0.5 dB, so the margin is thin; IM2
-at -40 dBm -110.68 dBV, and -110.34 dBV with the settling doubled.
+Since commit ba6b4d0 the nbias group has two straps of substrate taps (``doc/layout.rst``, Latch-up rule), and
+its extraction orders the instances anew, so every mismatch sample is another draw (Settings). In ``.ci/run``
+at that commit the rows without mismatch read as in the first table, but for iip3 at +2.311 dBm (ff_wcs, 85 C,
+1.08 V) and calibration at 0.782 LSB (ff_wcs). The rows over mismatch read:
+
+====================  ================================================
+Row                   worst at commit ba6b4d0
+====================  ================================================
+current_mismatch      2.745 mA, ff, 85 C, 1.32 V, sample 37
+gain_mismatch         15.17 dB, ss_bcs, 85 C, 1.08 V, sample 18
+s11_mismatch          -10.478 dB, ss, 85 C, 1.08 V, sample 26
+nf_mismatch           4.426 dB, ss_bcs, 85 C, 1.08 V, sample 18
+calibration_mismatch  100 of 280 outside, -18.02 to +8.53 LSB (missed)
+im3_slope             3.049 dB/dB, nominal
+im3_slope_worst       3.101 dB/dB
+im2_slope             1.932 and 2.042 dB/dB, samples 2 and 1
+im2_slope_worst       1.970 and 2.029 dB/dB, samples 2 and 1
+im2_floor             32.2 and 47.9 dB, samples 2 and 1
+im2_floor_worst       34.4 and 43.9 dB, samples 2 and 1
+iip2 (stretch)        +39.97 dBm, tt, sample 40
+iip2_floor            23.03 dB, tt, sample 38 (met, stretch)
+====================  ================================================
+
+``iip2_floor`` is met on these draws, and its row has left ``signoff/pending``. At sample 40, where the iip2 row
+reads, IM2 lies 46.5 dB over the floor (``study/slope_point.py``).
+
+The settings tests read, on the extracted netlist of commit ba6b4d0 (a ``pytest -s`` run of the four tests with
+the IIP2 case marked): IIP3 +4.167 dBm against +4.124 dBm at tt, 27 C, 1.2 V and +2.311 against +2.278 dBm at
+ff_wcs, 85 C, 1.08 V; IIP2 +51.550 dBm against +52.499 dBm on sample 2 at ff_wcs, 85 C, 1.08 V, 0.95 dB apart
+against the test's 0.5 dB, the known miss of Settings; IM2 at -40 dBm -121.15 dBV, and -121.45 dBV with the
+settling doubled. At commit be960cc, on the draws of that layout, they read +4.148, +2.309, +40.893 against
++41.350 (0.46 dB apart) and -110.68 against -110.34 dBV.
 
 Planted faults
 --------------

@@ -507,4 +507,5 @@ outside (worst 3.325 LSB at ss_bcs, sample 25), and IM2 rose by 0.362 dB/dB at t
 netlist (cases D2 and D3 of ``doc/design_review.rst``). Because rows that hold on the present sizes would
 fail, the trial sizes were not taken, and the sizes stay those of commit 6d428a2. The trials remain in the
 history (commits 873302e, 0f1a097, 91e03d0 and 24963ef), and ``calibration_mismatch`` stays open with
-101 of 280 samples outside on the present sizes and 13 of 280 as the best figure of a trial.
+100 of 280 samples outside on the present sizes (``.ci/run`` at commit ba6b4d0, whose layout gives other draws
+than that of commit 6d428a2, where 101 lay outside) and 13 of 280 as the best figure of a trial.

@@ -2,10 +2,10 @@ Layout of the OSI LNA
 =====================
 
 ``layout/osi_lna.py`` draws the block from the sizes file with the kit's PCells (library SG13_dev) and wires
-it itself in klayout.db. ``make layout`` writes ``build/gds/osi_lna.gds``, ``make ring`` runs the guard
-ring rule on it and ``make latchup`` the latch-up rule. No GDS is committed. Sign-off extracts R and C from this GDS (``parasitics = "rc"`` on the
-cell), so every wire between a pin and a device is part of the design: the input pins are the sources of the
-input pair, and any resistance there sits in series with the 50 ohm source.
+it itself in klayout.db. ``make layout`` writes ``build/gds/osi_lna.gds``, ``make ring`` runs the guard ring
+rule on it and ``make latchup`` the latch-up rule. No GDS is committed. Sign-off extracts R and C from this
+GDS (``parasitics = "rc"`` on the cell), so every wire between a pin and a device is part of the design: the
+input pins are the sources of the input pair, and any resistance there sits in series with the 50 ohm source.
 
 Floorplan
 ---------
@@ -85,12 +85,12 @@ has it. The TRIM pins and IREP are labels on their Metal3 columns, at the upper 
 Extracted wiring
 ----------------
 
-The figures below come from the layout of commit 54f7cc1, extracted by ``make wiring``: it runs
-``signoff extract signoff/osi_lna.toml osi_lna``, which writes ``build/extracted/osi_lna.spice`` with the
-cell's R and C setting. The block is 147.6 um by 201.9 um (29806 um2, against the 20000 um2 of the stretch
-row ``area`` and 38436 um2 before the redraw). Its model instances and run times are in
-``doc/design_review.rst`` (M5). Sign-off's own extraction, which its pex item names, holds 1209 fF and
-1439 resistors of wiring (``make test`` at commit 54f7cc1).
+The figures below come from the layout of commit ba6b4d0, extracted by ``make wiring``: it runs ``signoff
+extract signoff/osi_lna.toml osi_lna``, which writes ``build/extracted/osi_lna.spice`` with the cell's R and C
+setting. The wiring figures read the same on the layout of commit 54f7cc1. The block is 147.6 um by 204.1 um
+(30131 um2, against the 20000 um2 of the stretch row ``area`` and 38436 um2 before the redraw). Its model
+instances and run times are in ``doc/design_review.rst`` (M5). Sign-off's own extraction, which its pex item
+names, holds 1212 fF and 1439 resistors of wiring (``.ci/run`` at commit ba6b4d0; 1209 fF at commit 54f7cc1).
 
 ``make wiring`` runs ``flugmid wiring`` on that netlist: one operating point at tt, 27 C and 1.2 V with
 both inputs held at 0 V, and the largest voltage at a source finger over the pin's current. It fails above
@@ -146,16 +146,16 @@ nbias, 46.5 um wide, needs straps, and it gets two, which make the block 2.2 um 
 ``layout/latchup_check.py`` judges LU.b on every part of N+Activ. The kit's KLayout DRC deck flags an N+Activ
 shape only where none of it lies within 20 um of a tie, so a long shape with one end near a tie passes there
 however far its middle lies. The kit's ``run_drc.py`` finds no LU.b on the layout of commit f26f7bd, which
-``latchup_no_straps.patch`` below draws again, and sign-off's DRC passed that layout. The check derives N+Activ and the ties as the deck does (Activ outside pSD and nSD block, and Activ
-under pSD, both outside NWell and PWell block), grows each tie by a 256-sided polygon with its corners on the
-circle, so a part counts as reached only where it lies within the distance, and halves the distance to
-0.01 um to find the worst. It fails where any part lies beyond the kit's LU.b distance, and it fails without
-judging on a missing or unreadable GDS, a missing top cell, a layout with no N+Activ or no tie, drawn DigiSub
-(whose edge the kit takes out of PWell, which the check does not derive) and a missing or unreadable LU.b
-distance in the kit's table. ``make latchup`` and ``make test`` (before sign-off) run it; on the layout of
-commit ba6b4d0 it reports a worst distance of 13.97 um, at (22.05, 156.94) in nbias. Because sign-off's DRC
-does not judge every part, ``signoff/pending`` carries the row ``flugmid:latchup:LU.b`` with a reason that
-starts with 'tool:'.
+``latchup_no_straps.patch`` below draws again, and sign-off's DRC passed that layout. The check derives
+N+Activ and the ties as the deck does (Activ outside pSD and nSD block, and Activ under pSD, both outside
+NWell and PWell block), grows each tie by a 256-sided polygon with its corners on the circle, so a part counts
+as reached only where it lies within the distance, and halves the distance to 0.01 um to find the worst. It
+fails where any part lies beyond the kit's LU.b distance, and it fails without judging on a missing or
+unreadable GDS, a missing top cell, a layout with no N+Activ or no tie, drawn DigiSub (whose edge the kit
+takes out of PWell, which the check does not derive) and a missing or unreadable LU.b distance in the kit's
+table. ``make latchup`` and ``make test`` (before sign-off) run it; on the layout of commit ba6b4d0 it reports
+a worst distance of 13.97 um, at (22.05, 156.94) in nbias. Because sign-off's DRC does not judge every part,
+``signoff/pending`` carries the row ``flugmid:latchup:LU.b`` with a reason that starts with 'tool:'.
 
 ``tests/test_latchup.py`` checks it against distances worked by hand on small layouts written by
 ``tests/cases/latchup_layout.py``: a bar of N+Activ that runs out from a tie lies its length from it, so

@@ -21,8 +21,8 @@ report names what was extracted, as wiring capacitance and a count of wire resis
 prints it, and `build/signoff/osi_lna/report.json` holds it).
 
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, one row for each open item,
-for example `osi_lna:spec:calibration_mismatch` for the calibration over mismatch, which fails at 101 of its
-280 samples. Rows of the project's own, such as `flugmid:stretch:nf_low` for a stretch row not met yet with its
+for example `osi_lna:spec:calibration_mismatch` for the calibration over mismatch, which fails at 100 of its
+280 samples (`.ci/run` at commit ba6b4d0). Rows of the project's own, such as `flugmid:stretch:nf_low` for a stretch row not met yet with its
 best figure, stand in the same list. `.ci/run` prints that list after `make test` and then repeats the verdict
 as its own last line.
 
