@@ -120,13 +120,13 @@ def split(ng, parts):
     return [ng // parts + (1 if index < ng % parts else 0) for index in range(parts)]
 
 
-# common-centroid pairs
 def tie_reach(tap):
     """How far any part of a row may lie from a tap of the given kind."""
     rules = kit.rules()
     return (rules.substrate_tie_um if tap == "ptap" else rules.well_tie_um) - TIE_MARGIN
 
 
+# common-centroid pairs
 def pair(canvas, table, first, second, bulk, tap):
     """Two devices as ABBA over BAAB, a dummy finger at each end of each row, in a tap ring on the bulk net."""
     a, b = table[first], table[second]
