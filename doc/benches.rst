@@ -238,11 +238,13 @@ by less than 0.5 dB when its settling is doubled, on the same sample. ``tests/co
 eight runs on two threads at the start of a pytest session that reads them, so that the other tests run beside
 them. The readings of these tests are in Results.
 
-The IIP2 case is a known miss, ``flugmid:miss:iip2_settings`` in ``signoff/pending``: the test is marked as an
-expected failure, and a pass fails the session so that the row is taken out. The runs of this paragraph come
-from ``long_run`` of ``tests/tone_runs.py`` in a script that is not committed. A sample's mismatch depends on
-the order of the instances in the extracted netlist: with the instance lines of the netlist of commit ba6b4d0
-in reverse order, sample 2 at ff_wcs, 85 C, 1.08 V read +46.29 dBm instead of +51.55 dBm. The extraction of a
+The IIP2 case is a known miss, ``flugmid:miss:iip2_settings`` in ``signoff/pending``:
+``test_iip2_settings_against_a_long_run`` is marked as an expected failure, and a pass fails the session so
+that the row is taken out. The floor half of the case stands in a test of its own,
+``test_iip2_settings_over_the_floor``, which still gates (30.3 dB). The runs of this paragraph come from
+``long_run`` of ``tests/tone_runs.py`` in a script that is not committed. A sample's mismatch depends on the
+order of the instances in the extracted netlist: with the instance lines of the netlist of commit ba6b4d0 in
+reverse order, sample 2 at ff_wcs, 85 C, 1.08 V read +46.29 dBm instead of +51.55 dBm. The extraction of a
 changed layout orders its instances anew (in the extracted netlists of commits f26f7bd and ba6b4d0, 153 of the
 224 instance lines hold another model or size at the same place), so after the straps of ``doc/layout.rst``
 (Latch-up rule) sample 2 is another draw. On the extracted netlist of commit ba6b4d0 it reads +51.55 dBm with

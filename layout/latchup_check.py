@@ -88,10 +88,10 @@ def places(region, dbu):
     return named + (f" and {len(centres) - LISTED} more" if len(centres) > LISTED else "")
 
 
-def worst_distance(nactiv, ties, dbu):
-    """The least distance in um, to RESOLUTION, within which every part of nactiv lies of some tie."""
+def worst_distance(nactiv, ties, pieces, dbu):
+    """The least distance in um, to RESOLUTION, within which every part of nactiv lies of some tie (given whole
+    and as its convex pieces), and the parts that lie beyond one step less."""
     step = round(RESOLUTION / dbu)
-    pieces = convex_pieces(ties)
     box = nactiv.bbox() + ties.bbox()
     high = math.ceil(math.hypot(box.width(), box.height()) / step) + 1
     if not far_parts(nactiv, pieces, high * step).is_empty():
@@ -109,10 +109,11 @@ def worst_distance(nactiv, ties, dbu):
 def check(path, top_name, limit):
     """Lines of the report; raises LatchupError where the rule fails or cannot be judged."""
     nactiv, ties, dbu = regions(path, top_name)
-    worst, last = worst_distance(nactiv, ties, dbu)
+    pieces = convex_pieces(ties)
+    worst, last = worst_distance(nactiv, ties, pieces, dbu)
     summary = (f"worst distance from N+Activ to a substrate tie {worst:.2f} um, at {places(last, dbu)};"
                f" limit {limit:g} um, {nactiv.count()} N+Activ shapes, {ties.count()} ties")
-    far = far_parts(nactiv, convex_pieces(ties), round(limit / dbu))
+    far = far_parts(nactiv, pieces, round(limit / dbu))
     if not far.is_empty():
         raise LatchupError(f"{path}: LU.b: {far.count()} parts of N+Activ lie further than {limit:g} um from a"
                            f" substrate tie, at {places(far, dbu)}; {summary}")

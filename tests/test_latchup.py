@@ -5,14 +5,13 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from test_layout import klayout_python
-from test_ring import ROOT, drawn, klayout
+from test_ring import ROOT, draw, drawn, klayout
 
 CHECK = ROOT / "layout/latchup_check.py"
 CASES = ROOT / "tests/cases"
@@ -203,13 +202,7 @@ def test_planted_fault_fails(tmp_path, patch):
 
 
 def test_row_beyond_reach_is_refused(tmp_path):
-    for part in ("layout", "flugmid", "specs"):
-        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tmp_path), "-i",
-                              str(ROOT / "tests/faults/latchup_reach_too_short.patch")], capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    gds = tmp_path / "osi_lna.gds"
-    result = klayout(tmp_path, "layout/osi_lna.py", sizes="specs/osi_lna_sizes.yaml", out=gds)
+    result, gds = draw(tmp_path, "latchup_reach_too_short.patch")
     assert result.returncode == 1
     assert "M1M2: row 0 lies more than 0.5 um from a tap" in result.stderr
     assert not gds.exists()

@@ -20,8 +20,9 @@ def klayout(folder, script, **values):
                           stdin=subprocess.DEVNULL)
 
 
-def drawn(folder, patch=None):
-    """The default sizes drawn by a copy of the layout script, with a planted fault applied."""
+def draw(folder, patch=None):
+    """The layout script run on the default sizes in a copy of the project, with a planted fault applied;
+    returns the run and the GDS it was to write."""
     for part in ("layout", "flugmid", "specs"):
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
     if patch:
@@ -29,7 +30,12 @@ def drawn(folder, patch=None):
                                  capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
     gds = folder / "osi_lna.gds"
-    result = klayout(folder, "layout/osi_lna.py", sizes="specs/osi_lna_sizes.yaml", out=gds)
+    return klayout(folder, "layout/osi_lna.py", sizes="specs/osi_lna_sizes.yaml", out=gds), gds
+
+
+def drawn(folder, patch=None):
+    """The default sizes drawn by a copy of the layout script, with a planted fault applied."""
+    result, gds = draw(folder, patch)
     assert result.returncode == 0 and gds.exists(), result.stderr
     return gds
 

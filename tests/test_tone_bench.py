@@ -156,6 +156,12 @@ def test_iip2_settings_against_a_long_run(long_runs):
     print(f"\nIIP2 {own['iip2_dbm']:.3f} dBm in {own_seconds:.1f} s, reference {long['iip2_dbm']:.3f} dBm"
           f" in {long_seconds:.1f} s")
     assert own["iip2_dbm"] == pytest.approx(long["iip2_dbm"], abs=0.5)
+
+
+# the floor half of the IIP2 case, kept out of the expected failure above so that it still gates
+def test_iip2_settings_over_the_floor(long_runs):
+    own, _, _ = long_runs["iip2_own"]
+    print(f"\nIM2 {own['im2_floor_db']:.1f} dB over the floor at -35 dBm")
     assert own["im2_floor_db"] >= 20
 
 
